@@ -1,0 +1,100 @@
+kite_bias start-up after a supply ramp and after power-down
+
+* SUPPLY RAMP AND CONTROLS
+* VDD rises from 0 to vdd between 0.1 us and 1.1 us with PD low. PD is high
+* from 5 us to 10 us, and WAKE is high for the first 0.6 us after release.
+Vsup vdd_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Rsup vdd_s vdd 10
+Vrefp vrefp_s 0 {vrefp}
+Rrefp vrefp_s vrefp 50
+Vrefn vrefn_s 0 {vrefn}
+Rrefn vrefn_s vrefn 50
+Vpd pd_s 0 pwl(0 0 5u 0 5.00015u {vdd} 10u {vdd} 10.00015u 0)
+Rpd pd_s pd 300
+Vspeed speed_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Rspeed speed_s speed 300
+Vwake wake_s 0 pwl(0 0 10u 0 10.00015u {vdd} 10.6u {vdd} 10.60015u 0)
+Rwake wake_s wake 300
+
+* DEVICE UNDER TEST
+* ITAIL feeds a stand-in for the preamp input diode through an ammeter, and
+* VCMT carries both arrays' top plates (4.6 pF).
+Xdut vdd 0 vrefp vrefn pd speed wake itail vcmt kite_bias
+Vitail itail itail_d 0
+Xdiode itail_d itail_d 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xtop vcmt 0 cap_cmim w=55u l=55.5u
+
+* FORCED-RUNNING COPY
+* A second generator on a steady supply starts from an operating point with
+* its core nodes held near the running state. Its current at the end of the
+* run is the design current that the first copy must reach.
+Vsupf vddf 0 {vdd}
+Vrefpf vrefpf_s 0 {vrefp}
+Rrefpf vrefpf_s vrefpf 50
+Vrefnf vrefnf_s 0 {vrefn}
+Rrefnf vrefnf_s vrefnf 50
+Xforced vddf 0 vrefpf vrefnf 0 vddf 0 itailf vcmtf kite_bias
+Vitailf itailf itailf_d 0
+Xdiodef itailf_d itailf_d 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xtopf vcmtf 0 cap_cmim w=55u l=55.5u
+.ic v(xforced.n)=0.35 v(xforced.p)={vdd-0.5}
+
+.tran 2n 14u
+
+.control
+save i(vitail) i(vitailf) v(vcmt)
+run
+
+* FINAL AND DESIGN CURRENTS
+meas tran i_up find i(vitail) at=4.99u
+meas tran i_rel find i(vitail) at=14u
+meas tran i_design find i(vitailf) at=14u
+meas tran v_cmt_end find v(vcmt) at=14u
+
+* SETTLING
+* The last sample outside the 5% band after each event gives the settling
+* time; a run that never leaves the band counts as zero.
+let t = time
+let itail = i(vitail)
+let out_up = (abs(itail - i_up) gt 0.05 * abs(i_up)) * (t ge 1.1u) * (t le 4.99u)
+let out_rel = (abs(itail - i_rel) gt 0.05 * abs(i_rel)) * (t ge 10u) * (t le 14u)
+let last_up = vecmax(out_up * t)
+let last_rel = vecmax(out_rel * t)
+let power_up_us = 0
+let release_us = 0
+if last_up gt 1.1u
+  let power_up_us = (last_up - 1.1u) * 1e6
+end
+if last_rel gt 10u
+  let release_us = (last_rel - 10u) * 1e6
+end
+
+* VCMT within 5 mV of its end value after release
+let vcmt = v(vcmt)
+let out_cmt = (abs(vcmt - v_cmt_end) gt 5m) * (t ge 10u) * (t le 14u)
+let last_cmt = vecmax(out_cmt * t)
+let vcmt_release_us = 0
+if last_cmt gt 10u
+  let vcmt_release_us = (last_cmt - 10u) * 1e6
+end
+
+* REPORT
+* Both final currents must lie within 0.7 to 1.3 times the design current,
+* and the design current must exceed 1 uA (3.2 to 9.7 uA over the corners).
+* A core stuck at zero current also settles at once, so outside that window
+* the settling figures are withheld and the rows fail.
+let bias_final_ua = abs(i_rel) * 1e6
+let bias_up_ua = abs(i_up) * 1e6
+let bias_design_ua = abs(i_design) * 1e6
+let vcmt_v = v_cmt_end
+print bias_design_ua bias_up_ua bias_final_ua
+let ratio_up = bias_up_ua / bias_design_ua
+let ratio_rel = bias_final_ua / bias_design_ua
+if bias_design_ua gt 1 and ratio_up gt 0.7 and ratio_up lt 1.3 and ratio_rel gt 0.7 and ratio_rel lt 1.3
+  print power_up_us release_us vcmt_release_us vcmt_v
+else
+  echo "startup: bias current outside 0.7 to 1.3 times the design current, the core did not start"
+end
+.endc
+
+.end

@@ -1,0 +1,116 @@
+// Bench sequencer for the kite converter: sets the input level, finds the first transition and logs every code.
+`timescale 1ns/1ps
+
+module kite_stim (
+  input  [8:0]  in,   // DONE, CODE[7:0]
+  output [31:0] out   // PD, level word
+);
+
+`include "kite_thresholds.vh"
+
+  // LEVEL WORD
+  // x + 64 LSB in units of 2^-20 LSB, read back by the bench's level source
+  localparam real LEVEL_SCALE = 1048576.0;
+  localparam real LEVEL_BIAS  = 64.0;
+
+  reg         pd = 1'b1;
+  reg  [30:0] word = 31'd0;
+  assign out = {pd, word};
+
+  wire       done = in[8];
+  wire [7:0] code = in[7:0];
+
+  integer log;
+  integer result;
+  integer step;
+  real    low, high, middle, offset;
+
+  task set_level(input real x);
+    word = $rtoi((x + LEVEL_BIAS) * LEVEL_SCALE + 0.5);
+  endtask
+
+  // one conversion: the level is applied now and its code comes with the next DONE
+  task convert(input [8*8-1:0] kind, input real x, input real width);
+    begin
+      set_level(x);
+      @(posedge done);
+      #1;
+      result = code;
+      $fwrite(log, "%0s %0.3f %0.9f %0d %0.9f\n", kind, $realtime, x, result, width);
+    end
+  endtask
+
+  // first transition, at the threshold of code 1
+  task bisect(input integer steps);
+    begin
+      low  = kite_threshold(1) - 8.0;
+      high = kite_threshold(1) + 8.0;
+      for (step = 0; step < steps; step = step + 1) begin
+        middle = 0.5 * (low + high);
+        convert("bisect", middle, 0.0);
+        if (result >= 1)
+          high = middle;
+        else
+          low = middle;
+      end
+      offset = 0.5 * (low + high) - kite_threshold(1);
+    end
+  endtask
+
+  function real mid_code(input integer c);
+    mid_code = 0.5 * (kite_threshold(c) + kite_threshold(c + 1));
+  endfunction
+
+  initial begin
+    log = $fopen("kite_conversions.txt", "w");
+    set_level(mid_code(20));
+
+`ifdef KITE_POWERDOWN
+    // POWERDOWN: never released
+    $fwrite(log, "release %0.3f\n", $realtime);
+`elsif KITE_SUPPLY
+    // SUPPLY: back-to-back conversions of one level
+    #(`KITE_RELEASE_NS);
+    pd = 1'b0;
+    $fwrite(log, "release %0.3f\n", $realtime);
+    repeat (4) convert("warmup", mid_code(128), 0.0);
+`elsif KITE_WAKE
+    // WAKE: long power-down, release, the same level twice, then the offset
+    #(`KITE_RELEASE_NS);
+    pd = 1'b0;
+    $fwrite(log, "release %0.3f\n", $realtime);
+    convert("wake", mid_code(20), 0.0);
+    convert("wake", mid_code(20), 0.0);
+    bisect(6);
+`else
+    #(`KITE_RELEASE_NS);
+    pd = 1'b0;
+    $fwrite(log, "release %0.3f\n", $realtime);
+    convert("warmup", mid_code(20), 0.0);
+    bisect(`KITE_BISECT_STEPS);
+`ifdef KITE_EDGE322
+    // first trial metastable: 1e-5 LSB either side of the threshold of code 128
+    convert("edge", kite_threshold(128) + offset + 1.0e-5, 1.0e-3);
+    convert("edge", kite_threshold(128) + offset - 1.0e-5, 1.0e-3);
+`elsif KITE_SLOW
+    // dark codes, where a top-plate leak over the long trials would show first
+    convert("level", mid_code(2) + offset, 0.0);
+    convert("level", mid_code(9) + offset, 0.0);
+    convert("level", mid_code(40) + offset, 0.0);
+`else
+    // eight mid-code levels, one in code 254
+    convert("level", mid_code(3) + offset, 0.0);
+    convert("level", mid_code(17) + offset, 0.0);
+    convert("level", mid_code(47) + offset, 0.0);
+    convert("level", mid_code(64) + offset, 0.0);
+    convert("level", mid_code(97) + offset, 0.0);
+    convert("level", mid_code(128) + offset, 0.0);
+    convert("level", mid_code(191) + offset, 0.0);
+    convert("level", mid_code(254) + offset, 0.0);
+`endif
+`endif
+    $fwrite(log, "end %0.3f\n", $realtime);
+    $fclose(log);
+  end
+
+endmodule

@@ -1,0 +1,18 @@
+kite wake: long power-down, release, first valid code at 1 MS/s
+.param speed=1 period={speed > 0.5 ? 62.5n : 500n}
+.include $ROOT/benches/include/kite_bench.inc
+.model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_wake.vvp"]
+
+* After a long power-down the common-mode node, its decoupling and both top plates sit at 0 V.
+.ic v(xana.vcmt)=0 v(xana.topp)=0 v(xana.topn)=0
+
+* release 200 ns, two wake conversions, six bisection steps
+.tran 0.1n 9.6u
+.save v(done) v(pd) v(sample_t) v(xana.vcmt)
+.control
+run
+meas tran t_release when v(pd)=0.6 fall=1
+meas tran vcmt_first_sample find v(xana.vcmt) when v(sample_t)=0.6 fall=1
+echo "vcmt_first_sample = $&vcmt_first_sample"
+.endc
+.end

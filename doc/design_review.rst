@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before any circuit was drawn, by working concrete
+cases through it by hand. Each finding below was fixed in the plan and the design, and each points
+at the bench or test that covers it. Severity is serious where a binding row would fail, moderate
+where a corner case or a later row would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - With the top-plate bias near 0.45 V, trial 1 (D = 322) against x = 1019.8 pulls the P top
+       plate below 0 V, and the off top-plate switches leak several LSB at fast_hot, eight times
+       more at 125 kS/s. Code 254 is 7 LSB wide and fails.
+     - serious
+     - VCMT = VREFN + 0.8 (VREFP − VREFN) = 0.79 V, top plates within 0.22 to 1.36 V, only NMOS
+       on the top plates, boosted top-plate switches, no plain shorting switch.
+     - ``hold`` bench at fast_hot in both speed modes (row hold_drift, 0.25 LSB); ``convert``
+       keeps a level in code 254.
+   * - 2
+     - After a long power-down VCMT and both top plates (4.6 pF) start at 0 V. A 2 µA source
+       reaches 0.24 V by the first sampling instant, so the first code is wrong and the wake
+       row fails.
+     - serious
+     - WAKE from the control switches in a divider about 40 times stiffer until cycle 4 of the
+       first conversion.
+     - ``wake`` bench from a long power-down, printing V(VCMT) at the first sampling instant.
+   * - 3
+     - The bootstrapped gate reaches VIN + VDD (2.3 V at fast_hot). Its pull-down device sees
+       more than the 1.65 V oxide limit between gate and drain.
+     - serious
+     - Every device on a boosted node has a series device gated at VDD, and the charge PMOS
+       n-well sits on the boosted plate.
+     - ``stress`` bench at fast_hot with VIN of 0.95 and 1.0 V (row sampler_stress, 1.65 V).
+   * - 4
+     - A staircase search, a separate wake staircase and 64 µs of 125 kS/s supply simulation
+       bring CI to about 42 minutes on eight cores.
+     - serious
+     - Bisection for the first transition, faults aimed at short rows, the 125 kS/s supply
+       averaged over two conversions, one cap_cmim instance a bit.
+     - CPU time of every bench at slow_cold and fast_hot, and of the whole CI run, in
+       :doc:`cpu_time`.
+   * - 5
+     - A 1.14 µm unit capacitor is below the 1.30 µm² minimum MIM area.
+     - moderate
+     - Unit of 1.15 × 1.15 µm (2.17 fF, unit sigma 0.87 %).
+     - ``cdac`` bench prints each bit's capacitance (row cdac_ratio). The kit DRC run on one unit
+       is not done yet and is on the pending list.
+   * - 6
+     - A COMP edge near the clock can make each DAC flop take a different decision, so trial 2
+       becomes a mixture of 628 and 112.
+     - moderate
+     - One flop samples COMP and a multiplexer of two registered candidates drives the DAC.
+     - RTL bench drives COMP to X at the sampling edge; ``convert322`` converts 1e-5 LSB either
+       side of x = 322 at slow_cold (row first_trial_edge).
+   * - 7
+     - The fitter accepts T(c) = 0.5c, whose rounded thresholds repeat, and a curve with 9.19 for
+       9.2 wraps the 10-bit DAC.
+     - moderate
+     - The fitter refuses thresholds less than 1 LSB apart or outside 1 to 1023, and the DAC
+       adder saturates at 1023.
+     - fitter cases for 0.5c and 9.19; the RTL bench drives the last segment to its end.
+   * - 8
+     - The supply rows count the analog supply and references but not the conversion logic.
+     - moderate
+     - The flow prints the logic's power, and a goal bounds the sum.
+     - Not built yet: the flow is on the pending list.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. They were checked with the shortest
+simulation that shows each, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - Nothing bounds the delay from CLK to the DAC lines, and the co-simulated logic has none. A
+       15 ns clock-to-output delay passes setup timing but leaves the early trials unsettled.
+     - moderate
+     - The co-simulated control delays every output by 2 ns, the clock-to-output budget. The
+       flow's constraints must hold DP, DN, SAMPLE and SAMPLE_T to 2 ns at the slow corner with
+       real loads.
+     - ``convert`` and every converter bench run with the delay. The flow constraint is pending
+       with the flow.
+   * - 10
+     - The start-up figures are times to within 5 % of the final current. A core stuck at zero
+       current reaches its own final value at once and passes.
+     - serious
+     - The startup bench prints its figures only when the final current lies within a stated
+       window of the design current taken from a run forced into the running state.
+     - ``startup`` bench, and the planted fault that removes the start-up device.
+   * - 11
+     - No bench converts at 125 kS/s, where a top-plate leak lasts 750 ns and the preamp runs on
+       its slow-mode loads.
+     - moderate
+     - A project row converts dark and mid levels at SPEED = 0 with a 2 MHz clock.
+     - ``convert_slow`` at fast_hot and slow_cold (row codes_slow_mode).

@@ -1,0 +1,70 @@
+* kite_cdac: one side of the binary cap_cmim array with bottom-plate switches
+
+* ONE BIT
+* units: 1.15 um cap_cmim units in the bit; wsw, wp, wn: sampling switch and driver widths
+.subckt kite_cdac_bit VDD VSS VIN BOOT TOP RAILP RAILN D units=1 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+
+* bit capacitor, one kit instance so the cdac bench reads it as one value
+XC TOP BOT cap_cmim w=1.15u l=1.15u m={units}
+
+* sampling switch, gate boosted to VIN + VDD while tracking
+XMS BOT BOOT VIN VSS sg13_lv_nmos w={wsw} l=0.13u as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
+
+* data inverter
+XMDP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reference driver on the gated rails, n-well on VDD above both references
+XMP BOT DB RAILP VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMN BOT DB RAILN VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+
+* wire estimates: bottom plate route plus plate to substrate
+CwBOT BOT VSS {cbot}
+CwDB DB VSS 0.5f
+.ends kite_cdac_bit
+
+* ONE SIDE
+.subckt kite_cdac VDD VSS VIN BOOT SAMPLE TOP VREFP VREFN VDUM D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
+
+* sample buffer
+XMSB1P SB SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSB1N SB SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSB2P SBUF SB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSB2N SBUF SB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* REFERENCE RAILS
+* The rails are cut from the references while tracking, so every driver can be a plain inverter
+* and its bottom plate follows VIN through the sampling switch without a crowbar path.
+XMRP RAILP SBUF VREFP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 150 ohm, under the 50 ohm source and bit drivers
+XMRN RAILN SB VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 150 ohm
+CwRAILP RAILP VSS 20f ; wire estimate
+CwRAILN RAILN VSS 20f ; wire estimate
+
+* bits, switch and drivers scaled with the capacitor down to bit 6
+* Bit 9 is 1.11 pF; 4 um switches and 6 um/2 um drivers keep each RC near 0.3 ns.
+X9 VDD VSS VIN BOOT TOP RAILP RAILN D9 kite_cdac_bit units=512 wsw=4u wp=6u wn=2u cbot=30f
+X8 VDD VSS VIN BOOT TOP RAILP RAILN D8 kite_cdac_bit units=256 wsw=2u wp=3u wn=1u cbot=15f
+X7 VDD VSS VIN BOOT TOP RAILP RAILN D7 kite_cdac_bit units=128 wsw=1u wp=1.5u wn=0.5u cbot=8f
+X6 VDD VSS VIN BOOT TOP RAILP RAILN D6 kite_cdac_bit units=64 wsw=0.5u wp=0.8u wn=0.3u cbot=4f
+X5 VDD VSS VIN BOOT TOP RAILP RAILN D5 kite_cdac_bit units=32 wsw=0.3u wp=0.5u wn=0.3u cbot=2f
+X4 VDD VSS VIN BOOT TOP RAILP RAILN D4 kite_cdac_bit units=16 wsw=0.3u wp=0.5u wn=0.3u cbot=1.5f
+X3 VDD VSS VIN BOOT TOP RAILP RAILN D3 kite_cdac_bit units=8 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+X2 VDD VSS VIN BOOT TOP RAILP RAILN D2 kite_cdac_bit units=4 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+X1 VDD VSS VIN BOOT TOP RAILP RAILN D1 kite_cdac_bit units=2 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+X0 VDD VSS VIN BOOT TOP RAILP RAILN D0 kite_cdac_bit units=1 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+
+* dummy unit
+* It samples VIN with the bits and then holds VDUM (VREFN on the P side, VREFP on the N side),
+* which puts the threshold at x = D exactly instead of 1024 D / 1023.
+XCD TOP BOTD cap_cmim w=1.15u l=1.15u
+XMSD BOTD BOOT VIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDN BOTD SB VDUM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDP BOTD SBUF VDUM VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+CwBOTD BOTD VSS 1f
+
+* wire estimates: top-plate bus over the array, boosted gate line, sample lines
+CwTOP TOP VSS 40f
+CwBOOT BOOT VSS 15f
+CwSB SB VSS 10f
+CwSBUF SBUF VSS 10f
+.ends kite_cdac

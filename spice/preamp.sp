@@ -1,0 +1,36 @@
+* kite_preamp
+.subckt kite_preamp VDD VSS ITAIL SPEED INP INN OUTP OUTN
+
+* SPEED INPUT INVERTER
+XMspn speedb SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMspp speedb SPEED VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TAIL MIRROR
+* Long units hold the 1:6 ratio against the Vds step in weak inversion at SPEED low, and wide ones keep Vdsat near 0.1 V so the tail holds at a 0.55 V input common mode
+XMdiode ITAIL ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail1 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail2 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail3 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail4 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail5 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMtail6 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* INPUT PAIR
+* 20 um2 a device for about 1.2 mV offset sigma, wide for gm/Id near weak inversion
+XMinp OUTN INP tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMinn OUTP INN tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* LOADS
+* R for 1 MS/s, plus 7R shorted by a PMOS at SPEED high so the drop holds at one eighth of the tail
+Xrloadp OUTP midp VSS rhigh w=1u l=19u
+Xrloadn OUTN midn VSS rhigh w=1u l=19u
+Xrslowp midp VDD VSS rhigh w=1u l=18u b=6
+Xrslown midn VDD VSS rhigh w=1u l=18u b=6
+XMfastp midp speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRE ESTIMATES
+Cwoutp OUTP VSS 4f
+Cwoutn OUTN VSS 4f
+Cwtail tail VSS 3f
+.ends kite_preamp

@@ -1,0 +1,296 @@
+// Self-checking testbench of kite_sar against the fitter's table, with a behavioural comparator.
+`timescale 1ns/1ps
+
+module tb_kite_sar;
+  localparam real PERIOD = 62.5;  // 16 MHz
+
+  logic       CLK = 1'b0;
+  logic       PD = 1'b1;
+  logic       COMP;
+  logic [7:0] CODE;
+  logic       DONE, SAMPLE, SAMPLE_T, WAKE;
+  logic [9:0] DP, DN;
+
+  kite_sar dut (.*);
+
+  always #(PERIOD / 2) CLK = !CLK;
+
+  // SCORE
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= 20) $display("FAIL at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // Icarus 13 can misreport $isunknown on a concatenation, so an XOR reduction is used.
+  function automatic bit known(input logic [63:0] value);
+    return (^value) !== 1'bx;
+  endfunction
+
+  // COMPARATOR
+  // Answers on every falling edge from the DAC code present at that edge. The X test
+  // overrides it for one decision.
+  real  level = 0.0;
+  bit   comp_override = 1'b1;
+  logic comp_forced = 1'bx;
+
+  always @(negedge CLK) begin
+    if (comp_override) COMP <= #1 comp_forced;
+    else               COMP <= #1 (level >= real'(DP));
+  end
+
+  // PROTOCOL MONITOR
+  // phase is the conversion cycle, counted from the edge where SAMPLE_T falls (edge 6).
+  int         phase = -1;
+  bit         monitor_on = 1'b0;
+  bit         x_window = 1'b0;
+  logic       sample_t_before = 1'b1;
+  logic [7:0] code_before;
+  logic [9:0] dp_before;
+  int         track_clocks = 0;
+  int         trial_count = 0;
+  logic [9:0] trials [1:8];
+  int         first_trial = 322;
+
+  always @(posedge CLK) begin
+    #1;
+    if (PD) begin
+      phase = -1;
+      sample_t_before = SAMPLE_T;
+      code_before = CODE;
+      dp_before = DP;
+    end else if (monitor_on) begin
+      if (!x_window) begin
+        check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DP, DN}), "outputs known");
+        check(DN == 10'd1023 - DP, "DN is 1023 - DP");
+      end
+
+      if (sample_t_before && !SAMPLE_T) begin
+        if (phase >= 0) check(track_clocks == 6, $sformatf("SAMPLE_T high %0d clocks", track_clocks));
+        phase = 6;
+      end else if (phase >= 0) begin
+        phase = (phase + 1) % 16;
+      end
+
+      if (SAMPLE_T) track_clocks++;
+      else          track_clocks = 0;
+
+      if (phase >= 0) begin
+        check(SAMPLE_T == (phase < 6), $sformatf("SAMPLE_T in cycle %0d", phase));
+        check(DONE == (phase == 15), $sformatf("DONE in cycle %0d", phase));
+        if (phase != 15) check(CODE === code_before, $sformatf("CODE steady in cycle %0d", phase));
+        if (phase <= 7) check(DP === dp_before, $sformatf("DP steady in cycle %0d", phase));
+        if (phase >= 8 && phase <= 14) begin
+          trials[phase - 6] = DP;
+          trial_count++;
+        end
+      end
+
+      sample_t_before = SAMPLE_T;
+      code_before = CODE;
+      dp_before = DP;
+    end
+  end
+
+  always @(negedge CLK) begin
+    #1;
+    if (!PD && monitor_on && phase >= 0) begin
+      check(SAMPLE == (phase < 6), $sformatf("SAMPLE after falling edge %0d", phase));
+      if (phase == 6) begin
+        check(DP == 10'(first_trial), $sformatf("trial 1 is %0d", DP));
+        trials[1] = DP;
+      end
+    end
+  end
+
+  // RISING EDGES
+  task automatic clocks(input int count);
+    repeat (count) @(posedge CLK);
+  endtask
+
+  // ONE CONVERSION
+  // Called in cycle 15, just after DONE rises, so the next conversion sees the new level.
+  task automatic convert(input real x, output logic [7:0] code);
+    level = x;
+    @(posedge DONE);
+    #1 code = CODE;
+  endtask
+
+  // LEVELS FROM THE FITTER
+  int   levels_quarter [$];
+  int   levels_code [$];
+
+  task automatic read_levels(input string path);
+    int file, quarter, code;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("FAIL: cannot open levels file %s", path);
+      failed++;
+      return;
+    end
+    while ($fscanf(file, "%d %d\n", quarter, code) == 2) begin
+      levels_quarter.push_back(quarter);
+      levels_code.push_back(code);
+    end
+    $fclose(file);
+    if (levels_quarter.size() < 512) begin
+      $display("FAIL: %0d levels in %s", levels_quarter.size(), path);
+      failed++;
+    end
+  endtask
+
+  // X ON THE COMPARATOR
+  // COMP is X at rising edge 8. Only the comparator flop may take it, and each way it resolves
+  // must leave DP on one of the two registered candidates.
+  task automatic x_decision(input bit resolved, input logic [7:0] expected);
+    logic [7:0] code;
+    logic [9:0] high, low, known_mask;
+
+    @(posedge DONE);
+    level = 322.0;
+    wait (phase == 6);
+    @(posedge CLK);                         // rising edge 7
+    #2;
+    comp_override = 1'b1;                   // decision 1 at falling edge 7
+    comp_forced = 1'bx;
+    x_window = 1'b1;
+    @(posedge CLK);                         // rising edge 8
+    #2;
+    high = dut.trial_high;
+    low = dut.trial_low;
+    known_mask = ~(high ^ low);
+    check(!known(dut.decision), "comparator flop holds X");
+    check(known({dut.prefix, dut.pending, high, low, dut.cycle, CODE}), "no other state takes X");
+    check(known(DP & known_mask) && ((DP & known_mask) == (high & known_mask)),
+          "DP bits shared by both candidates are known");
+    check(high != low, "candidates differ");
+
+    force dut.decision = 1'b0;
+    #0.1 check(DP === low, "resolved to 0 gives the low candidate");
+    force dut.decision = 1'b1;
+    #0.1 check(DP === high, "resolved to 1 gives the high candidate");
+    if (resolved) force dut.decision = 1'b1;
+    else          force dut.decision = 1'b0;
+    #0.1 release dut.decision;
+    comp_override = 1'b0;
+    x_window = 1'b0;
+
+    @(posedge DONE);
+    #1 code = CODE;
+    check(code === expected, $sformatf("X resolved to %0d gives code %0d, expected %0d", resolved, code, expected));
+  endtask
+
+  // SEQUENCE
+  string levels_path;
+  bit full_scale_only;  // for a table whose last code rounds past 1023
+  realtime release_time, wake_fall_time, sample_t_fall_time;
+  int edges_to_sample;
+
+  initial begin
+    logic [7:0] code;
+    logic [33:0] outputs;
+    int unknown_bits;
+
+    if (!$value$plusargs("levels=%s", levels_path)) levels_path = "levels.txt";
+    if (!$value$plusargs("first_trial=%d", first_trial)) first_trial = 322;
+    full_scale_only = $test$plusargs("full_scale_only");
+    read_levels(levels_path);
+
+    // Reset with the comparator unknown
+    COMP = 1'bx;
+    #(3.3 * PERIOD);
+    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DP, DN};
+    unknown_bits = 0;
+    for (int i = 0; i < 34; i++) unknown_bits += !known(outputs[i]);
+    $display("reset_unknowns = %0d", unknown_bits);
+    check(unknown_bits == 0, "outputs known in reset");
+    check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE, "reset values");
+    check(DN == 10'd1023 - DP, "DN is 1023 - DP in reset");
+
+    // Release between edges
+    comp_override = 1'b0;
+    level = 500.0;
+    #(0.17 * PERIOD);
+    PD = 1'b0;
+    release_time = $realtime;
+    monitor_on = 1'b1;
+    #0.5 check(WAKE === 1'b1, "WAKE rises at release");
+
+    edges_to_sample = 0;
+    while (SAMPLE_T) begin
+      @(posedge CLK);
+      edges_to_sample++;
+      #1;
+      if (!WAKE && wake_fall_time == 0) wake_fall_time = $realtime;
+    end
+    sample_t_fall_time = $realtime;
+    $display("edges_to_sampling = %0d", edges_to_sample);
+    check(edges_to_sample <= 9, $sformatf("first conversion starts within three clocks (%0d edges to sampling)", edges_to_sample));
+    check(wake_fall_time > 0 && (sample_t_fall_time - wake_fall_time) > 1.9 * PERIOD
+          && (sample_t_fall_time - wake_fall_time) < 2.1 * PERIOD, "WAKE falls at cycle 4 of the first conversion");
+
+    @(posedge DONE);
+    #1 check(CODE == 8'(count_below(500.0)), $sformatf("first code %0d", CODE));
+
+    // Sweep over every code
+    for (int i = 0; i < levels_quarter.size() && !full_scale_only; i++) begin
+      convert(levels_quarter[i] / 4.0, code);
+      check(code === 8'(levels_code[i]),
+            $sformatf("level %0.2f gives %0d, table %0d", levels_quarter[i] / 4.0, code, levels_code[i]));
+      check(!WAKE, "WAKE low after the first conversion");
+    end
+
+    // Full scale drives the last segment to its end
+    convert(1023.5, code);
+    check(code === 8'd255, $sformatf("level 1023.5 gives %0d", code));
+    for (int t = 2; t <= 8; t++)
+      check(trials[t] >= trials[t - 1], $sformatf("trial %0d (%0d) below trial %0d (%0d)", t, trials[t], t - 1, trials[t - 1]));
+    check(trials[8] == 10'd1023, $sformatf("last trial %0d", trials[8]));
+
+    // Late decision
+    if (!full_scale_only) begin
+      x_decision(1'b1, 8'd128);
+      x_decision(1'b0, 8'd127);
+    end
+
+    // Power-down in the middle of a conversion, then a second wake
+    wait (phase == 10);
+    #7 PD = 1'b1;
+    #1 check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE && known({DP, DN}),
+             "power-down resets every output at once");
+    monitor_on = 1'b0;
+    clocks(4);
+    level = 100.0;
+    #13 PD = 1'b0;
+    monitor_on = 1'b1;
+    #0.5 check(WAKE === 1'b1, "WAKE rises at the second release");
+    @(posedge DONE);
+    #1 check(CODE == 8'(count_below(100.0)), $sformatf("code after second wake %0d", CODE));
+    check(!WAKE, "WAKE low at the end of the first conversion");
+
+    check(trial_count > 0, "trials recorded");
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed > 0) $fatal(1, "kite_sar testbench failed");
+    $finish;
+  end
+
+  function automatic int count_below(input real x);
+    int count = 0;
+    for (int i = 0; i < levels_quarter.size(); i++)
+      if (levels_quarter[i] <= x * 4 && levels_code[i] > count) count = levels_code[i];
+    return count;
+  endfunction
+
+  initial begin
+    #(40000 * PERIOD);
+    $display("FAIL: timeout");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "kite_sar testbench timed out");
+  end
+endmodule

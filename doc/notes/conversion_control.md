@@ -1,0 +1,78 @@
+# Conversion control
+
+kite_sar searches the 8-bit output code rather than the DAC word. Every trial code c is turned into its threshold round(offset + m · step) from the table package, and that threshold goes to the DAC as DP = D and DN = 1023 − D. The first four decisions find the segment (the code's upper nibble), the last four find m. The package kite_table_pkg is written by the fitter (`make table`) and holds the segment start codes, offsets and steps in 1/64 LSB as constant functions. The RTL refuses at elaboration any table that is not 16 segments of 16 codes. With the fitter's defaults no other shape can pass, because 16 segments of at most 16 codes must cover all 256 codes.
+
+## Sequence
+
+Cycle n starts at rising edge n. A conversion is 16 cycles, back to back.
+
+| edge | event |
+|---|---|
+| rising 0 | SAMPLE and SAMPLE_T rise (track) |
+| rising 6 | SAMPLE_T falls |
+| falling 6 | SAMPLE falls, DAC already at trial 1 (code 128, D = 322) |
+| rising 8 to 14 | comparator flop takes decisions 1 to 7, DP moves to trials 2 to 8 |
+| rising 15 | CODE loads, DONE high for one cycle, DP parks at trial 1 |
+
+DP holds trial 1 from rising edge 15 through the next track phase, so it is steady while SAMPLE is high and does not move when SAMPLE falls.
+
+After PD falls, a two-flop synchroniser releases the sequencer at the second rising edge, which starts cycle 0 of the first conversion. SAMPLE_T then falls at the eighth rising edge after release and the first DONE rises at the seventeenth. WAKE is high from PD release until rising edge 4 of the first conversion.
+
+## Registers
+
+| register | width | edge | use |
+|---|---|---|---|
+| sync | 2 | rising | PD release synchroniser |
+| decision | 1 | rising | the comparator flop, D = COMP |
+| cycle | 4 | rising | conversion cycle |
+| prefix | 8 | rising | code bits already decided |
+| pending | 8 | rising | code bit of the decision held in `decision` |
+| trial_high, trial_low | 10 each | rising | next trial for a decision of 1 and of 0 |
+| CODE, DONE, SAMPLE_T, woken | 8, 1, 1, 1 | rising | outputs and WAKE state |
+| sample_hold | 1 | falling | SAMPLE_T delayed half a clock |
+
+Every register is reset asynchronously by PD. DP is `decision ? trial_high : trial_low`, so a late COMP can only pick one of two registered words. The candidates for the next trial are computed from `prefix` and the previous decision, which gives the adder and table look-up a full clock.
+
+Points that differ from a plain reading of the plan:
+- The code LSB register also takes COMP at rising edge 15, because CODE must load on that edge and the comparator flop holds decision 8 only from that edge on. COMP therefore drives two flop inputs. A late decision there changes only the LSB.
+- WAKE is `!PD && !woken`, a gate on the PD input, so that it rises with the release rather than one clock later. The flow's constraints must treat PD to WAKE as an asynchronous path.
+- SAMPLE is the OR of SAMPLE_T and sample_hold. The two never switch on the same edge.
+- The threshold adder saturates at 1023. The specification's last code rounds to 1023 without it (1023.42 before rounding), so only the over-range test table reaches the clamp.
+
+## Testbench
+
+tests/rtl/tb_kite_sar.sv drives kite_sar with a comparator that answers `x >= DP` on every falling edge. The levels and expected codes come from the fitter (`python3 -m kite.fitter --levels FILE`): 0, every threshold, half an LSB below every threshold, the midpoint between neighbouring thresholds, and 1023.5. A monitor checks on every edge that the outputs are known, DN = 1023 − DP, SAMPLE_T and SAMPLE follow the table above, DONE is high only in cycle 15, CODE moves only at DONE, and DP is steady from cycle 0 to 7. The bench also covers:
+- reset with COMP unknown (every output known, reset values),
+- PD release between edges (WAKE at release, start within three clocks, WAKE falling at cycle 4),
+- full scale (trials never decrease, last trial 1023, code 255),
+- COMP driven to X for decision 1 at x = 322 (only the comparator flop holds X, DP bits shared by both candidates are known, each resolution gives exactly one candidate and then code 128 or 127),
+- PD asserted in cycle 10 and a second release.
+
+tests/test_rtl.py compiles and runs it under Icarus, once more with an over-range table (segment 15 step of 470/64, which ends at 1031 before the clamp), and against four mutated copies of the RTL (no clamp, rounding constant 31, COMP straight into the DAC multiplexer, DONE two cycles long), each of which must fail. A missing iverilog fails the tests.
+
+Results of the last run (`python3 -m pytest -q tests/test_fitter.py tests/test_rtl.py`): 32 passed, 8 of them in tests/test_rtl.py. The bench on the committed RTL printed `80604 passed, 0 failed` and `reset_unknowns = 0`.
+
+## Co-simulation
+
+rtl/kite_sar_cosim.sv wraps kite_sar with one 3-bit input and one 32-bit output vector for d_cosim. It delays every output by 2 ns as a transport delay, standing for the clock-to-output time of the placed logic at the slow corner. benches/include/kite_logic.inc holds the subcircuit kite_logic with adc_bridges at 0.6 V, the d_cosim instance and dac_bridges from 0 V to vdd with 100 ps edges. `make rtl` builds build/rtl/kite_sar_cosim.vvp.
+
+A plain ngspice run of build/dev_logic/logic.sp (16 MHz clock, PD released at 100 ns, COMP tied high, the include's $ROOT replaced by the checkout path) printed:
+
+| figure | value |
+|---|---|
+| DP in reset | 322 |
+| WAKE at 50, 300, 500 ns | 0, 1.2, 0 V |
+| SAMPLE_T fall | 565.7 ns |
+| SAMPLE fall | 597.0 ns |
+| DP at 650, 720, 780, 845 ns | 322, 628, 817, 921 |
+| DP and DN at 1100 ns | 1023, 0 |
+| DONE rise | 1128.2 ns |
+| CODE at 1200 ns | 255 |
+
+The RTL was also read and synthesised by Yosys (`read_slang`, then generic `synth`) with no errors or warnings from the reader, giving 770 generic cells of which 55 are flops. No timing or flow run was made.
+
+## Problems met
+
+- Icarus 13 rejects unpacked and packed array parameters ("sorry: ... array parameters are not supported yet"), seen on the first compile of the package. The package now holds the table as functions with case statements, which Icarus and Yosys both accept.
+- Icarus accepts only a single string in an elaboration-time `$error`. The table check in kite_sar used a formatted message and failed with "sorry: Elaboration tasks currently only support a single string argument". The messages are now plain strings. A package with segment 1 starting at code 17 then stopped both Icarus and Yosys with the message.
+- Icarus 13 returned a wrong value for `!$isunknown({a, b})` on a known concatenation, so the X test failed on fully known state. A small module with two known vectors showed it. The bench now tests for unknowns with an XOR reduction (`^value !== 1'bx`).
