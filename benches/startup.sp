@@ -17,11 +17,11 @@ Vwake wake_s 0 pwl(0 0 10u 0 10.00015u {vdd} 10.6u {vdd} 10.60015u 0)
 Rwake wake_s wake 300
 
 * DEVICE UNDER TEST
-* ITAIL feeds a stand-in for the preamp input diode through an ammeter, and
-* VCMT carries both arrays' top plates (4.6 pF).
+* ITAIL feeds an NMOS diode of the preamp's input size through an ammeter,
+* and VCMT carries both arrays' top plates (4.6 pF).
 Xdut vdd 0 vrefp vrefn pd speed wake itail vcmt kite_bias
 Vitail itail itail_d 0
-Xdiode itail_d itail_d 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdiode itail_d itail_d 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xtop vcmt 0 cap_cmim w=55u l=55.5u
 
 * FORCED-RUNNING COPY
@@ -35,7 +35,7 @@ Vrefnf vrefnf_s 0 {vrefn}
 Rrefnf vrefnf_s vrefnf 50
 Xforced vddf 0 vrefpf vrefnf 0 vddf 0 itailf vcmtf kite_bias
 Vitailf itailf itailf_d 0
-Xdiodef itailf_d itailf_d 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdiodef itailf_d itailf_d 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xtopf vcmtf 0 cap_cmim w=55u l=55.5u
 .ic v(xforced.n)=0.35 v(xforced.p)={vdd-0.5}
 
@@ -46,6 +46,7 @@ save i(vitail) i(vitailf) v(vcmt)
 run
 
 * FINAL AND DESIGN CURRENTS
+* The core current is read through its mirror, ITAIL at SPEED high.
 meas tran i_up find i(vitail) at=4.99u
 meas tran i_rel find i(vitail) at=14u
 meas tran i_design find i(vitailf) at=14u
@@ -53,7 +54,7 @@ meas tran v_cmt_end find v(vcmt) at=14u
 
 * SETTLING
 * The last sample outside the 5% band after each event gives the settling
-* time; a run that never leaves the band counts as zero.
+* time. A run that never leaves the band counts as zero.
 let t = time
 let itail = i(vitail)
 let out_up = (abs(itail - i_up) gt 0.05 * abs(i_up)) * (t ge 1.1u) * (t le 4.99u)
@@ -80,7 +81,7 @@ end
 
 * REPORT
 * Both final currents must lie within 0.7 to 1.3 times the design current,
-* and the design current must exceed 1 uA (3.2 to 9.7 uA over the corners).
+* and the design current must exceed 1 uA (3.3 to 9.9 uA over the corners).
 * A core stuck at zero current also settles at once, so outside that window
 * the settling figures are withheld and the rows fail.
 let bias_final_ua = abs(i_rel) * 1e6

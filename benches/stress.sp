@@ -7,7 +7,7 @@ Rrefp vrefp_s vrefp 50
 Vrefn vrefn_s 0 {vrefn}
 Rrefn vrefn_s vrefn 50
 Xbias vdd 0 vrefp vrefn 0 vdd 0 itail vcmt kite_bias
-Xdiode itail itail 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdiode itail itail 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * CLOCKING AT 16 MHZ
 * Track from 0.1 us for six clocks. SAMPLE_T falls at 0.475 us, SAMPLE half
@@ -28,7 +28,7 @@ Xs1 vdd 0 vin1 vcmt sample sample_t top1 boot1 kite_sampler
 Xs2 vdd 0 vin2 vcmt sample sample_t top2 boot2 kite_sampler
 
 * ARRAY STAND-INS
-* BOOT drives 11 switches of the array's sizes (25 um in all) onto 2.2 pF of
+* BOOT drives 11 switches (25 um in all, L = 0.13 um) onto 2.2 pF of
 * bottom plates. In hold a bench device pulls the bottom plates to 0 V, so the
 * next track phase starts with a full-scale step. The top-plate array swings
 * its bottom side by +/-0.57 V in hold, which takes TOP to 0.22 V and 1.36 V.
@@ -80,14 +80,14 @@ run
 let t = time
 
 * TERMINAL STRESS
-* Every MOS of both samplers is covered:
+* Every MOS of both samplers is covered (instances X...):
 * i1n i1p i2n i2p i3n i3p i4n i4p d1n d1p d2n d2p h1a h1b h1c h1d d3n d3p
 * d4n d4p h2a h2b h2c h2d p1a p1b p1c p1d p2a p2b p2c p2d bin bbot bch btop
 * bzd bzn bzu bpr bpd tin tbot tch ttop tzd tzn tzu tpr tpd sw
 * stress_v takes every pair of gate, drain and source, and each PMOS n-well
-* against all three. The NMOS bodies sit on the substrate at 0 V, so a gate at
-* VIN + VDD is 2.2 V from its body while the channel under it sits at VIN;
-* those pairs are printed apart as stress_substrate_v.
+* against all three. The NMOS bodies sit on the common p-substrate at 0 V, so
+* a gate at VIN + VDD is 2.1 V from its body while the channel under it sits
+* at VIN. Those pairs are printed apart as stress_substrate_v.
 define larger(xa, xb) (xa + xb + abs(xa - xb)) / 2
 define trio(xa, xb, xc) vecmax(larger(larger(abs(xa - xb), abs(xb - xc)), abs(xa - xc)))
 define quad(xa, xb, xc, xw) larger(larger(trio(xa, xb, xc), trio(xw, xa, xc)), vecmax(abs(xw - xb)))
@@ -264,8 +264,12 @@ let settle_error_mv = (1.0 - bot_v) * 1e3
 let out_band = (abs(1.0 - v(bot2)) gt 0.78m) * (t ge 2.1u) * (t le 2.475u)
 let settle_ns = (vecmax(out_band * t) - 2.1u) * 1e9
 
+* BOOT must be low before the array's drivers take the bottom plates
+meas tran boot_off trig v(sample) val=0.5 fall=3 targ v(boot2) val=0.2 fall=3
+let boot_off_ns = boot_off * 1e9
+
 print stress_v stress_substrate_v
-print boot_drive_v top_drive_v top_error_mv settle_ns settle_error_mv
+print boot_drive_v top_drive_v top_error_mv settle_ns settle_error_mv boot_off_ns
 .endc
 
 .end

@@ -1,5 +1,3 @@
-* kite_analog: bias, samplers, arrays and comparator of the kite converter
-
 .subckt kite_analog VDD VSS VREFP VREFN VINP VINN CLK PD SPEED WAKE SAMPLE SAMPLE_T
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 COMP
 

@@ -1,6 +1,7 @@
 .subckt kite_bias vdd vss vrefp vrefn pd speed wake itail vcmt
 
 * LOGIC INPUTS
+* minimum-size inverters and gates
 Xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xpdin pdi pdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -10,7 +11,7 @@ Xspp spb speed vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 Xwkn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xwkp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* stiff path enable = WAKE and not PD
+* stiff divider enable, WAKE and not PD
 Xsta stiff wakeb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstb stiff pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstc stm wakeb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,10 +20,10 @@ Xsbn stiffb stiff vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 Xsbp stiffb stiff vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BETA MULTIPLIER CORE
-Xm1 n n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xm2 p n src vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; K = 8
-Xrcore src foot vss rhigh w=1u l=23u b=1
-Xm3 p p vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+Xm1 n n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long for low VDD sensitivity
+Xm2 p n src vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; K = 8, moderate inversion at 2 uA
+Xrcore src foot vss rhigh w=1u l=23u b=1 ; 67 kOhm sets 2 uA a branch at typical
+Xm3 p p vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; 3.2 um carries 2 uA, the tail unit
 Xm4 n p vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
 Cwp p vss 5f ; wire estimate
 Cwn n vss 3f ; wire estimate
@@ -30,32 +31,34 @@ Cwn n vss 3f ; wire estimate
 * power-down clamps
 * The long M2 leaks about 0.2 uA at fast_hot with its drain at VDD, so its
 * branch and the kick device return through a footer that opens in power-down.
-Xfoot foot pdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfoot foot pdb vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; under 1 mV drop
 Xoffp p pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xoffn n pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START-UP
 * X is cleared in power-down and charged by a copy of the core current, so the
 * kick device only conducts until the core runs and then draws no current.
-Xsus x p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsus x p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.6 uA copy, X rises within about 50 ns
 Xsur x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xcsu x vss cap_cmim w=4u l=4u
+Xcsu x vss cap_cmim w=4u l=4u ; holds X low through the supply ramp
 Xnra kick x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xnrb kick pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xnrc nrm x vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnrd kick pdi nrm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xkick p kick foot vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xkick p kick foot vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the start-up surge
 
 * PREAMP TAIL
-Xit1 itail p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xit7 itf p vdd vdd sg13_lv_pmos w=7u l=2u as=2.38p ad=2.38p ps=14.68u pd=14.68u
-Xitsw itail spb itf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.625 uA at SPEED low, 5 uA at SPEED high, from the core's 2 uA branch
+Xit1 itail p vdd vdd sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; trimmed in simulation for 8:1
+Xit7 itf p vdd vdd sg13_lv_pmos w=7.4u l=2u as=2.516p ad=2.516p ps=15.48u pd=15.48u ; 4.375 uA
+Xitsw itail spb itf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a few mV drop
 Cwit itail vss 20f ; wire estimate to the preamp
 
 * VCMT DIVIDER
-* Five equal units put VCMT at one fifth of the reference span below VREFP.
-Xdvp dv0 pdi vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrd0 dv0 vcmt vss rhigh w=0.5u l=17u b=3
+* Five equal units put VCMT one fifth of the reference span below VREFP.
+* The divider draws 0.7 uA from the references and is open in power-down.
+Xdvp dv0 pdi vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a few kOhm against 1 MOhm
+Xrd0 dv0 vcmt vss rhigh w=0.5u l=17u b=3 ; 207 kOhm unit
 Xrd1 vcmt dv1 vss rhigh w=0.5u l=17u b=3
 Xrd2 dv1 dv2 vss rhigh w=0.5u l=17u b=3
 Xrd3 dv2 dv3 vss rhigh w=0.5u l=17u b=3
@@ -63,16 +66,20 @@ Xrd4 dv3 dv4 vss rhigh w=0.5u l=17u b=3
 Xdvn dv4 pdb vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * stiff divider while waking
-Xdsp ds0 stiffb vrefp vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Units of 5 kOhm give a 4 kOhm source, so VCMT with both arrays and the
+* decoupling cap (7 pF) settles in about 0.2 us. Rs0 is shortened to offset
+* the PMOS switch, so that VCMT moves little when WAKE falls.
+Xdsp ds0 stiffb vrefp vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; about 200 Ohm at 0.95 V
 Xrs0 ds0 vcmt vss rhigh w=1u l=3.25u
 Xrs1 vcmt ds1 vss rhigh w=1u l=3.4u
 Xrs2 ds1 ds2 vss rhigh w=1u l=3.4u
 Xrs3 ds2 ds3 vss rhigh w=1u l=3.4u
 Xrs4 ds3 ds4 vss rhigh w=1u l=3.4u
-Xdsn ds4 stiff vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xdsn ds4 stiff vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 200 Ohm at 0.15 V
 
+* VCMT is grounded in power-down
 Xvclr vcmt pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xcdec vcmt vss cap_cmim w=36u l=36u
+Xcdec vcmt vss cap_cmim w=36u l=36u ; 2 pF takes the top plates' kickback
 Cwvc vcmt vss 50f ; wire estimate to both arrays
 
 .ends kite_bias

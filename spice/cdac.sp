@@ -1,5 +1,3 @@
-* kite_cdac: one side of the binary cap_cmim array with bottom-plate switches
-
 * ONE BIT
 * units: 1.15 um cap_cmim units in the bit; wsw, wp, wn: sampling switch and driver widths
 .subckt kite_cdac_bit VDD VSS VIN BOOT TOP RAILP RAILN D units=1 wsw=0.3u wp=0.5u wn=0.3u cbot=1f

@@ -6,14 +6,15 @@ XMspn speedb SPEED VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XMspp speedb SPEED VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL MIRROR
-* Long units hold the 1:6 ratio against the Vds step in weak inversion at SPEED low, and wide ones keep Vdsat near 0.1 V so the tail holds at a 0.55 V input common mode
-XMdiode ITAIL ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail1 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail2 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail3 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail4 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail5 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMtail6 tail ITAIL VSS VSS sg13_lv_nmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Narrow long units run the diode near 0.45 V so its Vds is close to the tail's, because the
+* devices have a large output conductance in weak inversion that skews the 1:6 ratio at SPEED low
+XMdiode ITAIL ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail1 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail2 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail3 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail4 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail5 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtail6 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT PAIR
 * 20 um2 a device for about 1.2 mV offset sigma, wide for gm/Id near weak inversion

@@ -14,16 +14,18 @@ Xi4p t tb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The bootstrap capacitor's bottom plate stays grounded for about 1 ns after
 * track starts, until BOOT has been charged from VDD. Released at once, the
 * floating capacitor would carry it to -0.5 V while charging BOOT.
-Xd1n sdb s vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow for the delay
-Xd1p sdb s vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xd1n sdb s vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow for the delay
+Xd1p sdb s vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcd1 sdb vss cap_cmim w=4u l=4u ; also swamps the coupling through the long gate
 Xd2n sd sdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xd2p sd sdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xh1a bhold s vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xh1b bhold sd vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xh1c bhold s hm1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xh1d hm1 sd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xd3n tdb t vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xd3p tdb t vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xd3n tdb t vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xd3p tdb t vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xcd2 tdb vss cap_cmim w=4u l=4u
 Xd4n td tdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xd4p td tdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xh2a thold t vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -44,25 +46,24 @@ Xp2c tpull t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 Xp2d tpull td vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * INPUT BOOTSTRAP
-* BOOT drives the 11 bottom-plate switches of the array, about 40 fF with wire.
+* BOOT drives the gates of the array's 11 bottom-plate switches, about 40 fF.
 * The charge PMOS keeps its n-well on the boosted plate, and BOOT is pulled
 * down through a device gated at VDD, so no terminal pair sees VIN + VDD.
-Xcb bcbp bcbn cap_cmim w=18u l=18u ; 0.49 pF, BOOT reaches about VIN + 0.9 VDD
-Xbin vin boot bcbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xbbot bcbn bhold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xbch bcbp boot vdd bcbp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xcb bcbp bcbn cap_cmim w=18u l=18u ; 0.49 pF, BOOT reaches about VIN + 0.85 VDD
+Xbin vin boot bcbn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; lifts the plate in about 1 ns
+Xbbot bcbn bhold vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outruns the input device
+Xbch bcbp boot vdd bcbp sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in hold within 10 ns
 Xbtop boot bz bcbp bcbp sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; charges BOOT in under 1 ns
 Xbzd bz s bcbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbzn bz boot bcbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbzu bz s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbpr boot vdd bbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbpr boot vdd bbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; BOOT low 2 ns after SAMPLE at typical
 Xbpd bbp bpull vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Cwboot boot vss 10f ; wire estimate to the array
 
 * TOP-PLATE SWITCH
-* The same bootstrap on VCMT gives the switch VDD of gate drive, which
-* passes 0.79 V at 1.08 V.
-Xct tcbp tcbn cap_cmim w=8u l=8u ; 0.1 pF against about 12 fF of gate
+* The same bootstrap on VCMT gives the switch about 0.85 VDD of gate drive,
+* enough to pass 0.79 V at 1.08 V.
+Xct tcbp tcbn cap_cmim w=8u l=8u ; 0.1 pF against about 10 fF of gate and wire
 Xtin vcmt gt tcbn vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, it conducts while the bottom plate is held
 Xtbot tcbn thold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtch tcbp gt vdd tcbp sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -72,7 +73,7 @@ Xtzn tz gt tcbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 Xtzu tz t vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtpr gt vdd tbp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtpd tbp tpull vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xsw top gt vcmt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm, 7 ns into 2.2 pF
+Xsw top gt vcmt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm, 7 ns into 2.2 pF, 12 pA off
 Cwgt gt vss 2f ; wire estimate
 
 .ends kite_sampler

@@ -1,0 +1,89 @@
+kite comparator offset by bisection
+* The offset is the differential input INP - INN at which COMP flips. It is positive when INP must
+* exceed INN for COMP to go high.
+.param speed=1
+.param vdiff=0
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Vspeed speeds 0 {speed*vdd}
+Rspeed speeds spd 300
+Vpd pds 0 0
+Rpd pds pd 300
+Itail vdd itail {0.625u + speed*4.375u}
+Rtail vdd itail 100meg
+
+* CLOCK
+* 16 MHz, starting high so that every run opens with a reset
+Vclk clks 0 PULSE({vdd} 0 31.25n 100p 100p 31.15n 62.5n)
+Rclk clks clk 300
+
+* INPUTS
+Vinp inps 0 {0.79 + vdiff/2}
+Vinn inns 0 {0.79 - vdiff/2}
+Rinp inps inp 1k
+Rinn inns inn 1k
+Ctopp inp 0 2.2p
+Ctopn inn 0 2.2p
+
+Xdut vdd 0 itail spd pd clk inp inn comp kite_comparator
+XMn compb comp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp compb comp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Cwire comp 0 5f
+
+.save v(comp) v(vdd)
+
+.control
+* BRACKET
+* Two decisions a step, COMP read at the end of the second evaluation. Search state is kept in
+* shell variables because vectors go with the plots destroyed after each step.
+alterparam vdiff = -20m
+reset
+tran 0.2n 124n
+let n = length(v(comp)) - 1
+let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
+set low_ok = 1
+if flipped
+  set low_ok = 0
+end
+destroy all
+alterparam vdiff = 20m
+reset
+tran 0.2n 124n
+let n = length(v(comp)) - 1
+let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
+set high_ok = 0
+if flipped
+  set high_ok = 1
+end
+destroy all
+
+* BISECTION
+set lo = -0.02
+set hi = 0.02
+repeat 12
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alterparam vdiff = $mid
+  reset
+  tran 0.2n 124n
+  let n = length(v(comp)) - 1
+  let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
+  if flipped
+    set hi = "$mid"
+  else
+    set lo = "$mid"
+  end
+  destroy all
+end
+
+* A flip outside the bracket leaves no figure
+let bracketed = $low_ok * $high_ok
+if bracketed
+  let offset_mv = 1000*($lo + $hi)/2
+  print offset_mv
+else
+  echo offset outside the +-20 mV bracket
+end
+.endc
+.end
