@@ -40,6 +40,7 @@ Cwire comp 0 5f
 
 .control
 * PREAMP GAIN
+* DC gain from two operating points in reset, used to put 1 mV at the latch input
 op
 let gain0 = v(xdut.prep) - v(xdut.pren)
 alterparam vlatch=10m
@@ -60,6 +61,5 @@ meas tran recover_fall trig v(clk) val=$&half fall=8 targ v(comp) val=$&half fal
 let latch_ns = 1e9*max(latch_rise, latch_fall)
 let recover_ns = 1e9*max(recover_rise, recover_fall)
 print latch_ns recover_ns
-wrdata /work/main/build/dev_comparator/dec.txt v(clk) v(xdut.clkl) v(xdut.prep) v(xdut.pren) v(xdut.xlatch.outn) v(xdut.xlatch.outp) v(comp) v(inp) v(inn)
 .endc
 .end

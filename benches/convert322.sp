@@ -4,7 +4,7 @@ kite convert322: input 1e-5 LSB either side of x = 322, the first trial threshol
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_edge322.vvp"]
 
 * release 100 ns, warm-up, six bisection steps and two conversions at the edge
-.tran 0.1n 9.4u
+.tran 0.1n 9.4u uic
 .save v(done)
 .control
 run

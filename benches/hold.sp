@@ -79,9 +79,11 @@ XDACN vdd 0 vinn bootn sample topn refp refn refp dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn
 XCOMP vdd 0 itail speed pd clk topn topp comp kite_comparator
 CCOMP comp 0 5f
 
-* from 10 ns into trial 1 to the next trial, 1.5 clocks after it started
-.csparam tstart={ttrial + 10n} tend={ttrial + 1.5*period}
-.tran 0.1n {ttrial + 1.5*period}
+* The trial is held for three trial lengths (1.5 clocks each) and the drift is read over the last
+* one. The preamp input charge settles over the first, slowly at 125 kS/s, and comes back once the
+* search nears balance, so only the drift that remains is leakage.
+.csparam tstart={ttrial + 3*period} tend={ttrial + 4.5*period}
+.tran 0.1n {ttrial + 4.5*period}
 .save v(topp) v(topn)
 .control
 run

@@ -35,11 +35,13 @@ Cwire comp 0 5f
 
 .control
 * BRACKET
-* Two decisions a step, COMP read at the end of the second evaluation. Search state is kept in
-* shell variables because vectors go with the plots destroyed after each step.
+* One reset and one decision a step, COMP read at the end of the evaluation. The step is capped
+* at 0.1 ns because a decision near the metastable point otherwise stopped with "timestep too
+* small". Search state is kept in shell variables because vectors go with the plots destroyed
+* after each step.
 alterparam vdiff = -20m
 reset
-tran 0.2n 124n
+tran 0.2n 62n 0 0.1n
 let n = length(v(comp)) - 1
 let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
 set low_ok = 1
@@ -49,7 +51,7 @@ end
 destroy all
 alterparam vdiff = 20m
 reset
-tran 0.2n 124n
+tran 0.2n 62n 0 0.1n
 let n = length(v(comp)) - 1
 let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
 set high_ok = 0
@@ -66,7 +68,7 @@ repeat 12
   set mid = "$&mid"
   alterparam vdiff = $mid
   reset
-  tran 0.2n 124n
+  tran 0.2n 62n 0 0.1n
   let n = length(v(comp)) - 1
   let flipped = v(comp)[n] gt 0.5*v(vdd)[n]
   if flipped

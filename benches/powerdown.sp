@@ -3,7 +3,7 @@ kite powerdown: supply and reference current with PD held high
 .include $ROOT/benches/include/kite_bench.inc
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_powerdown.vvp"]
 
-.tran 0.1n 3u
+.tran 0.1n 3u uic
 .save i(vdd) i(vrefp) i(vrefn)
 .control
 run

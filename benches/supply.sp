@@ -4,7 +4,7 @@ kite supply: supply and reference current over whole conversions
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_supply.vvp"]
 
 * release 100 ns, averages between the first and third DONE
-.tran 0.1n {100n + 55*period}
+.tran 0.1n {100n + 55*period} uic
 .save v(done) i(vdd) i(vrefp) i(vrefn)
 .control
 run

@@ -7,7 +7,7 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 .ic v(xana.vcmt)=0 v(xana.topp)=0 v(xana.topn)=0
 
 * release 200 ns, two wake conversions, six bisection steps
-.tran 0.1n 9.6u
+.tran 0.1n 9.6u uic
 .save v(done) v(pd) v(sample_t) v(xana.vcmt)
 .control
 run

@@ -25,16 +25,30 @@ CwDB DB VSS 0.5f
 .subckt kite_cdac VDD VSS VIN BOOT SAMPLE TOP VREFP VREFN VDUM D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 
 * sample buffer
-XMSB1P SB SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSB1N SB SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSB2P SBUF SB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSB2N SBUF SB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSBP SB SAMPLE VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSBN SB SAMPLE VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* rail enable delay
+* The rails reconnect about 3 ns after SAMPLE falls, once BOOT is low, so the drivers never meet
+* VIN through a sampling switch that is still on. They still disconnect at once when SAMPLE rises.
+XMD1P SBX SB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD1N SBX SB VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD1 SBX VSS cap_cmim w=3u l=3u
+XMD2P SBD SBX VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMD2N SBD SBX VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCD2 SBD VSS cap_cmim w=3u l=3u
+XMEAP ENB SB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEBP ENB SBD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEAN ENB SB ENX VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMEBN ENX SBD VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENP EN ENB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMENN EN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * REFERENCE RAILS
 * The rails are cut from the references while tracking, so every driver can be a plain inverter
 * and its bottom plate follows VIN through the sampling switch without a crowbar path.
-XMRP RAILP SBUF VREFP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 150 ohm, under the 50 ohm source and bit drivers
-XMRN RAILN SB VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 150 ohm
+XMRP RAILP ENB VREFP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 150 ohm, under the 50 ohm source and bit drivers
+XMRN RAILN EN VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 150 ohm
 CwRAILP RAILP VSS 20f ; wire estimate
 CwRAILN RAILN VSS 20f ; wire estimate
 
@@ -56,13 +70,14 @@ X0 VDD VSS VIN BOOT TOP RAILP RAILN D0 kite_cdac_bit units=1 wsw=0.3u wp=0.5u wn
 * which puts the threshold at x = D exactly instead of 1024 D / 1023.
 XCD TOP BOTD cap_cmim w=1.15u l=1.15u
 XMSD BOTD BOOT VIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDN BOTD SB VDUM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMDP BOTD SBUF VDUM VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDN BOTD EN VDUM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDP BOTD ENB VDUM VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 CwBOTD BOTD VSS 1f
 
-* wire estimates: top-plate bus over the array, boosted gate line, sample lines
+* wire estimates: top-plate bus over the array, boosted gate line, enable lines
 CwTOP TOP VSS 40f
 CwBOOT BOOT VSS 15f
-CwSB SB VSS 10f
-CwSBUF SBUF VSS 10f
+CwSB SB VSS 5f
+CwEN EN VSS 10f
+CwENB ENB VSS 15f
 .ends kite_cdac

@@ -16,6 +16,14 @@ XMtail4 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=
 XMtail5 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtail6 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* LOAD BLEED
+* PMOS sources carry 40 % of each side's current, so the resistors can be larger for gain while their
+* drop leaves the pair saturated at slow_hot with high-sheet rhigh
+XMref pref ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpdiode pref pref VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMbleedp OUTP pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMbleedn OUTN pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
 * INPUT PAIR
 * 20 um2 a device for about 1.2 mV offset sigma, wide for gm/Id near weak inversion
 XMinp OUTN INP tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
@@ -23,10 +31,10 @@ XMinn OUTP INN tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd
 
 * LOADS
 * R for 1 MS/s, plus 7R shorted by a PMOS at SPEED high so the drop holds at one eighth of the tail
-Xrloadp OUTP midp VSS rhigh w=1u l=19u
-Xrloadn OUTN midn VSS rhigh w=1u l=19u
-Xrslowp midp VDD VSS rhigh w=1u l=18u b=6
-Xrslown midn VDD VSS rhigh w=1u l=18u b=6
+Xrloadp OUTP midp VSS rhigh w=1u l=20u
+Xrloadn OUTN midn VSS rhigh w=1u l=20u
+Xrslowp midp VDD VSS rhigh w=1u l=18.8u b=6
+Xrslown midn VDD VSS rhigh w=1u l=18.8u b=6
 XMfastp midp speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

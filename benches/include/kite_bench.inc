@@ -1,5 +1,7 @@
 * Converter harness: supplies, clock, references, level source, control and sequencer.
 * The deck sets period, the co-simulation model kite_bench_model and the transient.
+* Transients start from zero with uic, as at power-on: the bridges give no logic levels to an
+* operating point, and with SAMPLE low the bootstrap plates have no DC path.
 
 .include $ROOT/spice/analog.sp
 
@@ -20,8 +22,8 @@ RSPEED speeds speed 1k
 * One Icarus run holds the conversion control and the sequencer, which sets PD and the input level.
 AIN [comp clk] [dcomp dclk] kite_logic_in
 .model kite_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ABENCH [dcomp dclk] [dpd lvd30 lvd29 lvd28 lvd27 lvd26 lvd25 lvd24 lvd23 lvd22 lvd21 lvd20 lvd19 lvd18 lvd17 lvd16 lvd15 lvd14 lvd13 lvd12 lvd11 lvd10 lvd9 lvd8 lvd7 lvd6 lvd5 lvd4 lvd3 lvd2 lvd1 lvd0
-+ dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dwake dsample_t dsample ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 ddp9 ddp8 ddp7 ddp6 ddp5 ddp4 ddp3 ddp2 ddp1 ddp0] kite_bench_model
+ABENCH [dcomp dclk] [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dwake dsample_t dsample ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 ddp9 ddp8 ddp7 ddp6 ddp5 ddp4 ddp3 ddp2 ddp1 ddp0
++ dpd lvd30 lvd29 lvd28 lvd27 lvd26 lvd25 lvd24 lvd23 lvd22 lvd21 lvd20 lvd19 lvd18 lvd17 lvd16 lvd15 lvd14 lvd13 lvd12 lvd11 lvd10 lvd9 lvd8 lvd7 lvd6 lvd5 lvd4 lvd3 lvd2 lvd1 lvd0] kite_bench_model
 ACTL [ddp9 ddp8 ddp7 ddp6 ddp5 ddp4 ddp3 ddp2 ddp1 ddp0 ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 dsample dsample_t dwake ddone dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 + [dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sample sample_t wake done code7 code6 code5 code4 code3 code2 code1 code0] kite_logic_out
 .model kite_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1e-15

@@ -1,26 +1,26 @@
 // Co-simulation top of the converter benches: the conversion control and the bench sequencer in one Icarus run.
 `timescale 1ns/1ps
 
-// ngspice runs one Icarus simulation a deck, so the sequencer shares it with the control.
+// ngspice runs one Icarus simulation a deck, and d_cosim passes ports of at most 32 bits,
+// so the sequencer shares the run and has an output port of its own.
 module kite_bench_top (
-  input  [1:0]  in,   // COMP, CLK
-  output [63:0] out   // PD, level word, control outputs
+  input  [1:0]  in,         // COMP, CLK
+  output [31:0] control,    // CODE, DONE, WAKE, SAMPLE_T, SAMPLE, DN, DP
+  output [31:0] sequencer   // PD, level word
 );
 
-  wire        pd;
-  wire [30:0] level;
-  wire [31:0] control_out;
+  wire pd;
 
-  kite_sar_cosim control (
+  kite_sar_cosim conversion (
     .in  ({in[1], pd, in[0]}),
-    .out (control_out)
+    .out (control)
   );
 
-  kite_stim sequencer (
-    .in  ({control_out[23], control_out[31:24]}),
-    .out ({pd, level})
+  kite_stim stimulus (
+    .in  ({control[23], control[31:24]}),
+    .out (sequencer)
   );
 
-  assign out = {pd, level, control_out};
+  assign pd = sequencer[31];
 
 endmodule
