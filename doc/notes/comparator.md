@@ -49,11 +49,20 @@ Noise (noise bench, .noise estimate), decision time (comparator_decision bench, 
 | slow_cold | 0.18 | 0.20 | 1.20 | 1.07 |
 | fast_hot | 0.31 | 0.37 | 0.39 | 0.44 |
 
+Offset sigma over 20 fixed-seed samples is 1.48 mV at typical, 1.20 mV at slow_cold and 3.00 mV at fast_hot, where the preamp gain is lowest and one sample reads 7.4 mV. The cause of the fast_hot spread has not been separated yet.
+
+A scratch preamp run with the tail currents that the bias generator notes give (3.28 uA of ITAIL at slow_cold, 9.92 uA at fast_hot) gave a gain of 7.9 and 7.1 at SPEED high.
+
 The latch's own share in the noise figure is a hand estimate, 4 kT / ((gm/Id) C dV) with gm/Id = 5, C = 5 fF and dV = 0.3 V, divided by the preamp gain. It is the larger part of every figure and is pessimistic by design.
+
+## Open
+
+A scratch power-down transient (PD high, ITAIL open, CLK static) read 38.7 uA from VDD at typical and 126 uA at fast_hot, although every bias node sits where power-down puts it. The path has not been found yet, and the power-down row cannot pass until it is.
 
 ## Failures met
 
 - **Latch with a memory.** The first latch drove a NAND SR latch straight from the StrongARM outputs. In the decision bench it repeated its previous decision for inputs of 1 and 7 mV at the latch input and followed only a 1 V overdrive. The NAND gate capacitance seen by each StrongARM output depends on the stored state, which gave an offset that followed the last decision. Static inverters now isolate the outputs, and the SR latch is a NOR pair. The same bench then gave 0.59 ns at typical.
 - **Tail mirror ratio at SPEED low.** With 12/3 um mirror units in weak inversion, the 0.625 uA reference gave a 5.2 uA tail in place of 3.75 uA, because the diode sits at 0.16 V and the tail at 0.56 V and these devices have a large output conductance there. A self-cascode did not help, as its bottom device fell into triode. Narrow 2/4 um units run the diode near 0.45 V, and a scratch 1:1 mirror then read 12 % high at 0.625 uA and 2 % at 5 uA.
 - **Preamp in triode at the slow corners.** With 28 kOhm loads and no bleed, slow_hot and slow_cold (1.08 V, high-sheet rhigh) put the outputs within 50 mV of the tail node. The noise bench gave 5.2 mV at slow_hot, SPEED low, from a gain of 0.3. Shorter resistors alone left the gain at 3.6 at fast_hot, so the PMOS bleed sources were added.
+- **Offset search stopped near the flip point.** One of 20 samples at typical and one at fast_hot stopped with "timestep too small" on the last bisection step, with the input within a few microvolts of the offset. Capping the transient step at 0.1 ns let the failing fast_hot sample finish (7.38 mV), and the full runs above use the cap.
 - **Bench control traps.** In a .control `let`, a `>` is taken as output redirection and writes a file, so the comparison is written `gt`. `destroy all` removes every vector, loop counters included, so the bisection keeps its bracket in `set` variables and loops with `repeat`.
