@@ -49,8 +49,8 @@ let gain = mag(v(xdut.prep) - v(xdut.pren))[0]
 
 * PREAMP NOISE
 * The latch samples the preamp output through an integration window of roughly 0.1 to 0.3 ns, whose
-* noise bandwidth 1/(2 Tint) of 1.5 GHz or more lies well above the preamp pole (about 140 MHz at
-* SPEED high, 17 MHz at SPEED low). The preamp output noise is therefore integrated up to 10 GHz,
+* noise bandwidth 1/(2 Tint) of 1.5 GHz or more lies well above the preamp pole (about 100 MHz at
+* SPEED high, 12 MHz at SPEED low). The preamp output noise is therefore integrated up to 10 GHz,
 * where its own pole has cut it off. The lower edge of 1 kHz treats slower drift as offset, which is
 * removed once a line.
 noise v(xdut.prep, xdut.pren) Vinp dec 20 1k 10g

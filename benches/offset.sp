@@ -8,6 +8,9 @@ kite comparator offset by bisection
 Vdd vdd 0 {vdd}
 Vspeed speeds 0 {speed*vdd}
 Rspeed speeds spd 300
+* Without the driver's own capacitance, SPEED was the node that stopped a near-balance step with
+* "timestep too small"
+Cspeed spd 0 20f
 Vpd pds 0 0
 Rpd pds pd 300
 Itail vdd itail {0.625u + speed*4.375u}

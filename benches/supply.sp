@@ -4,12 +4,14 @@ kite supply: supply and reference current over whole conversions
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_supply.vvp"]
 
 * release 100 ns, averages between the first and third DONE
+* The bridges start undefined at half the supply, which can read as a DONE edge at 0 ns, so the
+* search for DONE starts at 200 ns.
 .tran 0.1n {100n + 55*period} uic
 .save v(done) i(vdd) i(vrefp) i(vrefn)
 .control
 run
-meas tran t_first when v(done)=0.6 rise=1
-meas tran t_third when v(done)=0.6 rise=3
+meas tran t_first when v(done)=0.6 rise=1 td=200n
+meas tran t_third when v(done)=0.6 rise=3 td=200n
 meas tran i_vdd avg i(vdd) from=t_first to=t_third
 meas tran i_refp avg i(vrefp) from=t_first to=t_third
 meas tran i_refn avg i(vrefn) from=t_first to=t_third

@@ -13,6 +13,5 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 run
 meas tran t_release when v(pd)=0.6 fall=1
 meas tran vcmt_first_sample find v(xana.vcmt) when v(sample_t)=0.6 fall=1
-echo "vcmt_first_sample = $&vcmt_first_sample"
 .endc
 .end

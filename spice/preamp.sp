@@ -38,6 +38,13 @@ Xrslown midn VDD VSS rhigh w=1u l=18.8u b=6
 XMfastp midp speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* OUTPUT CLAMP
+* Anti-parallel diodes hold the output difference near 0.3 V. At trial 1 the top plates sit up to
+* 1 V apart, and without the clamp the on input device falls into triode with its channel at the
+* low output, so its gate oxide draws nanoamps from a floating top plate at fast_hot.
+XMclamp1 OUTP OUTP OUTN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMclamp2 OUTN OUTN OUTP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
 * WIRE ESTIMATES
 Cwoutp OUTP VSS 4f
 Cwoutn OUTN VSS 4f

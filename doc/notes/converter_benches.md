@@ -1,0 +1,29 @@
+# Converter benches
+
+The converter benches (convert, convert322, convert_slow, wake, supply, powerdown) share one harness, benches/include/kite_bench.inc. It holds kite_analog, the supplies, the references through 50 Ω, the clock through 100 Ω with 100 ps edges, and a level source that drives VINP and VINN through 1 kΩ each. One Icarus run through d_cosim holds both the conversion control (rtl/kite_sar.sv behind its co-simulation wrapper) and the bench sequencer (benches/stim/kite_stim.v). The control's outputs reach the analog blocks through bridges with 100 ps edges and drive transistor inverters inside the blocks.
+
+The sequencer sets PD and a 31-bit level word, which the level source turns into x + 64 LSB in steps of 2^-20 LSB. It writes every conversion to kite_conversions.txt in the run folder, and kite/convert_post.py reads that log against the fitter's table:
+
+- The first transition is found by bisection: six conversions between 8 LSB either side of the threshold of code 1. The offset is the middle of the last bracket less that threshold.
+- Each test level is converted once with the offset added, and code_error is the worst distance from the table's code.
+- For the edge cases of convert322 a code is judged against the table's codes within 1e-3 LSB of the level, so 127 and 128 both count at x = 322.
+- wake_us runs from PD release to the DONE of the first wake conversion within one code of the table.
+
+| bench | sequence | figures |
+|---|---|---|
+| convert | release at 100 ns, one warm-up, six bisection steps, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
+| convert322 | as convert, then 1e-5 LSB either side of x = 322 | code_error |
+| convert_slow | SPEED low, 2 MHz, five bisection steps, codes 2, 9 and 40 | code_error |
+| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then six bisection steps | wake_us, vcmt_first_sample |
+| supply | release, back-to-back conversions, average from the first to the third DONE | supply_ua |
+| powerdown | PD held high, average over 2 to 3 µs | supply_ua |
+
+The control delays every output by 2 ns in co-simulation, the clock-to-output budget of the placed logic.
+
+## Problems met
+
+- **Only one Icarus run a deck.** A second d_cosim instance of Icarus in the same ngspice run stopped with "This VVP simulation has already run and can not be reused". The control and the sequencer now share one Icarus top, benches/stim/kite_bench_top.v.
+- **Ports over 32 bits read as zero.** With one 64-bit output port every bridged output stayed at 0 V for the whole run, with no error. The SAMPLE line never rose and every conversion gave 255. A 40-bit test port did the same, and two ports of 8 and 32 bits worked, so the top now has two 32-bit output ports.
+- **No operating point with the bridges.** The bridges give no logic levels to the operating point, and with SAMPLE low the bootstrap plates have no DC path, so ngspice failed gmin and source stepping and then its transient operating point. The converter transients now start from zero with uic, as at power-on, with PD high from the start.
+- **Slow transients with XSPICE.** ngspice cuts trtol to 1 whenever XSPICE devices are present. The configuration sets xtrtol back to the usual 7.
+- **Timestep too small at slow_cold.** The wake bench stopped 7.7 µs in with "trouble with node refp", and convert_slow 49.8 µs in, both at slow_cold. A 1 TΩ shunt on every node (rshunt) and a 10 pF capacitor on each reference pin each let the wake run finish with the same codes and wake time. We kept the shunt, which changes no part of the design or the bench: on a top plate it leaks about 1 pA.
