@@ -6,7 +6,9 @@ kite supply: supply and reference current over whole conversions
 * release 100 ns, averages between the first and third DONE
 * The bridges start undefined at half the supply, which can read as a DONE edge at 0 ns, so the
 * search for DONE starts at 200 ns.
-.tran 0.1n {100n + 55*period} uic
+* The run ends 70 ns after the third DONE at 1 MS/s. Run on to 3.28 us, it stopped on
+* "timestep too small" at a latch evaluation in the next track phase, where the latch sees no input.
+.tran 0.1n {100n + 49.6*period} uic
 .save v(done) i(vdd) i(vrefp) i(vrefn)
 .control
 run

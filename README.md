@@ -25,9 +25,36 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, simulated in ngspice with the kit's models. The run that made each figure is named beside it.
+The figures come from `signoff run signoff/kite_adc.toml` on 22 December 2026, on the schematic with estimated wire loads, at the corners typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). The model, the logic bench, the flow and the drawn blocks are not built yet, so their rows are open.
 
-RESULTS_TABLE
+| row | limit | result | where |
+|---|---|---|---|
+| codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner |
+| wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner |
+| noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.267 (SPEED low), 0.289 (SPEED high) | slow_hot |
+| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 3.56 mV, missed | typical |
+| supply and reference current at 1 MS/s | ≤ 200 µA | 58.6 µA ¹ | typical |
+| supply and reference current at 125 kS/s | ≤ 40 µA | 12.6 µA | typical |
+| powered-down current, analog blocks and references | ≤ 1 µA | 0.227 µA | fast_hot |
+| bias within 5 % after the supply ramp | ≤ 1 µs | 0 µs | every corner |
+| bias within 5 % after power-down release | ≤ 1 µs | 0.069 to 0.095 µs | every corner |
+| width yield over 200 draws (model) | ≥ 99 % | not built | |
+| model against transistors | ≤ 1 LSB | not built | |
+| logic bench, reset test, route and slack | | not built | |
+
+Rows of the project's own, from the same run:
+
+| row | limit | result | where |
+|---|---|---|---|
+| cdac_ratio: bit capacitance against its binary share | ≤ 0.1 % | 0.023 % | every corner |
+| hold_drift: top-plate drift over trial 1, D = 322 against x = 1019.8 | ≤ 0.25 LSB | 0.158 (SPEED low), 0.046 (SPEED high) | fast_hot |
+| first_trial_edge: 1e-5 LSB either side of x = 322 | code 127 or 128 | 128 and 128 | slow_cold |
+| codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold |
+| sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot |
+
+¹ From `signoff sim signoff/kite_adc.toml supply --corner typical --at speed=1`, after the bench was shortened to end before an idle latch decision on which ngspice stopped (doc/notes/converter_benches.md). The whole run gave no value for this row.
+
+The whole run takes about 26 minutes on eight cores and 151 CPU-minutes (doc/cpu_time.rst).
 
 ## Use
 

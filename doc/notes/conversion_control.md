@@ -54,7 +54,7 @@ Results of the last run (`python3 -m pytest -q tests/test_fitter.py tests/test_r
 
 ## Co-simulation
 
-rtl/kite_sar_cosim.sv wraps kite_sar with one 3-bit input and one 32-bit output vector for d_cosim. It delays every output by 2 ns as a transport delay, standing for the clock-to-output time of the placed logic at the slow corner. benches/include/kite_logic.inc holds the subcircuit kite_logic with adc_bridges at 0.6 V, the d_cosim instance and dac_bridges from 0 V to vdd with 100 ps edges. `make rtl` builds build/rtl/kite_sar_cosim.vvp.
+rtl/kite_sar_cosim.sv wraps kite_sar with one 3-bit input and one 32-bit output vector for d_cosim. It delays every output by 2 ns as a transport delay, standing for the clock-to-output time of the placed logic at the slow corner. The converter benches run the wrapper in one Icarus top with their sequencer (benches/stim/kite_bench_top.v), behind bridges with 100 ps edges. `make rtl` builds build/rtl/kite_sar_cosim.vvp on its own as a compile check.
 
 A plain ngspice run of build/dev_logic/logic.sp (16 MHz clock, PD released at 100 ns, COMP tied high, the include's $ROOT replaced by the checkout path) printed:
 

@@ -27,3 +27,4 @@ The control delays every output by 2 ns in co-simulation, the clock-to-output bu
 - **No operating point with the bridges.** The bridges give no logic levels to the operating point, and with SAMPLE low the bootstrap plates have no DC path, so ngspice failed gmin and source stepping and then its transient operating point. The converter transients now start from zero with uic, as at power-on, with PD high from the start.
 - **Slow transients with XSPICE.** ngspice cuts trtol to 1 whenever XSPICE devices are present. The configuration sets xtrtol back to the usual 7.
 - **Timestep too small at slow_cold.** The wake bench stopped 7.7 µs in with "trouble with node refp", and convert_slow 49.8 µs in, both at slow_cold. A 1 TΩ shunt on every node (rshunt) and a 10 pF capacitor on each reference pin each let the wake run finish with the same codes and wake time. We kept the shunt, which changes no part of the design or the bench: on a top plate it leaks about 1 pA.
+- **Timestep too small at an idle latch decision.** The supply bench at typical and 1 MS/s stopped at 3.28 µs, 0.6 ns after a CLK falling edge in the track phase of the fourth conversion, after its figures had been measured. In the track phase both top plates are held at VCMT, so the latch evaluates with no input and its regeneration has nothing to start from. Raising itl4 to 40 did not move the stop, and with trtol left at 1 (xtrtol unset) the same bench ran to its end, so the restored trtol makes this point harder for ngspice. The bench now ends 70 ns after the third DONE. The lasting fix is to hold the latch in reset while SAMPLE_T is high, which also saves its current in 6 of 16 cycles, and it is on the pending list.
