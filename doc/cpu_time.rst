@@ -95,8 +95,9 @@ Whole run
 ---------
 
 The whole ``signoff run signoff/kite_adc.toml`` on the same machine, with the planted fault, took
-1579 s of wall time and 9049 s (151 minutes) of CPU on 22 December 2026, inside the 30 minutes
-that CI aims at. The longest single runs are the convert bench at a corner (about 14 minutes) and
+1579 s of wall time and 9049 s (151 minutes) of CPU on 22 December 2026. The whole of .ci/run on
+a clean clone, with the build and the pytest suite, took 1581 s of wall time and 8974 s of CPU the
+same day, inside the 30 minutes that CI aims at. The longest single runs are the convert bench at a corner (about 14 minutes) and
 the supply bench at 125 kS/s (about 18 minutes), so a run cannot finish in much under 20 minutes
 however many cores it has. On a machine with two cores the same work would take about 76 minutes,
 inside the 120-minute limit but over the aim; the convert bench at four corners and the wake bench

@@ -23,7 +23,8 @@ where a corner case or a later row would.
      - VCMT = VREFN + 0.8 (VREFP − VREFN) = 0.79 V, top plates within 0.22 to 1.36 V, only NMOS
        on the top plates, boosted top-plate switches, no plain shorting switch.
      - ``hold`` bench at fast_hot in both speed modes (row hold_drift, 0.25 LSB); ``convert``
-       keeps a level in code 254.
+       keeps a level in code 254. The hold bench found a second leak, gate current of the
+       comparator's input pair, fixed by a clamp on the preamp outputs.
    * - 2
      - After a long power-down VCMT and both top plates (4.6 pF) start at 0 V. A 2 µA source
        reaches 0.24 V by the first sampling instant, so the first code is wrong and the wake

@@ -25,7 +25,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from `signoff run signoff/kite_adc.toml` on 22 December 2026, on the schematic with estimated wire loads, at the corners typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). The model, the logic bench, the flow and the drawn blocks are not built yet, so their rows are open.
+The figures come from `signoff run signoff/kite_adc.toml`, run by .ci/run on a clean clone on 22 December 2026, on the schematic with estimated wire loads, at the corners typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). The model, the logic bench, the flow and the drawn blocks are not built yet, so their rows are open.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -33,7 +33,7 @@ The figures come from `signoff run signoff/kite_adc.toml` on 22 December 2026, o
 | wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner |
 | noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.267 (SPEED low), 0.289 (SPEED high) | slow_hot |
 | offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 3.56 mV, missed | typical |
-| supply and reference current at 1 MS/s | ≤ 200 µA | 58.6 µA ¹ | typical |
+| supply and reference current at 1 MS/s | ≤ 200 µA | 58.6 µA | typical |
 | supply and reference current at 125 kS/s | ≤ 40 µA | 12.6 µA | typical |
 | powered-down current, analog blocks and references | ≤ 1 µA | 0.227 µA | fast_hot |
 | bias within 5 % after the supply ramp | ≤ 1 µs | 0 µs | every corner |
@@ -52,9 +52,7 @@ Rows of the project's own, from the same run:
 | codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold |
 | sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot |
 
-¹ From `signoff sim signoff/kite_adc.toml supply --corner typical --at speed=1`, after the bench was shortened to end before an idle latch decision on which ngspice stopped (doc/notes/converter_benches.md). The whole run gave no value for this row.
-
-The whole run takes about 26 minutes on eight cores and 151 CPU-minutes (doc/cpu_time.rst).
+That run took 26 minutes on eight cores and 150 CPU-minutes (doc/cpu_time.rst).
 
 ## Use
 
