@@ -57,6 +57,14 @@ module kite_stim (
     end
   endtask
 
+  task release_power_down;
+    begin
+      #(`KITE_RELEASE_NS);
+      pd = 1'b0;
+      $fwrite(log, "release %0.3f\n", $realtime);
+    end
+  endtask
+
   function real mid_code(input integer c);
     mid_code = 0.5 * (kite_threshold(c) + kite_threshold(c + 1));
   endfunction
@@ -70,22 +78,16 @@ module kite_stim (
     $fwrite(log, "release %0.3f\n", $realtime);
 `elsif KITE_SUPPLY
     // SUPPLY: back-to-back conversions of one level
-    #(`KITE_RELEASE_NS);
-    pd = 1'b0;
-    $fwrite(log, "release %0.3f\n", $realtime);
+    release_power_down();
     repeat (4) convert("warmup", mid_code(128), 0.0);
 `elsif KITE_WAKE
     // WAKE: long power-down, release, the same level twice, then the offset
-    #(`KITE_RELEASE_NS);
-    pd = 1'b0;
-    $fwrite(log, "release %0.3f\n", $realtime);
+    release_power_down();
     convert("wake", mid_code(20), 0.0);
     convert("wake", mid_code(20), 0.0);
     bisect(6);
 `else
-    #(`KITE_RELEASE_NS);
-    pd = 1'b0;
-    $fwrite(log, "release %0.3f\n", $realtime);
+    release_power_down();
     convert("warmup", mid_code(20), 0.0);
     bisect(`KITE_BISECT_STEPS);
 `ifdef KITE_EDGE322
