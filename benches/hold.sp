@@ -19,6 +19,8 @@ RINN inns vinn 1k
 * WAKE for the first 300 ns, then top plates released at tsample and the trial driven half a clock later
 VPD pds 0 0
 RPD pds pd 200
+VDECIDE decides 0 {vdd}
+RDECIDE decides decide 200
 VSPEED speeds 0 {vdd*speed}
 RSPEED speeds speed 1k
 VWAKE wakes 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
@@ -76,7 +78,7 @@ XSAMPP vdd 0 vinp vcmt sample sample_t topp bootp kite_sampler
 XDACP vdd 0 vinp bootp sample topp refp refn refn dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 kite_cdac
 XSAMPN vdd 0 vinn vcmt sample sample_t topn bootn kite_sampler
 XDACN vdd 0 vinn bootn sample topn refp refn refp dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 kite_cdac
-XCOMP vdd 0 itail speed pd clk topn topp comp kite_comparator
+XCOMP vdd 0 itail speed pd clk decide topn topp comp kite_comparator
 CCOMP comp 0 5f
 
 * The trial is held for three trial lengths (1.5 clocks each) and the drift is read over the last

@@ -10,6 +10,8 @@ Vspeed speeds 0 {speed*vdd}
 Rspeed speeds spd 300
 Vpd pds 0 0
 Rpd pds pd 300
+Vdecide decides 0 {vdd}
+Rdecide decides decide 300
 Itail vdd itail {0.625u + speed*4.375u}
 Rtail vdd itail 100meg
 
@@ -26,7 +28,7 @@ Rinn inns inn 1k noisy=0
 Ctopp inp 0 2.2p
 Ctopn inn 0 2.2p
 
-Xdut vdd 0 itail spd pd clk inp inn comp kite_comparator
+Xdut vdd 0 itail spd pd clk decide inp inn comp kite_comparator
 Xload vdd 0 comp compb flop_input
 
 * NEXT STAGE

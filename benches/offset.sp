@@ -13,6 +13,8 @@ Rspeed speeds spd 300
 Cspeed spd 0 20f
 Vpd pds 0 0
 Rpd pds pd 300
+Vdecide decides 0 {vdd}
+Rdecide decides decide 300
 Itail vdd itail {0.625u + speed*4.375u}
 Rtail vdd itail 100meg
 
@@ -29,7 +31,7 @@ Rinn inns inn 1k
 Ctopp inp 0 2.2p
 Ctopn inn 0 2.2p
 
-Xdut vdd 0 itail spd pd clk inp inn comp kite_comparator
+Xdut vdd 0 itail spd pd clk decide inp inn comp kite_comparator
 XMn compb comp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp compb comp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cwire comp 0 5f

@@ -8,6 +8,7 @@ module kite_sar (
   output logic       SAMPLE,
   output logic       SAMPLE_T,
   output logic       WAKE,
+  output logic       DECIDE,  // latch enable, rising edge 7 to rising edge 15
   output logic [9:0] DP,
   output logic [9:0] DN
 );
@@ -76,6 +77,7 @@ module kite_sar (
     if (PD) begin
       cycle      <= 4'd0;
       SAMPLE_T   <= 1'b1;
+      DECIDE     <= 1'b0;
       DONE       <= 1'b0;
       CODE       <= 8'd0;
       woken      <= 1'b0;
@@ -86,6 +88,7 @@ module kite_sar (
     end else if (run) begin
       cycle    <= cycle + 4'd1;
       SAMPLE_T <= (cycle == 4'd15) || (cycle < 4'd5);
+      DECIDE   <= (cycle >= 4'd6) && (cycle <= 4'd13);
       DONE     <= (cycle == 4'd14);
       if (cycle == 4'd3) woken <= 1'b1;
 

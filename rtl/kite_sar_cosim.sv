@@ -1,12 +1,13 @@
-// Wrapper of kite_sar for ngspice d_cosim under Icarus, with one input and one output vector.
+// Wrapper of kite_sar for ngspice d_cosim under Icarus, with DECIDE beside the full 32-bit output vector.
 `timescale 1ns/1ps
 
 module kite_sar_cosim (
   input  logic [2:0]  in,   // COMP, PD, CLK
-  output logic [31:0] out   // CODE, DONE, WAKE, SAMPLE_T, SAMPLE, DN, DP
+  output logic [31:0] out,  // CODE, DONE, WAKE, SAMPLE_T, SAMPLE, DN, DP
+  output logic        decide_out
 );
   logic [7:0] code;
-  logic       done, sample, sample_t, wake;
+  logic       done, sample, sample_t, wake, decide;
   logic [9:0] dp, dn;
 
   kite_sar control (
@@ -18,6 +19,7 @@ module kite_sar_cosim (
     .SAMPLE(sample),
     .SAMPLE_T(sample_t),
     .WAKE(wake),
+    .DECIDE(decide),
     .DP(dp),
     .DN(dn)
   );
@@ -25,5 +27,6 @@ module kite_sar_cosim (
   // Every output follows 2 ns late as a transport delay, standing for the clock-to-output
   // time of the placed logic at the slow corner.
   always @(*) out <= #2 {code, done, wake, sample_t, sample, dn, dp};
+  always @(*) decide_out <= #2 decide;
 
 endmodule

@@ -1,5 +1,5 @@
 * kite_comparator
-.subckt kite_comparator VDD VSS ITAIL SPEED PD CLK INP INN COMP
+.subckt kite_comparator VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP
 
 * LOGIC INPUT INVERTERS
 XMpdn pdb PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -14,11 +14,14 @@ XMclkp clkb CLK clkh VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 XMclkz clkb pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LATCH CLOCK GATE
-* NAND of the inverted inputs and an inverter give CLKL = NOR(CLK, PD)
+* CLKL = NOR(CLK, PD) while DECIDE is high. DECIDE holds the latch in reset from the end of a
+* conversion to rising edge 7, so it never decides while the plates track or hold one sample.
 XMgaten1 clklb clkb gs VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMgaten2 gs pdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgaten2 gs pdb gd VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgaten3 gd DECIDE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgatep1 clklb clkb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgatep2 clklb pdb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMgatep3 clklb DECIDE VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMclkln clkl clklb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMclklp clkl clklb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -23,9 +23,10 @@ RSPEED speeds speed 1k
 AIN [comp clk] [dcomp dclk] kite_logic_in
 .model kite_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 ABENCH [dcomp dclk] [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dwake dsample_t dsample ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 ddp9 ddp8 ddp7 ddp6 ddp5 ddp4 ddp3 ddp2 ddp1 ddp0
-+ dpd lvd30 lvd29 lvd28 lvd27 lvd26 lvd25 lvd24 lvd23 lvd22 lvd21 lvd20 lvd19 lvd18 lvd17 lvd16 lvd15 lvd14 lvd13 lvd12 lvd11 lvd10 lvd9 lvd8 lvd7 lvd6 lvd5 lvd4 lvd3 lvd2 lvd1 lvd0] kite_bench_model
++ dpd lvd30 lvd29 lvd28 lvd27 lvd26 lvd25 lvd24 lvd23 lvd22 lvd21 lvd20 lvd19 lvd18 lvd17 lvd16 lvd15 lvd14 lvd13 lvd12 lvd11 lvd10 lvd9 lvd8 lvd7 lvd6 lvd5 lvd4 lvd3 lvd2 lvd1 lvd0 ddecide] kite_bench_model
 ACTL [ddp9 ddp8 ddp7 ddp6 ddp5 ddp4 ddp3 ddp2 ddp1 ddp0 ddn9 ddn8 ddn7 ddn6 ddn5 ddn4 ddn3 ddn2 ddn1 ddn0 dsample dsample_t dwake ddone dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
 + [dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 sample sample_t wake done code7 code6 code5 code4 code3 code2 code1 code0] kite_logic_out
+ADECIDE [ddecide] [decide] kite_logic_out
 .model kite_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1e-15
 ALEVEL [lvd30 lvd29 lvd28 lvd27 lvd26 lvd25 lvd24 lvd23 lvd22 lvd21 lvd20 lvd19 lvd18 lvd17 lvd16 lvd15 lvd14 lvd13 lvd12 lvd11 lvd10 lvd9 lvd8 lvd7 lvd6 lvd5 lvd4 lvd3 lvd2 lvd1 lvd0] [lv30 lv29 lv28 lv27 lv26 lv25 lv24 lv23 lv22 lv21 lv20 lv19 lv18 lv17 lv16 lv15 lv14 lv13 lv12 lv11 lv10 lv9 lv8 lv7 lv6 lv5 lv4 lv3 lv2 lv1 lv0] kite_level_bit
 .model kite_level_bit dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n input_load=1e-15
@@ -48,7 +49,7 @@ RINP inps vinp 1k
 RINN inns vinn 1k
 
 * CONVERTER
-XANA vdd 0 refp refn vinp vinn clk pd speed wake sample sample_t
+XANA vdd 0 refp refn vinp vinn clk pd speed wake sample sample_t decide
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 comp kite_analog
 
 * flop input and wire on COMP

@@ -6,14 +6,16 @@
 module kite_bench_top (
   input  [1:0]  in,         // COMP, CLK
   output [31:0] control,    // CODE, DONE, WAKE, SAMPLE_T, SAMPLE, DN, DP
-  output [31:0] sequencer   // PD, level word
+  output [31:0] sequencer,  // PD, level word
+  output        decide
 );
 
   wire pd;
 
   kite_sar_cosim conversion (
     .in  ({in[1], pd, in[0]}),
-    .out (control)
+    .out (control),
+    .decide_out (decide)
   );
 
   kite_stim stimulus (

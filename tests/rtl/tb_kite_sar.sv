@@ -8,7 +8,7 @@ module tb_kite_sar;
   logic       PD = 1'b1;
   logic       COMP;
   logic [7:0] CODE;
-  logic       DONE, SAMPLE, SAMPLE_T, WAKE;
+  logic       DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE;
   logic [9:0] DP, DN;
 
   kite_sar dut (.*);
@@ -67,7 +67,7 @@ module tb_kite_sar;
       dp_before = DP;
     end else if (monitor_on) begin
       if (!x_window) begin
-        check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DP, DN}), "outputs known");
+        check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN}), "outputs known");
         check(DN == 10'd1023 - DP, "DN is 1023 - DP");
       end
 
@@ -84,6 +84,7 @@ module tb_kite_sar;
       if (phase >= 0) begin
         check(SAMPLE_T == (phase < 6), $sformatf("SAMPLE_T in cycle %0d", phase));
         check(DONE == (phase == 15), $sformatf("DONE in cycle %0d", phase));
+        check(DECIDE == (phase >= 7 && phase <= 14), $sformatf("DECIDE in cycle %0d", phase));
         if (phase != 15) check(CODE === code_before, $sformatf("CODE steady in cycle %0d", phase));
         if (phase <= 7) check(DP === dp_before, $sformatf("DP steady in cycle %0d", phase));
         if (phase >= 8 && phase <= 14) begin
@@ -194,7 +195,7 @@ module tb_kite_sar;
 
   initial begin
     logic [7:0] code;
-    logic [33:0] outputs;
+    logic [34:0] outputs;
     int unknown_bits;
 
     if (!$value$plusargs("levels=%s", levels_path)) levels_path = "levels.txt";
@@ -205,12 +206,12 @@ module tb_kite_sar;
     // Reset with the comparator unknown
     COMP = 1'bx;
     #(3.3 * PERIOD);
-    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DP, DN};
+    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN};
     unknown_bits = 0;
-    for (int i = 0; i < 34; i++) unknown_bits += !known(outputs[i]);
+    for (int i = 0; i < 35; i++) unknown_bits += !known(outputs[i]);
     $display("reset_unknowns = %0d", unknown_bits);
     check(unknown_bits == 0, "outputs known in reset");
-    check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE, "reset values");
+    check(SAMPLE && SAMPLE_T && !WAKE && !DECIDE && CODE == 0 && !DONE, "reset values");
     check(DN == 10'd1023 - DP, "DN is 1023 - DP in reset");
 
     // Release between edges
