@@ -165,8 +165,29 @@ def fit(
                 f"more than {max_segments} segments needed for {tolerance} LSB"
             )
 
+    # A segment within tolerance but over the length limit is split into equal parts, whose
+    # ends lie on the curve too, so a long straight line becomes exact short segments.
+    breakpoints = split_long_segments(breakpoints, max_segment_length)
+    if len(breakpoints) - 1 > max_segments:
+        raise FitError(
+            f"more than {max_segments} segments needed for segments of at most "
+            f"{max_segment_length} codes"
+        )
+    table = build_table(curve, breakpoints)
+    if rounded_errors(curve, table).max() > tolerance:
+        raise FitError(f"split segments miss the {tolerance} LSB tolerance")
+
     check_table(table, max_segments, max_segment_length)
     return table
+
+
+def split_long_segments(breakpoints, max_segment_length):
+    result = [breakpoints[0]]
+    for low, high in zip(breakpoints[:-1], breakpoints[1:]):
+        parts = -(-(high - low) // max_segment_length)
+        result += [low + round(k * (high - low) / parts) for k in range(1, parts)]
+        result.append(high)
+    return result
 
 
 def check_table(table, max_segments=MAX_SEGMENTS, max_segment_length=MAX_SEGMENT_LENGTH):

@@ -44,10 +44,25 @@ def test_kinks_over_the_segment_budget_are_refused():
         fitter.fit(curve, code_count=64, max_segments=3)
 
 
-def test_long_segment_is_refused():
+def test_long_segment_is_split_in_equal_parts():
     curve = fitter.read_curve(CASES / "kinks_40.csv", 40)
-    with pytest.raises(FitError, match="segment 1 holds 16 codes, at most 15"):
-        fitter.fit(curve, code_count=40, max_segment_length=15)
+    table = fitter.fit(curve, code_count=40, max_segment_length=15)
+    assert breakpoints(table) == [0, 13, 21, 29, 40]
+
+
+def test_long_line_gives_sixteen_exact_segments():
+    curve = fitter.read_curve(CASES / "line_256.csv")
+    table = fitter.fit(curve)
+    assert breakpoints(table) == list(range(0, 257, 16))
+    assert table.steps == (256,) * 16
+    assert table.offsets == tuple(64 * 64 * segment for segment in range(16))
+    assert table.thresholds() == [4 * code for code in range(1, 256)]
+
+
+def test_long_line_over_the_segment_budget_is_refused():
+    curve = fitter.read_curve(CASES / "line_256.csv")
+    with pytest.raises(FitError, match="more than 15 segments"):
+        fitter.fit(curve, max_segments=15)
 
 
 # SPECIFICATION CURVE
