@@ -1,6 +1,6 @@
 # Threshold table fitter
 
-kite/fitter.py joins the curve at breakpoints and inserts a breakpoint at the code where the exact chord is worst, lowest code first on a tie, until every rounded threshold is within the tolerance. For the specification's curve the chords halve down to 16 segments of 16 codes. The worst rounded error is then 1.260 LSB, the first trial (code 128) is 322 and code 255 is 1023.
+kite/fitter.py joins the curve at breakpoints and inserts a breakpoint at the code where the exact chord is worst, lowest code first on a tie, until every rounded threshold is within the tolerance. A segment that then meets the tolerance but holds more than 16 codes is split into equal parts, so a long straight line becomes exact 16-code segments rather than being refused. For the specification's curve the chords halve down to 16 segments of 16 codes. The worst rounded error is then 1.260 LSB, the first trial (code 128) is 322 and code 255 is 1023.
 
 The curve comes from the specification's formula or from a one-column file with a header line and one value for every code from 0 to the code count, so a 256-code table needs 257 values. A blank line inside the data is an error rather than being skipped, because skipping it would shift every later code.
 
@@ -19,7 +19,7 @@ The package's first line is the command that wrote it. `make table` and the rebu
 
 ## Test cases
 
-tests/cases holds a straight line (16 codes, one segment), polylines with kinks at 13 and 29 (40 codes) and at 16, 32 and 48 (64 codes, four segments allowed), the specification's curve, the curve with 9.19 in place of 9.2, T(c) = 0.5c, and two garbled files. tests/test_fitter.py runs 24 cases on them, and all passed in the last run.
+tests/cases holds a straight line (16 codes, one segment), a straight line of slope 4 over 256 codes (16 exact segments), polylines with kinks at 13 and 29 (40 codes) and at 16, 32 and 48 (64 codes, four segments allowed), the specification's curve, the curve with 9.19 in place of 9.2, T(c) = 0.5c, and two garbled files. tests/test_fitter.py runs 26 cases on them, and all 26 passed on 23 December 2026 (`python3 -m pytest -q tests/test_fitter.py`).
 
 ## Problems met
 

@@ -41,9 +41,14 @@ In a diagnostic copy of the deck at fast_hot the largest pair was on the bottom-
 
 Leakage of the top-plate switch in hold, from a scratch transient at fast_hot with the gate at 0 V and VCMT at 0.79 V, is 3 pA with TOP at 0.22 V and 12 pA with TOP at 1.36 V. Over a 750 ns trial 12 pA moves 2.2 pF by 4 uV.
 
+## Gate to substrate
+
+A boosted gate is 2.1 V from the grounded p-substrate at fast_hot (stress_substrate_v), and the same holds for the array's switches. The substrate is common to every sg13_lv NMOS, so these pairs are printed apart and are not part of stress_v.
+
+The SG13G2 Process Specification (section 2.1, NMOS) rates the thin-oxide NMOS by VGS of at most 1.65 V at 125 C, a drain breakdown BVDSSN013 of at least 2.0 V and a well junction breakdown BVNPW of 12 V. It gives no separate gate-to-bulk rating. A gate is boosted to about VIN + VDD only while its source and drain follow VIN, so its VGS is near VDD and the channel below it is inverted whenever the gate is high. The oxide then carries the gate-to-channel voltage, which lies between VGS and VGD and so within stress_v (1.48 V at fast_hot against 1.65 V). The channel's depletion layer takes the remaining 0.6 to 1.0 V to the substrate, far below the 12 V junction rating. We therefore keep the circuit as it is.
+
 ## Open points
 
-- A boosted gate is 2.1 V from the grounded p-substrate at fast_hot, while the channel below it sits at VIN. The same holds for the array's switches. The substrate is common to every sg13_lv NMOS, so these pairs are printed as stress_substrate_v and are not part of stress_v.
 - In the stress testbench VCMT settles 8 to 13 mV below its idle value of 0.788 V, because both top-plate bootstrap circuits draw charge from it every conversion. The shift is common to both sides.
 - The supply current of the bootstrap circuits has not been measured apart from the bias generator.
 
