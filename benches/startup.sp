@@ -1,25 +1,32 @@
 kite_bias start-up after a supply ramp and after power-down
 
 * SUPPLY RAMP AND CONTROLS
-* VDD rises from 0 to vdd between 0.1 us and 1.1 us with PD low. PD is high
-* from 5 us to 10 us, and WAKE is high for the first 0.6 us after release.
-Vsup vdd_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+* VDD rises from 0 to vdd over the ramp time from 0.1 us, with PD low. PD is
+* asserted 3.9 us after the ramp for 5 us, and WAKE is high for the first
+* 0.6 us after release.
+.param ramp=1u
+.param ramp_time={ramp}
+.param ton={0.1u + ramp_time} tpd={ton + 3.9u} trel={tpd + 5u} tend={trel + 4u}
+.csparam ton={ton} tpd={tpd} trel={trel} tend={tend}
+Vsup vdd_s 0 pwl(0 0 0.1u 0 {ton} {vdd})
 Rsup vdd_s vdd 10
 Vrefp vrefp_s 0 {vrefp}
 Rrefp vrefp_s vrefp 50
 Vrefn vrefn_s 0 {vrefn}
 Rrefn vrefn_s vrefn 50
-Vpd pd_s 0 pwl(0 0 5u 0 5.00015u {vdd} 10u {vdd} 10.00015u 0)
+Vpd pd_s 0 pwl(0 0 {tpd} 0 {tpd + 150p} {vdd} {trel} {vdd} {trel + 150p} 0)
 Rpd pd_s pd 300
-Vspeed speed_s 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Vspeed speed_s 0 pwl(0 0 0.1u 0 {ton} {vdd})
 Rspeed speed_s speed 300
-Vwake wake_s 0 pwl(0 0 10u 0 10.00015u {vdd} 10.6u {vdd} 10.60015u 0)
+Vwake wake_s 0 pwl(0 0 {trel} 0 {trel + 150p} {vdd} {trel + 0.6u} {vdd} {trel + 0.6u + 150p} 0)
 Rwake wake_s wake 300
 
 * DEVICE UNDER TEST
 * ITAIL feeds an NMOS diode of the preamp's input size through an ammeter,
-* and VCMT carries both arrays' top plates (4.6 pF).
+* and VCMT carries both arrays' top plates (4.6 pF), each through its wire estimate.
 Xdut vdd 0 vrefp vrefn pd speed wake itail vcmt kite_bias
+Cwit itail 0 20f
+Cwvc vcmt 0 50f
 Vitail itail itail_d 0
 Xdiode itail_d itail_d 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xtop vcmt 0 cap_cmim w=55u l=55.5u
@@ -39,7 +46,7 @@ Xdiodef itailf_d itailf_d 0 0 sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u 
 Xtopf vcmtf 0 cap_cmim w=55u l=55.5u
 .ic v(xforced.n)=0.35 v(xforced.p)={vdd-0.5}
 
-.tran 2n 14u
+.tran 2n {tend}
 
 .control
 save i(vitail) i(vitailf) v(vcmt)
@@ -47,36 +54,38 @@ run
 
 * FINAL AND DESIGN CURRENTS
 * The core current is read through its mirror, ITAIL at SPEED high.
-meas tran i_up find i(vitail) at=4.99u
-meas tran i_rel find i(vitail) at=14u
-meas tran i_design find i(vitailf) at=14u
-meas tran v_cmt_end find v(vcmt) at=14u
+let tup = tpd - 10n
+let tfin = tend - 10n
+meas tran i_up find i(vitail) at=$&tup
+meas tran i_rel find i(vitail) at=$&tfin
+meas tran i_design find i(vitailf) at=$&tfin
+meas tran v_cmt_end find v(vcmt) at=$&tfin
 
 * SETTLING
 * The last sample outside the 5% band after each event gives the settling
 * time. A run that never leaves the band counts as zero.
 let t = time
 let itail = i(vitail)
-let out_up = (abs(itail - i_up) gt 0.05 * abs(i_up)) * (t ge 1.1u) * (t le 4.99u)
-let out_rel = (abs(itail - i_rel) gt 0.05 * abs(i_rel)) * (t ge 10u) * (t le 14u)
+let out_up = (abs(itail - i_up) gt 0.05 * abs(i_up)) * (t ge ton) * (t le tup)
+let out_rel = (abs(itail - i_rel) gt 0.05 * abs(i_rel)) * (t ge trel) * (t le tfin)
 let last_up = vecmax(out_up * t)
 let last_rel = vecmax(out_rel * t)
 let power_up_us = 0
 let release_us = 0
-if last_up gt 1.1u
-  let power_up_us = (last_up - 1.1u) * 1e6
+if last_up gt ton
+  let power_up_us = (last_up - ton) * 1e6
 end
-if last_rel gt 10u
-  let release_us = (last_rel - 10u) * 1e6
+if last_rel gt trel
+  let release_us = (last_rel - trel) * 1e6
 end
 
 * VCMT within 5 mV of its end value after release
 let vcmt = v(vcmt)
-let out_cmt = (abs(vcmt - v_cmt_end) gt 5m) * (t ge 10u) * (t le 14u)
+let out_cmt = (abs(vcmt - v_cmt_end) gt 5m) * (t ge trel) * (t le tfin)
 let last_cmt = vecmax(out_cmt * t)
 let vcmt_release_us = 0
-if last_cmt gt 10u
-  let vcmt_release_us = (last_cmt - 10u) * 1e6
+if last_cmt gt trel
+  let vcmt_release_us = (last_cmt - trel) * 1e6
 end
 
 * REPORT
