@@ -59,8 +59,9 @@ where a corner case or a later row would.
        becomes a mixture of 628 and 112.
      - moderate
      - One flop samples COMP and a multiplexer of two registered candidates drives the DAC.
-     - RTL bench drives COMP to X at the sampling edge; ``convert322`` converts 1e-5 LSB either
-       side of x = 322 at slow_cold (row first_trial_edge).
+     - RTL bench drives COMP to X at the sampling edge; ``metastable`` times the comparator's
+       decision for an input 1e-5 LSB from its flip point at slow_cold (row
+       metastable_decision, finding 13).
    * - 7
      - The fitter accepts T(c) = 0.5c, whose rounded thresholds repeat, and a curve with 9.19 for
        9.2 wraps the 10-bit DAC.
@@ -111,3 +112,94 @@ simulation that shows each, where the part exists.
      - moderate
      - A project row converts dark and mid levels at SPEED = 0 with a 2 MHz clock.
      - ``convert_slow`` at fast_hot and slow_cold (row codes_slow_mode).
+
+Review of the first landing
+---------------------------
+
+The landed design was read whole and run on other levels and curves, and the revised plan was
+read against its budgets. Each case below was fixed, and the shortest run that shows the fix is
+named beside it. Finding 16 belongs to the model and is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - A straight line over 256 codes (slope 4) is refused because its one segment holds 256
+       codes, although 16-code pieces of it are exact.
+     - serious
+     - The fitter splits a segment that meets the tolerance but holds more than 16 codes into
+       equal parts.
+     - Fitter cases ``line_256`` (16 exact segments, and refused with a budget of 15 segments)
+       and ``kinks_40`` with a 15-code limit. The garbled and half-slope cases still fail.
+   * - 13
+     - first_trial_edge placed its input 1e-5 LSB from x = 322 with an offset known only to
+       0.25 LSB, so the first trial never came near metastability.
+     - serious
+     - convert322 is replaced by a comparator-only bench at slow_cold. It finds the flip point to
+       0.6 uV, times decisions at 1 mV, 0.1 mV and 16 uV above it and extrapolates
+       t = t0 + tau ln(1/v) to 1e-5 LSB, against half a clock less the 2 ns logic budget.
+     - ``metastable`` (row metastable_decision, 29.25 ns), and tests of the extrapolation in
+       ``tests/test_metastable_post.py``.
+   * - 14
+     - The power-down row was measured from power-on with PD high, so no bench entered
+       power-down from a running state.
+     - moderate
+     - The bench converts once, asserts PD in the middle of the next conversion and averages
+       the current from 1 us after the assertion.
+     - ``powerdown`` at fast_hot (row powerdown).
+   * - 15
+     - CI took 147 CPU-minutes for half of the specification, with every converter deck at a
+       0.1 ns largest step.
+     - serious
+     - Each converter deck sets its largest step from what it resolves. The 125 kS/s supply runs
+       over one period, the wake bisection takes four steps, convert_slow two, and convert322
+       is gone.
+     - The clean-clone CI run, timed in :doc:`cpu_time`.
+   * - 16
+     - Comparator noise drawn into the yield draws fails about 45 % of draws at fast_hot,
+       although noise does not move a transition's 50 % point.
+     - serious
+     - The yield draws capacitor mismatch only and reports the noise beside the widths.
+     - Not built yet: the model, on the pending list.
+   * - 17
+     - The latch evaluated in every clock, also while tracking, and such an idle decision
+       stopped the supply bench with "timestep too small".
+     - moderate
+     - A DECIDE output of the control, high from rising edge 7 to rising edge 15, gates the
+       latch clock, so the latch stays in reset outside the eight trials.
+     - The RTL bench checks DECIDE in every cycle, ``metastable`` holds the latch over a
+       falling edge with DECIDE low (row latch_idle), and every converter bench runs with it.
+   * - 18
+     - The comparator and bias netlists carried wire-load capacitors, which fail LVS once the
+       blocks are drawn and count the wires twice after extraction.
+     - moderate
+     - Inner estimates are removed. ITAIL, VCMT and the top-plate wires between blocks keep
+       theirs in kite_analog.
+     - LVS of both drawn blocks, and the rows that simulate them extracted.
+   * - 19
+     - The offset stretch row missed (3.56 mV over 20 samples) and 20 samples did not pin the
+       sigma down.
+     - moderate
+     - A 200-sample run split the sigma by device group and the comparator was resized.
+     - ``make offset-200`` (recorded in the comparator note) and the 20-sample row.
+   * - 20
+     - With the comparator extracted, its systematic offset can reach 1 to 2 mV, and
+       convert_slow without a bisection would keep only 1.5 LSB of margin in code 9.
+     - moderate
+     - convert_slow keeps a two-step bisection from a 4 LSB bracket, which ends 1 LSB wide.
+     - ``convert_slow`` at fast_hot and slow_cold (row codes_slow_mode).
+   * - 21
+     - The bisection inside the offset bench and the window inside the start-up bench had no
+       tests of their own.
+     - moderate
+     - Both run in pytest against stand-in cells with known answers.
+     - ``tests/test_bench_searches.py``: offsets of +3, -5 and +0.4 mV, one outside the
+       bracket and one with swapped inputs; start-up settling of known time constants in both
+       orders, a core stuck at zero, a wrong final current and a missing design current.
+
