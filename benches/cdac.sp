@@ -1,6 +1,9 @@
 kite_cdac bit capacitance through the reference drivers
 * Each bit in turn is set to VREFP with the others at VREFN, and the top-plate current for a
 * small signal on VREFP gives that bit's capacitance through its own driver and wiring.
+* The current with every bit at VREFN is taken off first. It is the signal that the off PMOS
+* drivers leak into the low bits' plates (0.03 fF at ff, 85 C and 1.08 V), which changes by a
+* bit's own 1e-5 share from code to code and so moves no threshold measurably.
 
 .param bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 VDD vdd 0 {vdd}
@@ -41,64 +44,69 @@ RD0 d0s d0 200
 XDUT vdd 0 in boot samp top refp refn refn d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 kite_cdac
 
 .control
+reset
+ac lin 1 1meg 1meg
+let background = i(vtop)
+setplot const
+let background = ac1.background
 alterparam bit9=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap9 = "$&cap"
 alterparam bit9=0
 alterparam bit8=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap8 = "$&cap"
 alterparam bit8=0
 alterparam bit7=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap7 = "$&cap"
 alterparam bit7=0
 alterparam bit6=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap6 = "$&cap"
 alterparam bit6=0
 alterparam bit5=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap5 = "$&cap"
 alterparam bit5=0
 alterparam bit4=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap4 = "$&cap"
 alterparam bit4=0
 alterparam bit3=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap3 = "$&cap"
 alterparam bit3=0
 alterparam bit2=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap2 = "$&cap"
 alterparam bit2=0
 alterparam bit1=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap1 = "$&cap"
 alterparam bit1=0
 alterparam bit0=1
 reset
 ac lin 1 1meg 1meg
-let cap = abs(i(vtop))/(2*pi*1e6)*1e15
+let cap = abs(i(vtop) - const.background)/(2*pi*1e6)*1e15
 set cap0 = "$&cap"
 alterparam bit0=0
 let c9_ff = $cap9

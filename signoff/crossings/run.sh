@@ -26,8 +26,8 @@ for crossing in "${crossings[@]}"; do
   jobs+=("metastable $corner $at $name")
   jobs+=("hold $corner $at $name")
 done
-jobs+=("startup slow_cold ramp=50n,100u ramps")
-jobs+=("startup fast_hot ramp=50n,100u ramps")
+jobs+=("startup slow_cold ramp=50n,100u slow_cold_ramps")
+jobs+=("startup fast_hot ramp=50n,100u fast_hot_ramps")
 
 run() {
   read -r bench corner at name <<<"$1"
@@ -48,6 +48,17 @@ run() {
 }
 export -f run
 export config out
+
+# CROSSING_BENCHES narrows the run to some benches, for example after a change to one block.
+if [ -n "${CROSSING_BENCHES:-}" ]; then
+  selected=()
+  for job in "${jobs[@]}"; do
+    for bench in $CROSSING_BENCHES; do
+      [[ $job == "$bench "* ]] && selected+=("$job")
+    done
+  done
+  jobs=("${selected[@]}")
+fi
 
 rm -f "$out/failures"
 printf '%s\n' "${jobs[@]}" | xargs -P "${CROSSING_JOBS:-4}" -I{} bash -c 'run "$@"' _ {}
