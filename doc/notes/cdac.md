@@ -27,3 +27,4 @@ The cdac bench sets one bit at a time to VREFP and reads its capacitance from th
 - **Dummy held at a reference while sampling.** With the dummy tied to VDUM in both phases, the sampled charge covers 1023 units and the threshold lands at x = 1024 D / 1023, one LSB off at full scale. The dummy now samples VIN with the bits.
 - **Per-bit sample gating was slow to simulate.** The first array gave each driver a NAND and a NOR with SAMPLE, 16 transistors a bit, about 320 of the converter's transistors for both arrays. Converter transients are set by device evaluations, so gating the two rails instead, which takes 10 transistors out of every bit, was the largest single saving in CPU time.
 - **Drivers met VIN through the switches.** The rails came back one gate delay after SAMPLE fell, while BOOT was still high, so VIN and the references were joined for 1.6 to 3 ns. The sampled charge was safe because the top plate already floated, but it cost a reference current spike and an input glitch. The delayed rail enable above removes the overlap.
+- **Reference signal leaking into the low bits.** At the crossing of the fast corner with the low supply (ff, 85 C, 1.08 V, `make crossings`, 23 December 2026) the cdac bench read a worst ratio error of 1.48 %, on bit 0. Every bit read about 0.03 fF high. With one bit at VREFP the other nine bits' PMOS drivers are off, but at ff and 85 C they leak the small signal on VREFP into bottom plates that the weakest NMOS drivers (gate at 1.08 V) hold at VREFN. The term is about 1e-5 of the array, common to every code, and shifts no threshold measurably. The bench now takes off the top-plate current with every bit at VREFN before it reads each bit, which gives 0.038 % at that crossing and 0.0007 % at fast_hot (1.32 V). The crossing is kept as the row cdac_ratio_low_supply.
