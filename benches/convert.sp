@@ -3,8 +3,12 @@ kite convert: first transition by bisection, then eight mid-code levels at 1 MS/
 .include $ROOT/benches/include/kite_bench.inc
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_convert.vvp"]
 
-* release 100 ns, first DONE 1.2 us later, then 14 conversions of 16 clocks
-.tran 0.1n 15.4u uic
+* The largest step is 1 ns, half the time constant of the DAC drivers. The truncation-error
+* control still takes short steps at the edges and latch decisions.
+.param tmax=1n
+
+* release 100 ns, warm-up DONE at 1.13 us, then six bisection steps and eight levels
+.tran {tmax} 15.25u 0 {tmax} uic
 .save v(done)
 .control
 run

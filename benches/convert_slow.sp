@@ -3,8 +3,13 @@ kite convert_slow: dark levels at 125 kS/s with a 2 MHz clock
 .include $ROOT/benches/include/kite_bench.inc
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_slow.vvp"]
 
-* release 100 ns, first DONE 9.6 us later, then five bisection steps and three levels
-.tran 0.5n 74u uic
+* The largest step is 1 ns, half the time constant of the DAC drivers. The truncation-error
+* control still takes short steps at the edges and latch decisions.
+.param tmax=1n
+
+* release 100 ns, warm-up DONE at 8.5 us, two bisection steps, room for a third conversion at the
+* end of the bracket, and three levels
+.tran {tmax} 57u 0 {tmax} uic
 .save v(done)
 .control
 run

@@ -85,7 +85,8 @@ CCOMP comp 0 5f
 * one. The preamp input charge settles over the first, slowly at 125 kS/s, and comes back once the
 * search nears balance, so only the drift that remains is leakage.
 .csparam tstart={ttrial + 3*period} tend={ttrial + 4.5*period}
-.tran 0.1n {ttrial + 4.5*period}
+.param tmax=1n
+.tran {tmax} {ttrial + 4.5*period} 0 {tmax}
 .save v(topp) v(topn)
 .control
 run

@@ -72,7 +72,10 @@ Xtop2 top2 swing cap_cmim w=38.4u l=38.4u
 * top and bottom plates float in hold, so the operating point gets them here
 .ic v(top1)=0.79 v(top2)=0.79 v(bot1)=0 v(bot2)=0
 
-.tran 0.1n 3.1u
+* settle_ns is read from the last time point outside the band, so the largest step is its
+* resolution.
+.param tmax=0.25n
+.tran {tmax} 3.1u 0 {tmax}
 
 .control
 save all

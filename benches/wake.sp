@@ -6,8 +6,12 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 * After a long power-down the common-mode node, its decoupling and both top plates sit at 0 V.
 .ic v(xana.vcmt)=0 v(xana.topp)=0 v(xana.topn)=0
 
-* release 200 ns, two wake conversions, six bisection steps
-.tran 0.1n 9.6u uic
+* The largest step is 1 ns, half the time constant of the DAC drivers. The truncation-error
+* control still takes short steps at the edges and latch decisions.
+.param tmax=1n
+
+* release 200 ns, two wake conversions, four bisection steps
+.tran {tmax} 6.35u 0 {tmax} uic
 .save v(done) v(pd) v(sample_t) v(xana.vcmt)
 .control
 run

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 LOG_NAME = "kite_conversions.txt"
-KINDS = ("release", "warmup", "bisect", "level", "edge", "wake", "end")
+KINDS = ("release", "warmup", "bisect", "level", "wake", "powerdown", "end")
+TIME_ONLY = ("release", "powerdown", "end")
 
 
 class LogError(Exception):
@@ -14,7 +15,7 @@ class LogError(Exception):
 
 
 def read_log(path):
-    """Records of the log as (kind, time_ns, level, code, width); release and end carry only a time."""
+    """Records of the log as (kind, time_ns, level, code, width); release, powerdown and end carry only a time."""
     path = Path(path)
     if not path.is_file():
         raise LogError(f"{path}: no conversion log; the bench did not reach its first conversion")
@@ -27,7 +28,7 @@ def read_log(path):
         if kind not in KINDS:
             raise LogError(f"{path}:{number}: unknown record {kind!r}")
         try:
-            if kind in ("release", "end"):
+            if kind in TIME_ONLY:
                 if len(fields) != 2:
                     raise ValueError
                 records.append((kind, float(fields[1]), None, None, None))
@@ -59,7 +60,7 @@ def first_transition(records, thresholds):
     return 0.5 * (low + high) - thresholds[0]
 
 
-def code_errors(records, thresholds, offset, kinds=("level", "edge")):
+def code_errors(records, thresholds, offset, kinds=("level",)):
     """Distance of each code from the table's codes for its level, less the offset, within its width."""
     errors = []
     for kind, time, level, code, width in records:

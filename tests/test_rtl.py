@@ -119,6 +119,17 @@ def test_long_done_is_caught(tmp_path):
     assert "DONE in cycle 0" in result.stdout
 
 
+def test_early_decide_is_caught(tmp_path):
+    design = mutate(
+        tmp_path,
+        "DECIDE   <= (cycle >= 4'd6) && (cycle <= 4'd13);",
+        "DECIDE   <= (cycle >= 4'd5) && (cycle <= 4'd13);",
+    )
+    result, _, failed = run_bench(tmp_path, RTL / "kite_table_pkg.sv", design)
+    assert result.returncode != 0
+    assert "DECIDE in cycle 6" in result.stdout
+
+
 def test_missing_levels_file_fails(tmp_path):
     result, _, failed = run_bench(
         tmp_path, RTL / "kite_table_pkg.sv", RTL / "kite_sar.sv", levels=False

@@ -40,19 +40,34 @@ module kite_stim (
     end
   endtask
 
-  // first transition, at the threshold of code 1
-  task bisect(input integer steps);
+  // first transition, bisected around the threshold of code 1
+  task bisect(input integer steps, input real half_width);
+    reg seen_low, seen_high;
     begin
-      low  = kite_threshold(1) - 8.0;
-      high = kite_threshold(1) + 8.0;
+      low  = kite_threshold(1) - half_width;
+      high = kite_threshold(1) + half_width;
+      seen_low  = 1'b0;
+      seen_high = 1'b0;
       for (step = 0; step < steps; step = step + 1) begin
         middle = 0.5 * (low + high);
         convert("bisect", middle, 0.0);
-        if (result >= 1)
+        if (result >= 1) begin
           high = middle;
-        else
+          seen_high = 1'b1;
+        end else begin
           low = middle;
+          seen_low = 1'b1;
+        end
       end
+
+      // When every step fell on one side, the far end of the start bracket is converted as
+      // well. A transition outside the bracket then leaves the log one-sided, which the
+      // post-processor fails as never bracketed.
+      if (!seen_high)
+        convert("bisect", high, 0.0);
+      else if (!seen_low)
+        convert("bisect", low, 0.0);
+
       offset = 0.5 * (low + high) - kite_threshold(1);
     end
   endtask
@@ -74,8 +89,12 @@ module kite_stim (
     set_level(mid_code(20));
 
 `ifdef KITE_POWERDOWN
-    // POWERDOWN: never released
-    $fwrite(log, "release %0.3f\n", $realtime);
+    // POWERDOWN: one conversion, then PD in the middle of the next
+    release_power_down();
+    convert("warmup", mid_code(128), 0.0);
+    #(`KITE_PD_AFTER_DONE_NS);
+    pd = 1'b1;
+    $fwrite(log, "powerdown %0.3f\n", $realtime);
 `elsif KITE_SUPPLY
     // SUPPLY: back-to-back conversions of one level
     release_power_down();
@@ -85,16 +104,12 @@ module kite_stim (
     release_power_down();
     convert("wake", mid_code(20), 0.0);
     convert("wake", mid_code(20), 0.0);
-    bisect(6);
+    bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
 `else
     release_power_down();
     convert("warmup", mid_code(20), 0.0);
-    bisect(`KITE_BISECT_STEPS);
-`ifdef KITE_EDGE322
-    // first trial metastable: 1e-5 LSB either side of the threshold of code 128
-    convert("edge", kite_threshold(128) + offset + 1.0e-5, 1.0e-3);
-    convert("edge", kite_threshold(128) + offset - 1.0e-5, 1.0e-3);
-`elsif KITE_SLOW
+    bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
+`ifdef KITE_SLOW
     // dark codes, where a top-plate leak over the long trials would show first
     convert("level", mid_code(2) + offset, 0.0);
     convert("level", mid_code(9) + offset, 0.0);
@@ -113,6 +128,10 @@ module kite_stim (
 `endif
     $fwrite(log, "end %0.3f\n", $realtime);
     $fclose(log);
+
+    // A deck may run on past the log, for a bisection step that was not needed, so the
+    // converter is parked in power-down, where the time step can grow.
+    pd = 1'b1;
   end
 
 endmodule

@@ -2,6 +2,21 @@
 
 kite_sar searches the 8-bit output code rather than the DAC word. Every trial code c is turned into its threshold round(offset + m · step) from the table package, and that threshold goes to the DAC as DP = D and DN = 1023 − D. The first four decisions find the segment (the code's upper nibble), the last four find m. The package kite_table_pkg is written by the fitter (`make table`) and holds the segment start codes, offsets and steps in 1/64 LSB as constant functions. The RTL refuses at elaboration any table that is not 16 segments of 16 codes. With the fitter's defaults no other shape can pass, because 16 segments of at most 16 codes must cover all 256 codes.
 
+## Ports
+
+| port | direction | use |
+|---|---|---|
+| CLK | in | conversion clock, 16 clocks a conversion |
+| PD | in | asynchronous reset, high in power-down |
+| COMP | in | comparator output, high for x >= D |
+| CODE[7:0] | out | code of the last conversion |
+| DONE | out | high for one cycle when CODE loads |
+| SAMPLE | out | bottom-plate tracking |
+| SAMPLE_T | out | top-plate switch |
+| WAKE | out | stiff VCMT divider after a release |
+| DECIDE | out | latch enable, high from rising edge 7 to rising edge 15 |
+| DP[9:0], DN[9:0] | out | trial threshold D to the P array and 1023 - D to the N array |
+
 ## Sequence
 
 Cycle n starts at rising edge n. A conversion is 16 cycles, back to back.
@@ -11,10 +26,14 @@ Cycle n starts at rising edge n. A conversion is 16 cycles, back to back.
 | rising 0 | SAMPLE and SAMPLE_T rise (track) |
 | rising 6 | SAMPLE_T falls |
 | falling 6 | SAMPLE falls, DAC already at trial 1 (code 128, D = 322) |
+| rising 7 | DECIDE rises |
+| falling 7 to 14 | the latch makes decisions 1 to 8 |
 | rising 8 to 14 | comparator flop takes decisions 1 to 7, DP moves to trials 2 to 8 |
-| rising 15 | CODE loads, DONE high for one cycle, DP parks at trial 1 |
+| rising 15 | CODE loads, DONE high for one cycle, DP parks at trial 1, DECIDE falls |
 
 DP holds trial 1 from rising edge 15 through the next track phase, so it is steady while SAMPLE is high and does not move when SAMPLE falls.
+
+The comparator gates its latch clock with DECIDE, so the latch stays in reset from the end of one conversion until falling edge 7 of the next. It never decides while the plates track, or between two plates that hold the same sample at falling edge 6. DECIDE is low in power-down.
 
 After PD falls, a two-flop synchroniser releases the sequencer at the second rising edge, which starts cycle 0 of the first conversion. SAMPLE_T then falls at the eighth rising edge after release and the first DONE rises at the seventeenth. WAKE is high from PD release until rising edge 4 of the first conversion.
 
@@ -28,7 +47,7 @@ After PD falls, a two-flop synchroniser releases the sequencer at the second ris
 | prefix | 8 | rising | code bits already decided |
 | pending | 8 | rising | code bit of the decision held in `decision` |
 | trial_high, trial_low | 10 each | rising | next trial for a decision of 1 and of 0 |
-| CODE, DONE, SAMPLE_T, woken | 8, 1, 1, 1 | rising | outputs and WAKE state |
+| CODE, DONE, SAMPLE_T, DECIDE, woken | 8, 1, 1, 1, 1 | rising | outputs and WAKE state |
 | sample_hold | 1 | falling | SAMPLE_T delayed half a clock |
 
 Every register is reset asynchronously by PD. DP is `decision ? trial_high : trial_low`, so a late COMP can only pick one of two registered words. The candidates for the next trial are computed from `prefix` and the previous decision, which gives the adder and table look-up a full clock.
@@ -41,20 +60,20 @@ Points that differ from a plain reading of the plan:
 
 ## Testbench
 
-tests/rtl/tb_kite_sar.sv drives kite_sar with a comparator that answers `x >= DP` on every falling edge. The levels and expected codes come from the fitter (`python3 -m kite.fitter --levels FILE`): 0, every threshold, half an LSB below every threshold, the midpoint between neighbouring thresholds, and 1023.5. A monitor checks on every edge that the outputs are known, DN = 1023 − DP, SAMPLE_T and SAMPLE follow the table above, DONE is high only in cycle 15, CODE moves only at DONE, and DP is steady from cycle 0 to 7. The bench also covers:
+tests/rtl/tb_kite_sar.sv drives kite_sar with a comparator that answers `x >= DP` on every falling edge. The levels and expected codes come from the fitter (`python3 -m kite.fitter --levels FILE`): 0, every threshold, half an LSB below every threshold, the midpoint between neighbouring thresholds, and 1023.5. A monitor checks on every edge that the outputs are known, DN = 1023 − DP, SAMPLE_T and SAMPLE follow the table above, DONE is high only in cycle 15, DECIDE only in cycles 7 to 14, CODE moves only at DONE, and DP is steady from cycle 0 to 7. The bench also covers:
 - reset with COMP unknown (every output known, reset values),
 - PD release between edges (WAKE at release, start within three clocks, WAKE falling at cycle 4),
 - full scale (trials never decrease, last trial 1023, code 255),
 - COMP driven to X for decision 1 at x = 322 (only the comparator flop holds X, DP bits shared by both candidates are known, each resolution gives exactly one candidate and then code 128 or 127),
 - PD asserted in cycle 10 and a second release.
 
-tests/test_rtl.py compiles and runs it under Icarus, once more with an over-range table (segment 15 step of 470/64, which ends at 1031 before the clamp), and against four mutated copies of the RTL (no clamp, rounding constant 31, COMP straight into the DAC multiplexer, DONE two cycles long), each of which must fail. A missing iverilog fails the tests.
+tests/test_rtl.py compiles and runs it under Icarus, once more with an over-range table (segment 15 step of 470/64, which ends at 1031 before the clamp), and against five mutated copies of the RTL (no clamp, rounding constant 31, COMP straight into the DAC multiplexer, DONE two cycles long, DECIDE a cycle early), each of which must fail. A missing iverilog fails the tests.
 
-Results of the last run (`python3 -m pytest -q tests/test_fitter.py tests/test_rtl.py`): 32 passed, 8 of them in tests/test_rtl.py. The bench on the committed RTL printed `80604 passed, 0 failed` and `reset_unknowns = 0`.
+Results of the last run (`python3 -m pytest -q tests/test_rtl.py`, after DECIDE was added): 9 passed. The bench on the RTL with DECIDE printed `92651 passed, 0 failed` and `reset_unknowns = 0`.
 
 ## Co-simulation
 
-rtl/kite_sar_cosim.sv wraps kite_sar with one 3-bit input and one 32-bit output vector for d_cosim. It delays every output by 2 ns as a transport delay, standing for the clock-to-output time of the placed logic at the slow corner. The converter benches run the wrapper in one Icarus top with their sequencer (benches/stim/kite_bench_top.v), behind bridges with 100 ps edges. `make rtl` builds build/rtl/kite_sar_cosim.vvp on its own as a compile check.
+rtl/kite_sar_cosim.sv wraps kite_sar with one 3-bit input and one 32-bit output vector for d_cosim. The vector is full, so DECIDE leaves through a second, 1-bit output port, and the bench top passes it on as a port of its own. The wrapper delays every output by 2 ns as a transport delay, standing for the clock-to-output time of the placed logic at the slow corner. The converter benches run the wrapper in one Icarus top with their sequencer (benches/stim/kite_bench_top.v), behind bridges with 100 ps edges. `make rtl` builds build/rtl/kite_sar_cosim.vvp on its own as a compile check.
 
 A plain ngspice run of build/dev_logic/logic.sp (16 MHz clock, PD released at 100 ns, COMP tied high, the include's $ROOT replaced by the checkout path) printed:
 
@@ -68,6 +87,8 @@ A plain ngspice run of build/dev_logic/logic.sp (16 MHz clock, PD released at 10
 | DP and DN at 1100 ns | 1023, 0 |
 | DONE rise | 1128.2 ns |
 | CODE at 1200 ns | 255 |
+
+DECIDE was checked in the supply testbench at typical, both modes, with v(decide) and the latch clock inside the comparator saved for that run. In the first conversion at 1 MS/s DECIDE rose at 628.1 ns and fell at 1128.1 ns, with DONE, which is rising edge 7 and rising edge 15 plus the 2 ns delay. While DECIDE was low the latch clock stayed below 2.4 mV, and while it was high it swung to 1.26 V, in both modes.
 
 The RTL was also read and synthesised by Yosys (`read_slang`, then generic `synth`) with no errors or warnings from the reader, giving 770 generic cells of which 55 are flops. No timing or flow run was made.
 
