@@ -20,13 +20,27 @@ Xsbn stiffb stiff vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 Xsbp stiffb stiff vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BETA MULTIPLIER CORE
-Xm1 n n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long for low VDD sensitivity
-Xm2 p n src vss sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; K = 8, moderate inversion at 2 uA
-Xrcore src foot vss rhigh w=1u l=23u b=1 ; 67 kOhm sets 2 uA a branch at typical
-Xm3 p p vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u ; 3.2 um carries 2 uA, the tail unit
-Xm4 n p vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-Cwp p vss 5f ; wire estimate
-Cwn n vss 3f ; wire estimate
+* The core pair and the PMOS devices on gate p are drawn as interleaved equal
+* units. Each unit is its own instance here, so that the schematic simulates
+* the drawn ratios. A single 16 um M2 carries more current per micron than
+* M1, and split into eight units of M1 it gave 3.4 uA of ITAIL rather than 5,
+* so Rcore was shortened from 23 to 17.5 um to restore the current.
+Xm1 n n vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long for low VDD sensitivity, the NMOS unit
+Xm2_1 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; K = 8 exactly, in eight units of M1
+Xm2_2 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_3 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_4 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_5 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_6 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_7 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xm2_8 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xrcore src foot vss rhigh w=1u l=17.5u b=1 ; trimmed in simulation for 5 uA of ITAIL
+Xm3_1 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u ; three units of 1.07 um carry 1.875 uA, one unit is the tail unit
+Xm3_2 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xm3_3 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xm4_1 n p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xm4_2 n p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xm4_3 n p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
 
 * power-down clamps
 * The long M2 leaks about 0.2 uA at fast_hot with its drain at VDD, so its
@@ -38,7 +52,7 @@ Xoffn n pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * START-UP
 * X is cleared in power-down and charged by a copy of the core current, so the
 * kick device only conducts until the core runs and then draws no current.
-Xsus x p vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.6 uA copy, X rises within about 50 ns
+Xsus x p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u ; one unit, 0.625 uA copy, X rises within about 50 ns
 Xsur x pdi vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcsu x vss cap_cmim w=4u l=4u ; holds X low through the supply ramp
 Xnra kick x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -48,11 +62,16 @@ Xnrd kick pdi nrm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 Xkick p kick foot vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, limits the start-up surge
 
 * PREAMP TAIL
-* 0.625 uA at SPEED low, 5 uA at SPEED high, from the core's 2 uA branch
-Xit1 itail p vdd vdd sg13_lv_pmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; trimmed in simulation for 8:1
-Xit7 itf p vdd vdd sg13_lv_pmos w=7.4u l=2u as=2.516p ad=2.516p ps=15.48u pd=15.48u ; 4.375 uA
+* 0.625 uA at SPEED low, 5 uA at SPEED high, from the core's 1.875 uA branch
+Xit1 itail p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u ; one unit
+Xit7_1 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u ; seven units, 4.375 uA
+Xit7_2 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xit7_3 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xit7_4 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xit7_5 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xit7_6 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
+Xit7_7 itf p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
 Xitsw itail spb itf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a few mV drop
-Cwit itail vss 20f ; wire estimate to the preamp
 
 * VCMT DIVIDER
 * Five equal units put VCMT one fifth of the reference span below VREFP.
@@ -80,6 +99,5 @@ Xdsn ds4 stiff vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 * VCMT is grounded in power-down
 Xvclr vcmt pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcdec vcmt vss cap_cmim w=36u l=36u ; 2 pF takes the top plates' kickback
-Cwvc vcmt vss 50f ; wire estimate to both arrays
 
 .ends kite_bias

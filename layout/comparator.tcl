@@ -1,0 +1,317 @@
+set B build/layout
+gds readonly true
+gds read $B/kite_comparator_rhigh.gds
+source $B/kite_comparator_rhigh.tcl
+load kite_comparator
+source layout/wires.tcl
+
+# FLOORPLAN
+# Rows from the bottom, each with its wiring channel above it. A row's bulk net runs in a tap
+# rail under the row, and its terminals on that net drop to the rail on Metal1. Every other
+# terminal rises on Metal2 to its net's Metal3 track in the channel. Nets in more than one
+# channel, the rails and the ports run on Metal4 spines right of the rows.
+set rows {R PN Q1 Q2 PP LN LP TN TP}
+# Left ends, so that every row ends at x = 57 beside the spines.
+array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 10.93 LP 17.78 TN 38.9 TP 19.36}
+array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
+
+# CHANNEL TRACKS
+# Bottom to top, 0.6 um apart; "-" leaves a track empty, as between the preamp outputs.
+array set tracks {
+    R  {vddpre midp prep - pren midn}
+    PN {SPEED speedb ITAIL pref ptail prep - pren}
+    Q1 {INP pren ptail prep INN}
+    Q2 {INP pren ptail prep INN}
+    PP {SPEED speedb midp prep pref pren midn}
+    LN {ltail - xn outn prep - pren outp xp - lclk lclkb clkl setp setn q qb qd COMP}
+    LP {xn outn outp xp - lclk lclkb clkl setp setn sq sqb q qb qd COMP}
+    TN {PD pdb pdi CLK clkb gs gd DECIDE clklb clkl ITAIL COMP}
+    TP {PD pdb pdi clkh CLK clkb DECIDE clklb clkl vddpre vddlat}
+}
+
+# SPINES
+# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, an empty
+# pitch either side of pren, then the latch nets. The StrongARM nodes keep an empty pitch or track
+# from the clock wherever they run, so that both sides see the same coupling.
+set spines {prep - pren - xn outn outp xp - lclk lclkb setp setn q qb qd COMP clkl clklb clkb pdb pdi
+            PD CLK DECIDE vddlat VDD vddpre INP INN ptail midp midn pref speedb SPEED ITAIL VSS}
+set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
+
+# PAIRS
+# Each track of a pair spans both nets' pins and spines, so that the two sides carry equal wire.
+array set pair {prep pren pren prep xn xp xp xn outn outp outp outn midp midn midn midp}
+
+# TERMINALS
+# A terminal on another net than its row's rail rises to the channel: {net row x y}.
+set pins {}
+proc term {net row x y} {
+    if {$net eq $::railnet($row)} {
+        rect m1 [expr {$x - 0.15}] $::rail($row) [expr {$x + 0.15}] $y
+        # the generator's Metal2 on a narrow terminal is below the minimum area (M2.d)
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.4}] [expr {$x + 0.1}] [expr {$y + 0.4}]
+    } else {
+        lappend ::pins [list $net $row [g $x] [g $y]]
+    }
+}
+# A gate leaves its top contact on a Metal1 jog to the gap left of the device.
+proc gate {net row x y left} {
+    set xg [g [expr {$left - 0.5}]]
+    rect m1 [expr {$xg - 0.15}] [expr {$y - 0.08}] $x [expr {$y + 0.08}]
+    if {$net eq $::railnet($row)} {
+        rect m1 [expr {$xg - 0.15}] $::rail($row) [expr {$xg + 0.15}] $y
+    } else {
+        via via1 $xg $y
+        term $net $row $xg $y
+    }
+}
+
+# A row of single-finger devices {name w l drain gate source}, from the tap rail at y.
+proc mosrow {row type y devices} {
+    set ::rail($row) [g $y]
+    set y0 [g [expr {$y + ($type eq "sg13_lv_pmos" ? 0.8 : 0.7)}]]
+    set x $::start($row)
+    set top $y0
+    foreach {name w l d gate s} $devices {
+        box ${x}um ${y0}um ${x}um ${y0}um
+        magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viagate 0
+        set bb [box values]
+        select cell $name
+        pushstack
+        select top cell
+        set ll [box values]
+        foreach t {D S G} {findlabel $t; set at($t) [lrange [box values] 0 1]}
+        popstack
+        set dx [expr {[lindex $bb 0] - [lindex $ll 0]}]
+        set dy [expr {[lindex $bb 1] - [lindex $ll 1]}]
+        term $d $row [expr {[lindex $at(D) 0] + $dx}] [expr {[lindex $at(D) 1] + $dy}]
+        term $s $row [expr {[lindex $at(S) 0] + $dx}] [expr {[lindex $at(S) 1] + $dy}]
+        gate $gate $row [expr {[lindex $at(G) 0] + $dx}] [expr {[lindex $at(G) 1] + $dy}] [lindex $bb 0]
+        set x [g [expr {[lindex $bb 2] + 1.0}]]
+        set top [expr {max($top, [lindex $bb 3])}]
+    }
+    set ::end($row) $x
+    set ::chan($row) [g [expr {$top + 0.8}]]
+    return [g [expr {$::chan($row) + [llength $::tracks($row)] * 0.6 + 1.0}]]
+}
+
+# RESISTOR ROW
+# The four rhigh loads side by side, R beside R and 7R outside, the n side mirrored.
+set x $start(R)
+set rtop 0
+foreach {name a b flip} {rslowp midp vddpre 0  rloadp prep midp 0  rloadn pren midn 1  rslown midn vddpre 1} {
+    lassign $rcell($name) w h x1 y1 x2 y2
+    getcell res_$name child 0 0 parent ${x}um 0um
+    if {$flip} {
+        sideways
+        set x1 [expr {$w - $x1}]
+        set x2 [expr {$w - $x2}]
+    }
+    foreach net [list $a $b] px [list $x1 $x2] py [list $y1 $y2] {
+        set px [expr {$x + $px}]
+        if {$py > $h - 1.0} {
+            via via1 $px $py 0
+            lappend pins [list $net R [g $px] [g $py]]
+        } else {
+            # the lower contact leaves by a jog to the gap on its outer side
+            set xg [expr {$flip ? $x + $w + 0.5 : $x - 0.5}]
+            rect m1 [expr {$xg + ($flip ? 0.15 : -0.15)}] [expr {$py - 0.08}] $px [expr {$py + 0.08}]
+            via via1 $xg $py
+            lappend pins [list $net R [g $xg] [g $py]]
+        }
+    }
+    set x [g [expr {$x + $w + 1.0}]]
+    set rtop [expr {max($rtop, $h)}]
+}
+set end(R) $x
+set chan(R) [g [expr {$rtop + 0.8}]]
+set y [g [expr {$chan(R) + [llength $tracks(R)] * 0.6 + 1.0}]]
+
+# PREAMP TAIL MIRROR AND CLAMPS
+# The diode and the bleed reference sit between the tail units; the clamp units alternate.
+set y [mosrow PN sg13_lv_nmos $y {
+    spn 0.5 0.13 speedb SPEED VSS
+    t1 2 4 ptail ITAIL VSS       t2 2 4 ptail ITAIL VSS       t3 2 4 ptail ITAIL VSS
+    diode 2 4 ITAIL ITAIL VSS    ref 2 4 pref ITAIL VSS
+    t4 2 4 ptail ITAIL VSS       t5 2 4 ptail ITAIL VSS       t6 2 4 ptail ITAIL VSS
+    c1a 4 0.5 prep prep pren     c2a 4 0.5 pren pren prep
+    c2b 4 0.5 pren pren prep     c1b 4 0.5 prep prep pren
+}]
+
+# PREAMP INPUT QUAD
+# Each device in four 10 um units, A B B A over B A A B, with a dummy at each row end.
+# A is XMinp (drain pren), B is XMinn (drain prep).
+set y [mosrow Q1 sg13_lv_nmos $y {
+    dq1 10 0.5 VSS VSS VSS
+    a1 10 0.5 pren INP ptail     b1 10 0.5 prep INN ptail
+    b2 10 0.5 prep INN ptail     a2 10 0.5 pren INP ptail
+    dq2 10 0.5 VSS VSS VSS
+}]
+set y [mosrow Q2 sg13_lv_nmos $y {
+    dq3 10 0.5 VSS VSS VSS
+    b3 10 0.5 prep INN ptail     a3 10 0.5 pren INP ptail
+    a4 10 0.5 pren INP ptail     b4 10 0.5 prep INN ptail
+    dq4 10 0.5 VSS VSS VSS
+}]
+
+# PREAMP PMOS (NWell vddpre)
+# The bleed devices in 4 um units either side of the reference diode, all in one orientation.
+set y [g [expr {$y + 0.2}]]
+set y [mosrow PP sg13_lv_pmos $y {
+    spp 1 0.13 speedb SPEED vddpre
+    fastp 4 0.13 midp speedb vddpre
+    bp1 4 2 prep pref vddpre     bp2 4 2 prep pref vddpre     bp3 4 2 prep pref vddpre
+    pd1 5 2 pref pref vddpre     pd2 5 2 pref pref vddpre
+    bn1 4 2 pren pref vddpre     bn2 4 2 pren pref vddpre     bn3 4 2 pren pref vddpre
+    fastn 4 0.13 midn speedb vddpre
+}]
+
+# LATCH NMOS
+# StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, at the right end
+# beside the spines with the SR latch at the left end.
+set y [mosrow LN sg13_lv_nmos $y {
+    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS
+    rstn1 0.5 0.13 qb setp VSS   rstn2 0.5 0.13 qb q VSS
+    dumn 0.5 0.13 qd q VSS       bufn 0.5 0.13 COMP qb VSS
+    ck1n 0.5 0.13 lclkb clkl VSS
+    ck2n 1 0.13 lclk lclkb VSS
+    ltail 2 0.13 ltail lclk VSS
+    dl1 2 0.5 VSS VSS VSS
+    ia1 2 0.5 xn prep ltail      ib1 2 0.5 xp pren ltail
+    ib2 2 0.5 xp pren ltail      ia2 2 0.5 xn prep ltail
+    dl2 2 0.5 VSS VSS VSS
+    dl3 2 0.5 VSS VSS VSS
+    ca1 2 0.5 outn outp xn       cb1 2 0.5 outp outn xp
+    cb2 2 0.5 outp outn xp       ca2 2 0.5 outn outp xn
+    dl4 2 0.5 VSS VSS VSS
+    invn1 0.5 0.13 setp outn VSS invn2 0.5 0.13 setn outp VSS
+}]
+
+# LATCH PMOS (NWell vddlat)
+set y [g [expr {$y + 0.2}]]
+set y [mosrow LP sg13_lv_pmos $y {
+    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq
+    rstp1 1 0.13 sqb setp vddlat       rstp2 1 0.13 qb q sqb
+    dump 1 0.13 qd q vddlat            bufp 1 0.13 COMP qb vddlat
+    ck1p 1 0.13 lclkb clkl vddlat
+    ck2p 2 0.13 lclk lclkb vddlat
+    rstxn 0.5 0.13 xn lclk vddlat      rstoutn 0.5 0.13 outn lclk vddlat
+    loadn 2 0.3 outn outp vddlat       loadp 2 0.3 outp outn vddlat
+    rstoutp 0.5 0.13 outp lclk vddlat  rstxp 0.5 0.13 xp lclk vddlat
+    invp1 1 0.13 setp outn vddlat      invp2 1 0.13 setn outp vddlat
+}]
+
+# LOGIC NMOS
+set y [mosrow TN sg13_lv_nmos $y {
+    pdn 0.5 0.13 pdb PD VSS            pd2n 0.5 0.13 pdi pdb VSS
+    clkn 0.5 0.13 clkb CLK VSS         clkz 0.5 0.13 clkb pdi VSS
+    gaten1 0.5 0.13 clklb clkb gs      gaten2 0.5 0.13 gs pdb gd
+    gaten3 0.5 0.13 gd DECIDE VSS      clkln 0.5 0.13 clkl clklb VSS
+    clamp 0.5 0.13 ITAIL pdi VSS       complow 0.5 0.13 COMP pdi VSS
+}]
+
+# LOGIC AND SUPPLY SWITCH PMOS (NWell VDD)
+set y [g [expr {$y + 0.2}]]
+set y [mosrow TP sg13_lv_pmos $y {
+    pdp 1 0.13 pdb PD VDD              pd2p 1 0.13 pdi pdb VDD
+    clkh 2 0.13 clkh pdi VDD           clkp 2 0.13 clkb CLK clkh
+    gatep1 0.5 0.13 clklb clkb VDD     gatep2 0.5 0.13 clklb pdb VDD
+    gatep3 0.5 0.13 clklb DECIDE VDD   clklp 1 0.13 clkl clklb VDD
+    hp1 4 0.3 vddpre pdi VDD           hp2 4 0.3 vddpre pdi VDD
+    hp3 4 0.3 vddpre pdi VDD
+    hl1 4 0.3 vddlat pdi VDD           hl2 4 0.3 vddlat pdi VDD
+    hl3 4 0.3 vddlat pdi VDD           hl4 4 0.3 vddlat pdi VDD
+}]
+
+# WELLS
+foreach row {PP LP TP} {
+    rect nwell [expr {$start($row) - 0.8}] [expr {$rail($row) - 0.65}] [expr {$end($row) - 0.2}] [expr {$chan($row) - 0.7}]
+}
+
+# SPINE POSITIONS
+set right 0
+foreach row $rows {set right [expr {max($right, $end($row))}]}
+set i 0
+foreach net $spines {
+    if {$net ne "-"} {
+        set spx($net) [g [expr {$right + 0.5 + 0.6 * $i}]]
+        set spy($net) {}
+    }
+    incr i
+}
+
+# TRACKS
+foreach row $rows {
+    set i 0
+    foreach net $tracks($row) {
+        set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
+        incr i
+        if {$net eq "-"} continue
+        set xs {}
+        foreach p $pins {
+            lassign $p pnet prow px py
+            if {$pnet ne $net || $prow ne $row} continue
+            rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y
+            via via2 $px $y
+            lappend xs $px
+        }
+        if {[info exists spx($net)]} {
+            lappend xs $spx($net)
+            via via3 $spx($net) $y
+            lappend spy($net) $y
+        }
+        if {[llength $xs] < 2} {error "track $net in channel $row reaches nothing"}
+        set span $xs
+        if {[info exists pair($net)] && $pair($net) in $tracks($row)} {
+            foreach p $pins {
+                lassign $p pnet prow px
+                if {$pnet eq $pair($net) && $prow eq $row} {lappend span $px}
+            }
+            if {[info exists spx($pair($net))]} {lappend span $spx($pair($net))}
+        }
+        rect m3 [expr {[tcl::mathfunc::min {*}$span] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$span] + 0.15}] [expr {$y + 0.15}]
+    }
+}
+foreach p $pins {
+    lassign $p net row
+    if {$net ni $tracks($row)} {error "no track for $net in channel $row"}
+}
+
+# TAP RAILS
+# Substrate taps under the NMOS rows and NWell taps under the PMOS rows, each run to its spine.
+foreach row [lrange $rows 1 end] {
+    set net $railnet($row)
+    set yr $rail($row)
+    if {$row in {PP LP TP}} {
+        set x1 [expr {$start($row) - 0.2}]
+        lassign {nsd nsc} d c
+    } else {
+        set x1 [expr {$start($row) - 0.7}]
+        lassign {psd psc} d c
+    }
+    set x2 [expr {$end($row) - 0.8}]
+    rect $d [expr {$x1 - 0.07}] [expr {$yr - 0.15}] [expr {$x2 + 0.07}] [expr {$yr + 0.15}]
+    rect $c $x1 [expr {$yr - 0.08}] $x2 [expr {$yr + 0.08}]
+    rect m1 $x1 [expr {$yr - 0.13}] [expr {$spx($net) + 0.2}] [expr {$yr + 0.13}]
+    via via1 $spx($net) $yr 0.4 0.4
+    via via2 $spx($net) $yr 0 0.4
+    via via3 $spx($net) $yr 0
+    lappend spy($net) $yr
+}
+
+# SPINES AND PORT LABELS
+foreach net [lsearch -all -inline -not -exact $spines -] {
+    if {[llength $spy($net)] < 2 && $net ni $ports} {error "spine $net joins nothing"}
+    set y1 [tcl::mathfunc::min {*}$spy($net)]
+    set y2 [tcl::mathfunc::max {*}$spy($net)]
+    rect m4 [expr {$spx($net) - 0.15}] [expr {$y1 - 0.3}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.3}]
+    if {$net in $ports} {
+        rect m4 [expr {$spx($net) - 0.15}] [expr {$y2 - 0.15}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.15}]
+        label $net c m4
+        port make
+    }
+}
+
+select top cell
+gds write $B/kite_comparator.gds
+quit -noprompt

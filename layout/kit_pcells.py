@@ -1,0 +1,82 @@
+"""Cells from the kit's own KLayout PCells, for the Magic script and the MIM unit check.
+
+    $PYTHON_EXE layout/kit_pcells.py rhigh spice/bias.sp OUT.gds OUT.tcl
+        every rhigh of the schematic, turned 180 degrees so that both contacts lie on top,
+        as cells res_NAME with their lower left corner at the origin; OUT.tcl gives Magic
+        each cell's size and the centres of its two contacts (first terminal first).
+    $PYTHON_EXE layout/kit_pcells.py mim OUT.gds
+        one cap_cmim of 1.15 x 1.15 um, cell mim_unit.
+    $PYTHON_EXE layout/kit_pcells.py report REPORT.lyrdb ...
+        the violations in KLayout DRC reports, by rule; exits 1 if there is one.
+
+Magic's own snake rhigh extracts with both ends on one node, so the bent resistors come
+from the kit's PCell, which draws EXTBlock and nSD as well.
+"""
+import collections
+import os
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
+
+PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+
+def resistors(schematic):
+    """(name, w, l, b) of each rhigh in the schematic, sizes in um."""
+    found = []
+    for line in open(schematic):
+        match = re.match(r"X(\w+)\s+\w+\s+\w+\s+\w+\s+rhigh\s+(.*)", line.split(";")[0])
+        if match:
+            values = dict(re.findall(r"(\w+)=([\d.]+)u?", match[2]))
+            found.append((match[1], values["w"], values["l"], int(values.get("b", 0))))
+    return found
+
+
+def rhigh(schematic, gds, tcl):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    pin = layout.layer(8, 2)
+    lines = []
+    for name, w, l, b in resistors(schematic):
+        pcell = layout.create_cell("rhigh", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": b, "ps": "0.18u"})
+        box = pcell.dbbox().transformed(pya.DTrans(2, False, 0, 0))
+        place = pya.DTrans(2, False, -box.left, -box.bottom)
+        cell = layout.create_cell(f"res_{name}")
+        cell.insert(pya.DCellInstArray(pcell.cell_index(), place))
+        pads = sorted((shape.dbbox().transformed(place).center() for shape in pcell.shapes(pin).each()),
+                      key=lambda point: -point.x)  # the PCell's first contact ends up on the right
+        size = cell.dbbox()
+        lines.append(f"set rcell({name}) {{{size.width():.3f} {size.height():.3f} "
+                     + " ".join(f"{point.x:.3f} {point.y:.3f}" for point in pads) + "}")
+    layout.write(gds)
+    with open(tcl, "w") as out:
+        out.write("# written by layout/kit_pcells.py: width height x1 y1 x2 y2 of each rhigh cell\n")
+        out.write("\n".join(lines) + "\n")
+
+
+def mim(gds):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("mim_unit")
+    pcell = layout.create_cell("cmim", "SG13_dev", {"w": "1.15u", "l": "1.15u"})
+    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    layout.write(gds)
+
+
+def report(*reports):
+    found = collections.Counter()
+    for name in reports:
+        root = ElementTree.parse(name).getroot()
+        found.update(item.findtext("category").strip("'\"") for item in root.iterfind("items/item"))
+        print(f"{name}: {len(list(root.iterfind('.//categories/category')))} rules, "
+              f"{len(list(root.iterfind('items/item')))} violations")
+    for rule, count in sorted(found.items()):
+        print(f"  {rule}: {count}")
+    sys.exit(1 if found else 0)
+
+
+if __name__ == "__main__":
+    {"rhigh": rhigh, "mim": mim, "report": report}[sys.argv[1]](*sys.argv[2:])
