@@ -1,0 +1,175 @@
+Crossings
+=========
+
+The sign-off corners pair slow transistors with the low supply and slow passives, and fast
+transistors with the high supply and fast passives. We ran each block's shortest bench once more
+at the crossings that the specification's ranges allow, on the schematic, with
+``make crossings`` (signoff/crossings/kite_crossings.toml, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, supply, temperature
+     - resistors and capacitors
+   * - slow_fast_passives
+     - ss, 1.08 V, 0 and 85 C
+     - bcs (fast)
+   * - fast_slow_passives
+     - ff, 1.32 V, 0 and 85 C
+     - wcs (slow)
+   * - slow_cold at high supply
+     - ss, 1.32 V, 0 C
+     - wcs
+   * - fast_hot at low supply
+     - ff, 1.08 V, 85 C
+     - bcs
+
+The bias generator was also started from supply ramps of 50 ns and 100 us at slow_cold and
+fast_hot. The benches are those of the sign-off rows: startup (bias generator), stress
+(sampler), cdac (array), noise and metastable (comparator) and hold (sampler, arrays and the
+comparator input).
+
+Bias generator
+--------------
+
+Runs of 23 December 2026, schematic. ITAIL is read at SPEED high. The design current comes from
+the bench's forced-running copy, and every run's final current lay within 0.01 % of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - ITAIL (uA)
+     - power_up_us
+     - release_us
+     - VCMT within 5 mV (us)
+   * - slow_fast_passives, 0 C
+     - 5.96
+     - 0
+     - 0.071
+     - 0.105
+   * - slow_fast_passives, 85 C
+     - 9.58
+     - 0
+     - 0.067
+     - 0.093
+   * - fast_slow_passives, 0 C
+     - 3.34
+     - 0
+     - 0.094
+     - 0.182
+   * - fast_slow_passives, 85 C
+     - 5.33
+     - 0
+     - 0.090
+     - 0.152
+   * - slow_cold, 1.32 V
+     - 3.48
+     - 0
+     - 0.090
+     - 0.194
+   * - fast_hot, 1.08 V
+     - 9.39
+     - 0
+     - 0.069
+     - 0.081
+   * - slow_cold, 50 ns ramp
+     - 3.28
+     - 0.077
+     - 0.094
+     - 0.188
+   * - slow_cold, 100 us ramp
+     - 3.28
+     - 0
+     - 0.094
+     - 0.188
+   * - fast_hot, 50 ns ramp
+     - 9.92
+     - 0.035
+     - 0.069
+     - 0.085
+   * - fast_hot, 100 us ramp
+     - 9.92
+     - 0
+     - 0.069
+     - 0.085
+
+Both start-up rows (1 us) hold everywhere. A power_up_us of 0 means the core follows the ramp and
+is within 5 % when it ends. The tail current spans 3.3 to 9.9 uA, the same span as at the
+sign-off corners, because the rhigh corner and the temperature set it.
+
+Sampler
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - stress_v (V)
+     - stress_substrate_v (V)
+     - BOOT drive (V)
+     - settle_ns
+   * - slow_fast_passives, 0 C
+     - 1.355
+     - 1.927
+     - 0.923
+     - 14.4
+   * - slow_fast_passives, 85 C
+     - 1.355
+     - 1.924
+     - 0.923
+     - 14.2
+   * - fast_slow_passives, 0 C
+     - 1.475
+     - 2.159
+     - 1.152
+     - 16.6
+   * - fast_slow_passives, 85 C
+     - 1.484
+     - 2.155
+     - 1.148
+     - 16.5
+   * - slow_cold, 1.32 V
+     - 1.496
+     - 2.169
+     - 1.162
+     - 16.8
+   * - fast_hot, 1.08 V
+     - 1.355
+     - 1.915
+     - 0.909
+     - 13.5
+
+The largest terminal difference, 1.496 V at slow_cold with 1.32 V, stays inside the 1.65 V of
+the sampler_stress row. The stress follows the supply, not the process.
+
+Array
+-----
+
+The first run at fast_hot with 1.08 V read a ratio error of 1.48 % on bit 0, because the off
+PMOS drivers leak the bench's small signal into the low bits' plates. The bench now takes that
+common current off (the cdac note has the analysis), and the case is kept as the row
+cdac_ratio_low_supply. The figures below were rerun with the bench as it is now
+(``CROSSING_BENCHES=cdac make crossings``, 23 December 2026, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - unit (fF)
+     - ratio_error_pct
+   * - slow_fast_passives, 0 and 85 C
+     - 1.969, 1.970
+     - 0.0013, 0.0014
+   * - fast_slow_passives, 0 and 85 C
+     - 2.366, 2.367
+     - 0.0012, 0.0012
+   * - slow_cold, 1.32 V
+     - 2.366
+     - 0.0025
+   * - fast_hot, 1.08 V
+     - 1.970
+     - 0.038 (1.48 before the bench took off the common current)
+
+COMPARATOR_SECTION

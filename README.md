@@ -10,7 +10,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
  VINN ─┬─ kite_sampler N (bootstrap, top switch) ─┐        ├───┤ kite_comparator  ├── COMP
        └─ per-bit NMOS ── kite_cdac N ────────────┴─ TOPN ─┘   │ preamp, latch    │     │
  VREFP, VREFN ──► array drivers    kite_bias ──► ITAIL, VCMT   └──────────────────┘ ┌───▼─────┐
- DP[9:0], DN[9:0], SAMPLE, SAMPLE_T, WAKE ◄─────────────────────────────────────────┤kite_sar ├─► CODE[7:0], DONE
+ DP[9:0], DN[9:0], SAMPLE, SAMPLE_T, WAKE, DECIDE ◄─────────────────────────────────┤kite_sar ├─► CODE[7:0], DONE
  CLK, PD, SPEED ───────────────────────────────────────────────────────────────────►└─────────┘
 ```
 
@@ -19,7 +19,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
 | kite_bias | spice/bias.sp | beta multiplier with start-up, preamp tail current scaled 8:1 by SPEED, top-plate level VCMT with a stiff path while WAKE is high |
 | kite_sampler | spice/sampler.sp | bootstrapped gate for the bottom-plate switches, boosted top-plate switch to VCMT (one side) |
 | kite_cdac | spice/cdac.sp | 1024 units of 1.15 µm cap_cmim (one kit instance a bit), sampling switches, gated reference rails and drivers (one side) |
-| kite_comparator | spice/comparator.sp, preamp.sp, latch.sp | resistor-loaded NMOS preamp, StrongARM latch with SR latch, latch clock NOR(CLK, PD) |
+| kite_comparator | spice/comparator.sp, preamp.sp, latch.sp | resistor-loaded NMOS preamp, StrongARM latch with SR latch, latch clock NOR(CLK, PD) while DECIDE is high |
 | kite_analog | spice/analog.sp | wires the blocks above |
 | kite_sar | rtl/kite_sar.sv, rtl/kite_table_pkg.sv | conversion control and the fitted table |
 
