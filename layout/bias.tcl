@@ -10,15 +10,15 @@ source layout/wires.tcl
 # WIRE TABLES
 # Metal3 tracks from the row up, "-" an empty pitch. The supplies and references lie
 # between the analog nets and the logic, so that no logic edge runs beside p, n, x, kick
-# or ITAIL.
-set channel(R) {ds0 ds1 ds2 ds3 ds4 dv0 dv1 dv2 dv3 dv4 foot src vcmt}
-set channel(N) {ds4 dv4 foot kick n p src vcmt x - vrefn vss -
+# or ITAIL. The divider nets, which step when WAKE falls, keep two pitches from the core.
+set channel(R) {src foot - - ds0 ds1 ds2 ds3 ds4 dv0 dv1 dv2 dv3 dv4 vcmt}
+set channel(N) {foot src kick n p x - - ds4 dv4 vcmt - vrefn vss -
                 stiff stiffb wakeb pdi pdb pd spb speed wake}
-set channel(P) {ds0 dv0 itail itf kick n p x - vdd vrefp -
+set channel(P) {itail itf p n kick x - - ds0 dv0 - vdd vrefp -
                 nrm stm stiff stiffb wakeb pdi pdb pd spb speed wake}
 
 # Metal4 spines, rightwards from the right edge of the rows and leftwards from the left edge
-set spines(right) {ds0 ds4 dv0 dv4 foot itail kick n p src vcmt x - vdd vrefn vrefp vss}
+set spines(right) {src foot kick n p itail x - - ds0 ds4 dv0 dv4 vcmt - vdd vrefn vrefp vss}
 set spines(left) {stiff stiffb wakeb pdi pdb pd spb speed wake}
 
 # TERMINALS
@@ -98,11 +98,11 @@ lassign [mosrow sg13_lv_nmos [expr {$nrail + 0.7}] N {
     wkn 0.5 0.13 wakeb wake vss sta 0.5 0.13 stiff wakeb vss stb 0.5 0.13 stiff pdi vss
     sbn 0.5 0.13 stiffb stiff vss nra 0.5 0.13 kick x vss   nrb 0.5 0.13 kick pdi vss
     sur 0.5 0.13 x pdi vss      offn 0.5 0.13 n pdi vss
-    dumn1 2 2 vss vss vss
+    dummy1 2 2 vss vss vss
     m2_1 2 2 p n src  m2_2 2 2 p n src  m2_3 2 2 p n src  m2_4 2 2 p n src
     m1 2 2 n n vss
     m2_5 2 2 p n src  m2_6 2 2 p n src  m2_7 2 2 p n src  m2_8 2 2 p n src
-    dumn2 2 2 vss vss vss
+    dummy2 2 2 vss vss vss
     kick 0.5 1 p kick foot      foot 4 0.13 foot pdb vss
     vclr 1 0.13 vcmt pdi vss    dvn 1 0.13 dv4 pdb vrefn    dsn 4 0.13 ds4 stiff vrefn
 }] xn ntop
@@ -118,13 +118,13 @@ lassign [mosrow sg13_lv_pmos [expr {$prail + 0.8}] P {
     wkp 1 0.13 wakeb wake vdd   stc 1 0.13 stm wakeb vdd    std 1 0.13 stiff pdi stm
     sbp 1 0.13 stiffb stiff vdd nrc 1 0.13 nrm x vdd        nrd 1 0.13 kick pdi nrm
     dvp 1 0.13 dv0 pdi vrefp    dsp 12 0.13 ds0 stiffb vrefp offp 0.5 0.13 p pdb vdd
-    dump1 1.07 2 vdd vdd vdd
+    dummy3 1.07 2 vdd vdd vdd
     it7_1 1.07 2 itf p vdd      m3_1 1.07 2 p p vdd         it7_2 1.07 2 itf p vdd
     m4_1 1.07 2 n p vdd         it7_3 1.07 2 itf p vdd      sus 1.07 2 x p vdd
     m3_2 1.07 2 p p vdd         it1 1.07 2 itail p vdd      m4_2 1.07 2 n p vdd
     it7_4 1.07 2 itf p vdd      it7_5 1.07 2 itf p vdd      m4_3 1.07 2 n p vdd
     it7_6 1.07 2 itf p vdd      m3_3 1.07 2 p p vdd         it7_7 1.07 2 itf p vdd
-    dump2 1.07 2 vdd vdd vdd
+    dummy4 1.07 2 vdd vdd vdd
     itsw 2 0.13 itail spb itf
 }] xp ptop
 set right [expr {max($right, $xp)}]

@@ -1,17 +1,3 @@
-"""Cells from the kit's own KLayout PCells, for the Magic script and the MIM unit check.
-
-    $PYTHON_EXE layout/kit_pcells.py rhigh spice/bias.sp OUT.gds OUT.tcl
-        every rhigh of the schematic, turned 180 degrees so that both contacts lie on top,
-        as cells res_NAME with their lower left corner at the origin; OUT.tcl gives Magic
-        each cell's size and the centres of its two contacts (first terminal first).
-    $PYTHON_EXE layout/kit_pcells.py mim OUT.gds
-        one cap_cmim of 1.15 x 1.15 um, cell mim_unit.
-    $PYTHON_EXE layout/kit_pcells.py report REPORT.lyrdb ...
-        the violations in KLayout DRC reports, by rule; exits 1 if there is one.
-
-Magic's own snake rhigh extracts with both ends on one node, so the bent resistors come
-from the kit's PCell, which draws EXTBlock and nSD as well.
-"""
 import collections
 import os
 import re
@@ -35,6 +21,9 @@ def resistors(schematic):
     return found
 
 
+# Magic's own bent rhigh extracts with both ends on one node, and it draws neither EXTBlock
+# nor nSD, so every rhigh comes from the kit's PCell. Each cell is turned by 180 degrees so
+# that a bent resistor has both contacts on top, with its lower left corner at the origin.
 def rhigh(schematic, gds, tcl):
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -66,6 +55,7 @@ def mim(gds):
     layout.write(gds)
 
 
+# violations by rule, exit 1 if there is one
 def report(*reports):
     found = collections.Counter()
     for name in reports:
@@ -79,4 +69,7 @@ def report(*reports):
 
 
 if __name__ == "__main__":
-    {"rhigh": rhigh, "mim": mim, "report": report}[sys.argv[1]](*sys.argv[2:])
+    commands = {"rhigh": rhigh, "mim": mim, "report": report}
+    if len(sys.argv) < 2 or sys.argv[1] not in commands:
+        sys.exit("usage: kit_pcells.py rhigh SCHEMATIC OUT.gds OUT.tcl | mim OUT.gds | report REPORT.lyrdb ...")
+    commands[sys.argv[1]](*sys.argv[2:])

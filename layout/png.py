@@ -1,9 +1,3 @@
-"""A picture of a drawn cell, in the kit's layer colours.
-
-    $PYTHON_EXE layout/png.py LAYOUT.gds OUT.png [CELL] [WIDTH]
-
-CELL defaults to the layout's only top cell, WIDTH to 900 pixels; the height follows the cell.
-"""
 import os
 import sys
 

@@ -34,7 +34,7 @@ Xm2_5 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_6 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_7 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm2_8 p n src vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xrcore src foot vss rhigh w=1u l=17.5u b=1 ; trimmed in simulation for 5 uA of ITAIL
+Xrcore src foot vss rhigh w=1u l=17.5u b=1 ; about 51 kOhm, trimmed in simulation for 5 uA of ITAIL
 Xm3_1 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u ; three units of 1.07 um carry 1.875 uA, one unit is the tail unit
 Xm3_2 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
 Xm3_3 p p vdd vdd sg13_lv_pmos w=1.07u l=2u as=0.3638p ad=0.3638p ps=2.82u pd=2.82u
