@@ -9,37 +9,61 @@ source layout/wires.tcl
 # Rows from the bottom, each with its wiring channel above it. A row's bulk net runs in a tap
 # rail under the row, and its terminals on that net drop to the rail on Metal1. Every other
 # terminal rises on Metal2 to its net's Metal3 track in the channel. Nets in more than one
-# channel, the rails and the ports run on Metal4 spines right of the rows.
+# channel, the rails and the ports run on Metal4 spines, right of the rows or over their devices.
 set rows {R PN Q1 Q2 PP LN LP TN TP}
-# Left ends, so that every row ends at x = 57 beside the spines.
-array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 10.93 LP 17.78 TN 38.9 TP 19.36}
+# Left ends. The rows end near x = 57 beside the spines, LP is placed so that the axis between
+# its loads lies over the axis of the cross-coupled pair in LN, and the logic rows so that the
+# latch clock gate stands over the latch's clock inverters.
+array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 0.93 LP 18.04 TN 9.0 TP 4.4}
+# Extra space left of some devices. An input pair unit then couples to its own gate and terminals
+# only, which are the same for both sides of the pair, and the latch clock inverters stand clear
+# of the n side's output inverter.
+array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0}
+# Mirror images of the n side's devices across the latch's axis
+set mirrored {invn2 loadp rstoutp rstxp invp2}
 array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
 
 # CHANNEL TRACKS
-# Bottom to top, 0.6 um apart; "-" leaves a track empty, as between the preamp outputs.
+# Bottom to top, 0.6 um apart; "-" leaves a track empty. The two sides of a latch pair take
+# neighbouring tracks, low in the channel so that their rises stay short, and the groups are kept
+# several microns apart, because wiring differences of 0.2 to 0.5 fF between the latch sides
+# moved the offset by 1 to 2 mV.
 array set tracks {
-    R  {vddpre midp prep - pren midn}
-    PN {SPEED speedb ITAIL pref ptail prep - pren}
-    Q1 {INP pren ptail prep INN}
-    Q2 {INP pren ptail prep INN}
-    PP {SPEED speedb midp prep pref pren midn}
-    LN {ltail - xn outn prep - pren outp xp - lclk lclkb clkl setp setn q qb qd COMP}
-    LP {xn outn outp xp - lclk lclkb clkl setp setn sq sqb q qb qd COMP}
-    TN {PD pdb pdi CLK clkb gs gd DECIDE clklb clkl ITAIL COMP}
+    R  {vddpre - midp - prep - - pren - midn}
+    PN {SPEED speedb ITAIL pref - prep - ptail - pren}
+    Q1 {INP - pren - ptail - prep - INN}
+    Q2 {INP - pren - ptail - prep - INN}
+    PP {midp - prep - pref - pren - midn - SPEED speedb}
+    LN {prep - pren - - - - xn|q - xp|qb - qd|COMP - - - - - - outn - outp - - - - - - - ltail - -
+        setp setn - - - - lclk lclkb clkl}
+    LP {xp|q - xn|qb - qd|COMP - sq - sqb - - - outp - outn - - - - setn setp - - - - - - - - - -
+        lclk lclkb clkl}
+    TN {ITAIL - - PD pdb pdi CLK clkb gs gd DECIDE clklb clkl - - COMP}
     TP {PD pdb pdi clkh CLK clkb DECIDE clklb clkl vddpre vddlat}
 }
 
 # SPINES
-# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, an empty
-# pitch either side of pren, then the latch nets. The StrongARM nodes keep an empty pitch or track
-# from the clock wherever they run, so that both sides see the same coupling.
-set spines {prep - pren - xn outn outp xp - lclk lclkb setp setn q qb qd COMP clkl clklb clkb pdb pdi
-            PD CLK DECIDE vddlat VDD vddpre INP INN ptail midp midn pref speedb SPEED ITAIL VSS}
+# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, then the
+# supplies, which keep them away from the logic spines. COMP keeps clear of ITAIL, whose node is
+# the tail mirror's gate.
+set spines {prep - - pren - - vddlat - - VDD - - COMP - - vddpre INP INN ptail - midp - midn - pref
+            speedb SPEED ITAIL VSS}
 set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 
+# The latch and logic nets have spines of their own over their devices, so that their tracks stay
+# short: {first and last device of a group} {nets left to right, 0.6 um apart, centred on it}.
+set local {
+    {ca1 ca2}     {xn outn - lclk - outp xp}
+    {ck1n ck2n}   {clkl lclkb}
+    {setn1 bufn}  {setp setn - q - qb - qd}
+    {pdn complow} {PD - pdb - pdi - CLK - clkb - clklb - DECIDE}
+}
+
 # PAIRS
-# Each track of a pair spans both nets' pins and spines, so that the two sides carry equal wire.
-array set pair {prep pren pren prep xn xp xp xn outn outp outp outn midp midn midn midp}
+# Each track of a pair spans both nets' pins and spines, each rise climbs to the higher of the two
+# tracks and each spine spans both spines' ends, so that the two sides carry equal wire.
+array set pair {prep pren pren prep xn xp xp xn outn outp outp outn midp midn midn midp
+                setp setn setn setp INP INN INN INP}
 
 # TERMINALS
 # A terminal on another net than its row's rail rises to the channel: {net row x y}.
@@ -53,10 +77,10 @@ proc term {net row x y} {
         lappend ::pins [list $net $row [g $x] [g $y]]
     }
 }
-# A gate leaves its top contact on a Metal1 jog to the gap left of the device.
-proc gate {net row x y left} {
-    set xg [g [expr {$left - 0.5}]]
-    rect m1 [expr {$xg - 0.15}] [expr {$y - 0.08}] $x [expr {$y + 0.08}]
+# A gate leaves its top contact on a Metal1 jog to the gap beside the device (side -1: left).
+proc gate {net row x y edge side} {
+    set xg [g [expr {$edge + 0.5 * $side}]]
+    rect m1 [expr {$xg + 0.15 * $side}] [expr {$y - 0.08}] $x [expr {$y + 0.08}]
     if {$net eq $::railnet($row)} {
         rect m1 [expr {$xg - 0.15}] $::rail($row) [expr {$xg + 0.15}] $y
     } else {
@@ -65,13 +89,18 @@ proc gate {net row x y left} {
     }
 }
 
-# A row of single-finger devices {name w l drain gate source}, from the tap rail at y.
+# A row of single-finger devices {name w l drain gate source}, from the tap rail at y. A mirrored
+# device has its drain on the right and its gate jog in the gap to its right.
 proc mosrow {row type y devices} {
     set ::rail($row) [g $y]
     set y0 [g [expr {$y + ($type eq "sg13_lv_pmos" ? 0.8 : 0.7)}]]
     set x $::start($row)
     set top $y0
+    set after 0
     foreach {name w l d gate s} $devices {
+        if {[info exists ::spaced($name)]} {set x [g [expr {$x + $::spaced($name)}]]}
+        # a plain device after a mirrored one needs a second gap for its own jog
+        if {$after && $name ni $::mirrored} {set x [g [expr {$x + 1.0}]]}
         box ${x}um ${y0}um ${x}um ${y0}um
         magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viagate 0
         set bb [box values]
@@ -83,10 +112,26 @@ proc mosrow {row type y devices} {
         popstack
         set dx [expr {[lindex $bb 0] - [lindex $ll 0]}]
         set dy [expr {[lindex $bb 1] - [lindex $ll 1]}]
-        term $d $row [expr {[lindex $at(D) 0] + $dx}] [expr {[lindex $at(D) 1] + $dy}]
-        term $s $row [expr {[lindex $at(S) 0] + $dx}] [expr {[lindex $at(S) 1] + $dy}]
-        gate $gate $row [expr {[lindex $at(G) 0] + $dx}] [expr {[lindex $at(G) 1] + $dy}] [lindex $bb 0]
+        foreach t {D S G} {
+            set px($t) [expr {[lindex $at($t) 0] + $dx}]
+            set py($t) [expr {[lindex $at($t) 1] + $dy}]
+        }
+        set mirror [expr {$name in $::mirrored}]
+        if {$mirror} {
+            select cell $name
+            sideways
+            foreach t {D S G} {set px($t) [expr {[lindex $bb 0] + [lindex $bb 2] - $px($t)}]}
+        }
+        term $d $row $px(D) $py(D)
+        term $s $row $px(S) $py(S)
+        if {$mirror} {
+            gate $gate $row $px(G) $py(G) [lindex $bb 2] 1
+        } else {
+            gate $gate $row $px(G) $py(G) [lindex $bb 0] -1
+        }
+        set ::edges($name) [list [lindex $bb 0] [lindex $bb 2]]
         set x [g [expr {[lindex $bb 2] + 1.0}]]
+        set after $mirror
         set top [expr {max($top, [lindex $bb 3])}]
     }
     set ::end($row) $x
@@ -166,38 +211,43 @@ set y [mosrow PP sg13_lv_pmos $y {
 }]
 
 # LATCH NMOS
-# StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, at the right end
-# beside the spines with the SR latch at the left end.
+# StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, then the SR latch
+# at the right end beside the spines. The two output inverters stand either side of the
+# cross-coupled pair, the right one mirrored. The last cross-coupled unit has its source on the
+# left, so that each output lies beside the other side's node as often as the other does.
 set y [mosrow LN sg13_lv_nmos $y {
-    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS
-    rstn1 0.5 0.13 qb setp VSS   rstn2 0.5 0.13 qb q VSS
-    dumn 0.5 0.13 qd q VSS       bufn 0.5 0.13 COMP qb VSS
-    ck1n 0.5 0.13 lclkb clkl VSS
-    ck2n 1 0.13 lclk lclkb VSS
     ltail 2 0.13 ltail lclk VSS
     dl1 2 0.5 VSS VSS VSS
     ia1 2 0.5 xn prep ltail      ib1 2 0.5 xp pren ltail
     ib2 2 0.5 xp pren ltail      ia2 2 0.5 xn prep ltail
     dl2 2 0.5 VSS VSS VSS
+    ck1n 0.5 0.13 lclkb clkl VSS
+    ck2n 1 0.13 lclk lclkb VSS
+    invn1 0.5 0.13 setp outn VSS
     dl3 2 0.5 VSS VSS VSS
     ca1 2 0.5 outn outp xn       cb1 2 0.5 outp outn xp
-    cb2 2 0.5 outp outn xp       ca2 2 0.5 outn outp xn
+    cb2 2 0.5 outp outn xp       ca2 2 0.5 xn outp outn
     dl4 2 0.5 VSS VSS VSS
-    invn1 0.5 0.13 setp outn VSS invn2 0.5 0.13 setn outp VSS
+    invn2 0.5 0.13 setn outp VSS
+    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS
+    rstn1 0.5 0.13 qb setp VSS   rstn2 0.5 0.13 qb q VSS
+    dumn 0.5 0.13 qd q VSS       bufn 0.5 0.13 COMP qb VSS
 }]
 
 # LATCH PMOS (NWell vddlat)
+# Resets and loads in mirror image about the axis between the loads.
 set y [g [expr {$y + 0.2}]]
 set y [mosrow LP sg13_lv_pmos $y {
-    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq
-    rstp1 1 0.13 sqb setp vddlat       rstp2 1 0.13 qb q sqb
-    dump 1 0.13 qd q vddlat            bufp 1 0.13 COMP qb vddlat
     ck1p 1 0.13 lclkb clkl vddlat
     ck2p 2 0.13 lclk lclkb vddlat
+    invp1 1 0.13 setp outn vddlat
     rstxn 0.5 0.13 xn lclk vddlat      rstoutn 0.5 0.13 outn lclk vddlat
     loadn 2 0.3 outn outp vddlat       loadp 2 0.3 outp outn vddlat
     rstoutp 0.5 0.13 outp lclk vddlat  rstxp 0.5 0.13 xp lclk vddlat
-    invp1 1 0.13 setp outn vddlat      invp2 1 0.13 setn outp vddlat
+    invp2 1 0.13 setn outp vddlat
+    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq
+    rstp1 1 0.13 sqb setp vddlat       rstp2 1 0.13 qb q sqb
+    dump 1 0.13 qd q vddlat            bufp 1 0.13 COMP qb vddlat
 }]
 
 # LOGIC NMOS
@@ -238,43 +288,77 @@ foreach net $spines {
     }
     incr i
 }
+foreach {group nets} $local {
+    lassign $group first last
+    set centre [expr {([lindex $edges($first) 0] + [lindex $edges($last) 1]) / 2}]
+    set i 0
+    foreach net $nets {
+        if {$net ne "-"} {
+            set spx($net) [g [expr {$centre + 0.6 * ($i - ([llength $nets] - 1) / 2.0)}]]
+            set spy($net) {}
+        }
+        incr i
+    }
+}
 
 # TRACKS
+# An entry a|b puts two nets on one track, which their spans must leave apart.
 foreach row $rows {
     set i 0
-    foreach net $tracks($row) {
+    foreach entry $tracks($row) {
+        foreach net [split $entry |] {set trk($row,$net) $i}
+        incr i
+    }
+}
+foreach row $rows {
+    set i 0
+    foreach entry $tracks($row) {
         set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
         incr i
-        if {$net eq "-"} continue
-        set xs {}
-        foreach p $pins {
-            lassign $p pnet prow px py
-            if {$pnet ne $net || $prow ne $row} continue
-            rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y
-            via via2 $px $y
-            lappend xs $px
-        }
-        if {[info exists spx($net)]} {
-            lappend xs $spx($net)
-            via via3 $spx($net) $y
-            lappend spy($net) $y
-        }
-        if {[llength $xs] < 2} {error "track $net in channel $row reaches nothing"}
-        set span $xs
-        if {[info exists pair($net)] && $pair($net) in $tracks($row)} {
-            foreach p $pins {
-                lassign $p pnet prow px
-                if {$pnet eq $pair($net) && $prow eq $row} {lappend span $px}
+        if {$entry eq "-"} continue
+        set spans {}
+        foreach net [split $entry |] {
+            set xs {}
+            set paired [expr {[info exists pair($net)] && [info exists trk($row,$pair($net))]}]
+            set ytop $y
+            if {$paired} {
+                set ytop [g [expr {max($y, $chan($row) + 0.3 + 0.6 * $trk($row,$pair($net)))}]]
             }
-            if {[info exists spx($pair($net))]} {lappend span $spx($pair($net))}
+            foreach p $pins {
+                lassign $p pnet prow px py
+                if {$pnet ne $net || $prow ne $row} continue
+                rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $ytop
+                via via2 $px $y
+                lappend xs $px
+            }
+            if {[info exists spx($net)]} {
+                lappend xs $spx($net)
+                via via3 $spx($net) $y
+                lappend spy($net) $y
+            }
+            if {[llength $xs] < 2} {error "track $net in channel $row reaches nothing"}
+            set span $xs
+            if {$paired} {
+                foreach p $pins {
+                    lassign $p pnet prow px
+                    if {$pnet eq $pair($net) && $prow eq $row} {lappend span $px}
+                }
+                if {[info exists spx($pair($net))]} {lappend span $spx($pair($net))}
+            }
+            # a track at least 0.6 um long, for the Metal3 minimum area (M3.d)
+            set x1 [expr {min([tcl::mathfunc::min {*}$span] - 0.15, [tcl::mathfunc::max {*}$span] - 0.45)}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$span] + 0.15, $x1 + 0.6)}]
+            foreach {a b} $spans {
+                if {$x1 < $b + 1.0 && $x2 > $a - 1.0} {error "track $entry in channel $row: spans meet"}
+            }
+            lappend spans $x1 $x2
+            rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         }
-        rect m3 [expr {[tcl::mathfunc::min {*}$span] - 0.15}] [expr {$y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$span] + 0.15}] [expr {$y + 0.15}]
     }
 }
 foreach p $pins {
     lassign $p net row
-    if {$net ni $tracks($row)} {error "no track for $net in channel $row"}
+    if {![info exists trk($row,$net)]} {error "no track for $net in channel $row"}
 }
 
 # TAP RAILS
@@ -300,10 +384,13 @@ foreach row [lrange $rows 1 end] {
 }
 
 # SPINES AND PORT LABELS
-foreach net [lsearch -all -inline -not -exact $spines -] {
+set spined [lsearch -all -inline -not -exact [concat $spines {*}[dict values $local]] -]
+foreach net $spined {
     if {[llength $spy($net)] < 2 && $net ni $ports} {error "spine $net joins nothing"}
-    set y1 [tcl::mathfunc::min {*}$spy($net)]
-    set y2 [tcl::mathfunc::max {*}$spy($net)]
+    set ends $spy($net)
+    if {[info exists pair($net)]} {lappend ends {*}$spy($pair($net))}
+    set y1 [tcl::mathfunc::min {*}$ends]
+    set y2 [tcl::mathfunc::max {*}$ends]
     rect m4 [expr {$spx($net) - 0.15}] [expr {$y1 - 0.3}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.3}]
     if {$net in $ports} {
         rect m4 [expr {$spx($net) - 0.15}] [expr {$y2 - 0.15}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.15}]
