@@ -86,7 +86,7 @@ MISMATCH_OFF = BEGIN { n = split(keep, names, " "); for (i = 1; i <= n; i++) kep
 
 .PHONY: offset-groups
 offset-groups: $(addprefix offset-group-,$(OFFSET_GROUPS))
-	@for group in $(OFFSET_GROUPS); do printf '%-12s ' $$group; grep "sigma" $(OFFSET_GROUP_OUT)/$$group/sim.log | tail -1; done
+	@for group in $(OFFSET_GROUPS); do printf '%-12s ' $$group; head -1 $(OFFSET_GROUP_OUT)/$$group/sim.log; done
 
 offset-group-%:
 	mkdir -p $(OFFSET_GROUP_OUT)/$*
@@ -126,7 +126,7 @@ layout:
 		grep -A5 "^Error" build/layout/kite_comparator.log; echo "layout: Magic failed, see build/layout/kite_comparator.log"; exit 1; fi
 
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/layout/kite_bias.gds doc/kite_bias_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/kite_bias.gds doc/kite_bias_layout.png kite_bias 1200
 	$(PYTHON_EXE) layout/png.py build/layout/kite_comparator.gds doc/kite_comparator_layout.png
 
 # One kit cap_cmim of 1.15 x 1.15 um through the kit's KLayout decks, one thread. Not in CI.
