@@ -172,4 +172,89 @@ cdac_ratio_low_supply. The figures below were rerun with the bench as it is now
      - 1.970
      - 0.038 (1.48 before the bench took off the common current)
 
-COMPARATOR_SECTION
+Comparator
+----------
+
+Runs of 23 December 2026 on the schematic, with the latch pair and cross pair at 4/0.5 um
+(``CROSSING_BENCHES="noise metastable" make crossings``). The noise bench ran at both speed
+modes and the metastability bench at 1 MS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - noise_mv, SPEED low / high
+     - decision_ns
+     - tau_ps
+     - idle_decisions
+   * - slow_fast_passives, 0 C
+     - 0.201 / 0.230
+     - 1.47
+     - 32.4
+     - 0
+   * - slow_fast_passives, 85 C
+     - 0.325 / 0.381
+     - 1.22
+     - 10.8
+     - 0
+   * - fast_slow_passives, 0 C
+     - 0.153 / 0.170
+     - 0.40
+     - 0.79
+     - 0
+   * - fast_slow_passives, 85 C
+     - 0.246 / 0.268
+     - 0.43
+     - 0.58
+     - 0
+   * - slow_cold, 1.32 V
+     - 0.146 / 0.165
+     - 0.63
+     - 3.55
+     - 0
+   * - fast_hot, 1.08 V
+     - 0.343 / 0.389
+     - 0.66
+     - 0.74
+     - 0
+
+Noise stays below half of the 0.8 mV limit and every decision takes under 1.5 ns against
+29.25 ns. On the fast crossings the three decision times differ by only 3 ps, so the fitted tau
+below 1 ps says little beyond that the decision time hardly grows as the input falls. The latch
+made no idle decision at any crossing.
+
+Sampler, arrays and comparator input
+------------------------------------
+
+The hold bench ran at both speed modes (``CROSSING_BENCHES=hold make crossings``, same date,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - drift_lsb, SPEED low
+     - drift_lsb, SPEED high
+   * - slow_fast_passives, 0 and 85 C
+     - 0.005, 0.055
+     - 0.032, 0.034
+   * - fast_slow_passives, 0 and 85 C
+     - 0.197, 0.208
+     - 0.176, 0.136
+   * - slow_cold, 1.32 V
+     - 0.082
+     - 0.093
+   * - fast_hot, 1.08 V
+     - **0.707**
+     - 0.161
+
+The fast corner at 1.08 V misses the project's 0.25 LSB at SPEED low. We put 0 V ammeters in a
+copy of that run's deck, in series with each top plate's connection to the sampler and to the
+comparator. Over the window of the figure, 2.4 nA flowed into the comparator's INN and 0.14 nA
+out of INP, against 9 pA into the N sampler. TOPN sat at 1.26 V, above the 1.08 V supply, and
+TOPP at 0.28 V. The on preamp input device, with its gate at 1.26 V and its channel pulled down
+towards the low output, draws the current through its gate oxide. At 1.32 V the output sits
+higher and the same device draws less. The case is kept as the row hold_drift_low_supply and
+stands in signoff/pending with its figure. At x = 1019.8 the code is about 7 LSB wide, so the
+drift is not expected to move the code, but no conversion was run at that crossing.
+

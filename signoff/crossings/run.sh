@@ -24,7 +24,7 @@ for crossing in "${crossings[@]}"; do
   jobs+=("cdac $corner $at $name")
   jobs+=("noise $corner $at,speed=0,1 $name")
   jobs+=("metastable $corner $at $name")
-  jobs+=("hold $corner $at $name")
+  jobs+=("hold $corner $at,speed=0,1 $name")
 done
 jobs+=("startup slow_cold ramp=50n,100u slow_cold_ramps")
 jobs+=("startup fast_hot ramp=50n,100u fast_hot_ramps")
