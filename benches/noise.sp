@@ -54,8 +54,9 @@ let gain = mag(v(xdut.prep) - v(xdut.pren))[0]
 * noise bandwidth 1/(2 Tint) of 1.5 GHz or more lies well above the preamp pole (about 100 MHz at
 * SPEED high, 12 MHz at SPEED low). The preamp output noise is therefore integrated up to 10 GHz,
 * where its own pole has cut it off. The lower edge of 1 kHz treats slower drift as offset, which is
-* removed once a line.
-noise v(xdut.prep, xdut.pren) Vinp dec 20 1k 10g
+* removed once a line. The last argument asks for each device's contribution, read by NOISE PARTS
+* below.
+noise v(xdut.prep, xdut.pren) Vinp dec 20 1k 10g 1
 
 * KT
 noise v(thout) Vtherm lin 1 1meg 1meg
@@ -73,5 +74,12 @@ let latch_mv = 1000*sqrt(latch_v2)/ac1.gain
 let noise_mv = sqrt(preamp_mv^2 + latch_mv^2)
 print ac1.gain preamp_mv latch_mv
 print noise_mv
+
+* NOISE PARTS
+* Every contribution of the integrated plot goes to a file in the run folder, where kite.noise_post
+* sums the rhigh loads' share by the kit's inner device name, so the share holds on an extracted
+* netlist, whose instance names differ.
+setplot noise2
+print all > noise_parts.txt
 .endc
 .end

@@ -36,6 +36,11 @@ XMn compb comp 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XMp compb comp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Cwire comp 0 5f
 
+* The SR latch is started with Q low, and so COMP low. From its metastable operating point one sample
+* in 200 stopped with "timestep too small" while it resolved in the first reset. The value is a plain
+* number because ngspice rejects an expression on a node that the stand-in of the tests lacks.
+.ic v(xdut.xlatch.q)=0
+
 .save v(comp) v(vdd)
 
 .control

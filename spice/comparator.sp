@@ -44,10 +44,4 @@ XMcomplow COMP pdi VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 Xpre vddpre VSS ITAIL SPEED INP INN prep pren kite_preamp
 Xlatch vddlat VSS clkl prep pren COMP kite_latch
 
-* WIRE ESTIMATES
-Cwprep prep VSS 3f
-Cwpren pren VSS 3f
-Cwclkl clkl VSS 2f
-Cwvddpre vddpre VSS 5f
-Cwvddlat vddlat VSS 5f
 .ends kite_comparator

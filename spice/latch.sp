@@ -10,13 +10,16 @@ XMck2p clk clkb VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 
 * STRONGARM
 XMtail tail clk VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair longer than minimum for matching, its offset is divided by the preamp gain
-XMinp xn INP tail VSS sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMinn xp INN tail VSS sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMcrossn outn outp xn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcrossp outp outn xp VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMloadn outn outp VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMloadp outp outn VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Input pair at 2 um2 a device, 0.6 mV of comparator offset sigma after the preamp gain
+XMinp xn INP tail VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMinn xp INN tail VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cross-coupled NMOS sized like the input pair, because a threshold step on them moves the offset
+* as much as one on the input pair does. At 1/0.13 um they gave 1.7 mV, the largest share.
+XMcrossn outn outp xn VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcrossp outp outn xp VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS loads at 0.6 um2, below 0.3 mV with their length spread
+XMloadn outn outp VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMloadp outp outn VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * RESET
 XMrstoutn outn clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -50,11 +53,4 @@ XMdump qd q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMbufn COMP qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbufp COMP qb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE ESTIMATES
-Cwoutn outn VSS 1f
-Cwoutp outp VSS 1f
-Cwxn xn VSS 0.5f
-Cwxp xp VSS 0.5f
-Cwclk clk VSS 1f
-Cwcomp COMP VSS 2f
 .ends kite_latch

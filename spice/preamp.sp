@@ -25,7 +25,7 @@ XMbleedp OUTP pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u p
 XMbleedn OUTN pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * INPUT PAIR
-* 20 um2 a device for about 1.2 mV offset sigma, wide for gm/Id near weak inversion
+* 20 um2 a device for 1.4 mV offset sigma, two thirds of the variance, wide for gm/Id near weak inversion
 XMinp OUTN INP tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMinn OUTP INN tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
@@ -45,8 +45,4 @@ XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u
 XMclamp1 OUTP OUTP OUTN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMclamp2 OUTN OUTN OUTP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* WIRE ESTIMATES
-Cwoutp OUTP VSS 4f
-Cwoutn OUTN VSS 4f
-Cwtail tail VSS 3f
 .ends kite_preamp
