@@ -181,13 +181,17 @@ named beside it. Finding 16 belongs to the model and is built with it.
      - moderate
      - Inner estimates are removed. ITAIL, VCMT and the top-plate wires between blocks keep
        theirs in kite_analog.
-     - LVS of both drawn blocks, and the rows that simulate them extracted.
+     - LVS of both drawn blocks (signoff/kite_bias.toml, signoff/kite_comparator.toml), and
+       the converter rows, which simulate them extracted.
    * - 19
      - The offset stretch row missed (3.56 mV over 20 samples) and 20 samples did not pin the
        sigma down.
      - moderate
-     - A 200-sample run split the sigma by device group and the comparator was resized.
-     - ``make offset-200`` (recorded in the comparator note) and the 20-sample row.
+     - The latch input and cross pairs were grown to 4/0.5 um. Over 200 samples at typical the
+       sigma fell from 2.50 to 1.61 mV, and a split by device group put 68 % of the variance
+       in the preamp input pair.
+     - ``make offset-200`` and ``make offset-groups`` (recorded in the comparator note) and
+       the 20-sample row.
    * - 20
      - With the comparator extracted, its systematic offset can reach 1 to 2 mV, and
        convert_slow without a bisection would keep only 1.5 LSB of margin in code 9.
