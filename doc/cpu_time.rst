@@ -3,10 +3,11 @@ CPU time of the benches
 
 The converter transients set the length of a CI run. Each figure below is the user plus system
 time of one ``signoff sim signoff/kite_adc.toml BENCH --corner C -j 1`` run, read with
-``/usr/bin/time`` on the 8-core machine of this project, with five such runs side by side. Each
-run is one ngspice process on one thread. They were made on 22 December 2026 on the schematic,
-before the comparator gained its power-down switches and output clamp, which add 8 transistors
-to about 500 and do not change the figures by more than a few percent.
+``/usr/bin/time``, with five such runs side by side on the 8-core machine of this project. Each
+run is one ngspice process on one thread. They were made on 23 December 2026 with the comparator
+and the bias generator extracted from their layouts (capacitance only) and the samplers and
+arrays on the schematic. A bench with a speed sweep (supply, hold, noise) is timed over both
+modes, and offset over its 20 samples.
 
 .. list-table::
    :header-rows: 1
@@ -17,89 +18,133 @@ to about 500 and do not change the figures by more than a few percent.
      - fast_hot (s)
      - rows and corners in CI
    * - convert
-     - 15.4 µs
-     - 846
-     - 793
+     - 15.25 µs
+     - 491
+     - 492
      - codes at four corners, codes_typical
    * - wake
-     - 9.6 µs
-     - 569
-     - 544
+     - 6.35 µs
+     - 214
+     - 215
      - wake at four corners
    * - convert_slow
-     - 74 µs at 2 MHz
-     - 842
-     - 691
+     - 57 µs at 2 MHz
+     - 503
+     - 487
      - codes_slow_mode at slow_cold and fast_hot
-   * - convert322
-     - 9.4 µs
-     - 569
-     - 535
-     - first_trial_edge at slow_cold
-   * - supply, SPEED high
-     - 3.6 µs
-     - 195
-     - 210
-     - supply_1msps at typical
-   * - supply, SPEED low
-     - 27.6 µs at 2 MHz
-     - 1114
-     - 1105
-     - supply_125ksps at typical
+   * - supply, both modes
+     - 3.25 µs and 17.5 µs
+     - 262
+     - 240
+     - supply_1msps and supply_125ksps at typical
    * - powerdown
-     - 3 µs
-     - 148
-     - 121
+     - 3.8 µs
+     - 85
+     - 84
      - powerdown at fast_hot
    * - offset, 20 samples
-     - 20 × 12 decisions
-     - 216
-     - 226
-     - offset_sigma (stretch)
-   * - hold, SPEED high / low
-     - 0.9 / 5.5 µs
-     - 55 / 236
-     - 39 / 208
-     - hold_drift at fast_hot, both modes
+     - 20 × 14 decisions of 62 ns
+     - 348
+     - 336
+     - offset_sigma (stretch) at typical
+   * - hold, both modes, both rows
+     - 0.9 µs and 5.5 µs
+     - 182
+     - 135
+     - hold_drift and hold_drift_low_supply at fast_hot
+   * - metastable
+     - one comparator, 15 steps and three timed decisions
+     - 83
+     - 94
+     - metastable_decision and latch_idle at slow_cold
    * - stress
      - a few track phases
-     - 59
-     - 65
+     - 29
+     - 27
      - sampler_stress at fast_hot
    * - startup
      - 14 µs, bias alone
      - 11
-     - 9
+     - 11
      - two rows at four corners, and the planted fault
    * - cdac
      - ten small-signal points
+     - 6
      - 5
-     - 4
-     - cdac_ratio at four corners
-   * - noise, SPEED high / low
+     - cdac_ratio at four corners, cdac_ratio_low_supply
+   * - noise, both modes
      - .noise and .ac
-     - 2 / 1
-     - 2 / 2
-     - noise at slow_hot, both modes
+     - 3
+     - 3
+     - noise at slow_hot
 
-A converter transient costs 50 to 55 s of CPU for each simulated microsecond at 1 MS/s, and about
-40 s at 2 MHz, where the long clock phases let the time step grow. This is above the 20 to 40 s
-that the plan assumed, although the design review's bisection and the single cap_cmim instance a
-bit are in place.
+The extracted blocks cost time. On the schematic, convert took 297 s at slow_cold and
+convert_slow 309 s at fast_hot, so the wiring capacitance of the two drawn blocks adds about
+65 % to a converter transient.
 
-The first wake and convert_slow runs at slow_cold stopped on a time step that was too small (379 s
-and 472 s into the runs). With the 1 TΩ node shunt now in the configuration they finish, and the
-figures above are those runs.
+From the table, one sign-off run of kite_adc costs about 88 CPU-minutes, of which the five
+convert runs take 41 and the four wake runs 14. The two drawn blocks' own configurations, the
+planted faults and the pytest suite add about 3 minutes.
 
-Whole run
----------
+Largest step
+------------
 
-The whole ``signoff run signoff/kite_adc.toml`` on the same machine, with the planted fault, took
-1579 s of wall time and 9049 s (151 minutes) of CPU on 22 December 2026. The whole of .ci/run on
-a clean clone, with the build and the pytest suite, took 1581 s of wall time and 8974 s of CPU the
-same day, inside the 30 minutes that CI aims at. The longest single runs are the convert bench at a corner (about 14 minutes) and
-the supply bench at 125 kS/s (about 18 minutes), so a run cannot finish in much under 20 minutes
-however many cores it has. On a machine with two cores the same work would take about 76 minutes,
-inside the 120-minute limit but over the aim; the convert bench at four corners and the wake bench
-at four corners are then the bulk of it, and the plan's budget of 20 to 40 s of CPU a simulated
-microsecond is the figure to revisit.
+Every converter deck sets its largest time step with ``.param tmax``, which the ``.tran`` line
+takes as both TSTEP and TMAX. The truncation-error control still takes short steps at the clock
+edges and the latch decisions. We set 1 ns, half the time constant of the DAC drivers, for
+convert, convert_slow, wake, supply, powerdown and hold, and 0.25 ns for stress, whose settle_ns
+is read from the last time point outside its band. Each was run once more with
+``--at tmax=0.1n``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench and corner
+     - figure at tmax
+     - figure at 0.1 ns
+     - CPU (s), tmax against 0.1 ns
+   * - convert, slow_cold
+     - all eight codes exact, offset 0.125 LSB
+     - all eight codes exact (first landing, 0.1 ns fixed step)
+     - 297 against 846 (schematic)
+   * - powerdown, fast_hot
+     - 0.2257 µA
+     - 0.2258 µA
+     - 59 against 195 (schematic)
+   * - hold, fast_hot, SPEED low and high
+     - 0.2109 and 0.0688 LSB
+     - 0.2164 and 0.0695 LSB
+     - 62 against 257 (schematic)
+   * - supply at 1 MS/s, typical
+     - TSTEP_SUPPLY_1
+     - TSTEP_SUPPLY_01
+     - TSTEP_SUPPLY_CPU
+   * - stress, fast_hot
+     - TSTEP_STRESS_1
+     - TSTEP_STRESS_01
+     - TSTEP_STRESS_CPU
+   * - wake, slow_cold
+     - TSTEP_WAKE_1
+     - TSTEP_WAKE_01
+     - TSTEP_WAKE_CPU
+   * - convert_slow, fast_hot
+     - TSTEP_SLOW_1
+     - TSTEP_SLOW_01
+     - TSTEP_SLOW_CPU
+
+The options stay at reltol 1e-4. Looser settings were not tried again at every corner, because
+1e-4 was set against "timestep too small" at slow_cold.
+
+Bench lengths
+-------------
+
+- The 125 kS/s supply averages over one conversion period, from the warm-up conversion's DONE
+  to the next, and the 1 MS/s supply over two.
+- The wake bench bisects its offset in four steps from a 16 LSB bracket, and convert_slow in two
+  from a 4 LSB bracket, which ends 1 LSB wide. When every step falls on one side, the far end of
+  the bracket is converted too, so a transition outside the bracket fails the row.
+- convert322 is gone. The metastability bench, a comparator alone, takes its place.
+- The power-down bench converts once, asserts PD 600 ns after DONE and averages 1 µs from 1 µs
+  after the assertion.
+
+CI_RUN_SECTION

@@ -37,20 +37,10 @@ proc mosrow {type y0 ch devices} {
     set x 1.0
     set top $y0
     foreach {name w l d gate s} $devices {
-        box ${x}um ${y0}um ${x}um ${y0}um
-        magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viagate 0
-        set bb [box values]
-        select cell $name
-        pushstack
-        select top cell
-        set ll [box values]
-        foreach t {D S G} {findlabel $t; set at($t) [lrange [box values] 0 1]}
-        popstack
-        set dx [expr {[lindex $bb 0] - [lindex $ll 0]}]
-        set dy [expr {[lindex $bb 1] - [lindex $ll 1]}]
-        pin $d $ch [expr {[lindex $at(D) 0] + $dx}] [expr {[lindex $at(D) 1] + $dy}]
-        pin $s $ch [expr {[lindex $at(S) 0] + $dx}] [expr {[lindex $at(S) 1] + $dy}]
-        jog $gate $ch [expr {[lindex $at(G) 0] + $dx}] [expr {[lindex $at(G) 1] + $dy}] [lindex $bb 0]
+        lassign [place $type $name $w $l $x $y0] bb pd ps pg
+        pin $d $ch {*}$pd
+        pin $s $ch {*}$ps
+        jog $gate $ch {*}$pg [lindex $bb 0]
         set x [g [expr {[lindex $bb 2] + 1.0}]]
         set top [expr {max($top, [lindex $bb 3])}]
     }

@@ -101,21 +101,8 @@ proc mosrow {row type y devices} {
         if {[info exists ::spaced($name)]} {set x [g [expr {$x + $::spaced($name)}]]}
         # a plain device after a mirrored one needs a second gap for its own jog
         if {$after && $name ni $::mirrored} {set x [g [expr {$x + 1.0}]]}
-        box ${x}um ${y0}um ${x}um ${y0}um
-        magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viagate 0
-        set bb [box values]
-        select cell $name
-        pushstack
-        select top cell
-        set ll [box values]
-        foreach t {D S G} {findlabel $t; set at($t) [lrange [box values] 0 1]}
-        popstack
-        set dx [expr {[lindex $bb 0] - [lindex $ll 0]}]
-        set dy [expr {[lindex $bb 1] - [lindex $ll 1]}]
-        foreach t {D S G} {
-            set px($t) [expr {[lindex $at($t) 0] + $dx}]
-            set py($t) [expr {[lindex $at($t) 1] + $dy}]
-        }
+        lassign [place $type $name $w $l $x $y0] bb pd ps pg
+        foreach t {D S G} p [list $pd $ps $pg] {lassign $p px($t) py($t)}
         set mirror [expr {$name in $::mirrored}]
         if {$mirror} {
             select cell $name

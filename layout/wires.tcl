@@ -13,3 +13,23 @@ proc via {cut x y {below 0.3} {above 0.3}} {
     }
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+
+# KIT DEVICE
+# One finger of the kit's MOS generator with its lower left corner at (x, y). Returns the cell's
+# box and the D, S and G label positions in the parent.
+proc place {type name w l x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$type $name w $w l $l nf 1 botc 0 viagate 0
+    set bb [box values]
+    select cell $name
+    pushstack
+    select top cell
+    set ll [box values]
+    foreach t {D S G} {findlabel $t; set at($t) [lrange [box values] 0 1]}
+    popstack
+    set dx [expr {[lindex $bb 0] - [lindex $ll 0]}]
+    set dy [expr {[lindex $bb 1] - [lindex $ll 1]}]
+    set found [list $bb]
+    foreach t {D S G} {lappend found [list [expr {[lindex $at($t) 0] + $dx}] [expr {[lindex $at($t) 1] + $dy}]]}
+    return $found
+}
