@@ -210,12 +210,7 @@ foreach net [concat $spines(right) $spines(left)] {
     if {$net eq "-"} continue
     set y1 [tcl::mathfunc::min {*}$spy($net)]
     set y2 [tcl::mathfunc::max {*}$spy($net)]
-    rect m4 [expr {$spx($net) - 0.15}] [expr {$y1 - 0.3}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.3}]
-    if {$net in $ports} {
-        rect m4 [expr {$spx($net) - 0.15}] [expr {$y2 - 0.15}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.15}]
-        label $net c m4
-        port make
-    }
+    spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
 }
 
 select top cell

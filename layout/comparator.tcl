@@ -378,12 +378,7 @@ foreach net $spined {
     if {[info exists pair($net)]} {lappend ends {*}$spy($pair($net))}
     set y1 [tcl::mathfunc::min {*}$ends]
     set y2 [tcl::mathfunc::max {*}$ends]
-    rect m4 [expr {$spx($net) - 0.15}] [expr {$y1 - 0.3}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.3}]
-    if {$net in $ports} {
-        rect m4 [expr {$spx($net) - 0.15}] [expr {$y2 - 0.15}] [expr {$spx($net) + 0.15}] [expr {$y2 + 0.15}]
-        label $net c m4
-        port make
-    }
+    spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
 }
 
 select top cell

@@ -33,3 +33,14 @@ proc place {type name w l x y} {
     foreach t {D S G} {lappend found [list [expr {[lindex $at($t) 0] + $dx}] [expr {[lindex $at($t) 1] + $dy}]]}
     return $found
 }
+
+# METAL4 SPINE
+# From y1 to y2 at x, with the port label at its top end where it is a port.
+proc spine {net x y1 y2 port} {
+    rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.3}] [expr {$x + 0.15}] [expr {$y2 + 0.3}]
+    if {$port} {
+        rect m4 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+        label $net c m4
+        port make
+    }
+}
