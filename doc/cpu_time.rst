@@ -120,9 +120,9 @@ is read from the last time point outside its band. Each was run once more with
      - TSTEP_SUPPLY_01
      - TSTEP_SUPPLY_CPU
    * - stress, fast_hot
-     - TSTEP_STRESS_1
-     - TSTEP_STRESS_01
-     - TSTEP_STRESS_CPU
+     - stress_v 1.4800 V, settle_ns 15.1
+     - stress_v 1.4801 V, settle_ns 15.3
+     - 27 against 103
    * - wake, slow_cold
      - TSTEP_WAKE_1
      - TSTEP_WAKE_01

@@ -1,22 +1,22 @@
 # Converter benches
 
-The converter benches (convert, convert322, convert_slow, wake, supply, powerdown) share one harness, benches/include/kite_bench.inc. It holds kite_analog, the supplies, the references through 50 Ω, the clock through 100 Ω with 100 ps edges, and a level source that drives VINP and VINN through 1 kΩ each. One Icarus run through d_cosim holds both the conversion control (rtl/kite_sar.sv behind its co-simulation wrapper) and the bench sequencer (benches/stim/kite_stim.v). The control's outputs reach the analog blocks through bridges with 100 ps edges and drive transistor inverters inside the blocks.
+The converter benches (convert, convert_slow, wake, supply, powerdown) share one harness, benches/include/kite_bench.inc. It holds kite_analog, the supplies, the references through 50 Ω, the clock through 100 Ω with 100 ps edges, and a level source that drives VINP and VINN through 1 kΩ each. One Icarus run through d_cosim holds both the conversion control (rtl/kite_sar.sv behind its co-simulation wrapper) and the bench sequencer (benches/stim/kite_stim.v). The control's outputs reach the analog blocks through bridges with 100 ps edges and drive transistor inverters inside the blocks.
 
 The sequencer sets PD and a 31-bit level word, which the level source turns into x + 64 LSB in steps of 2^-20 LSB. It writes every conversion to kite_conversions.txt in the run folder, and kite/convert_post.py reads that log against the fitter's table:
 
-- The first transition is found by bisection: six conversions between 8 LSB either side of the threshold of code 1. The offset is the middle of the last bracket less that threshold.
-- Each test level is converted once with the offset added, and code_error is the worst distance from the table's code.
-- For the edge cases of convert322 a code is judged against the table's codes within 1e-3 LSB of the level, so 127 and 128 both count at x = 322.
+- The first transition is found by bisection around the threshold of code 1. The offset is the middle of the last bracket less that threshold. When every step falls on one side, the far end of the start bracket is converted as well, and a log that stays one-sided fails as never bracketed.
+- Each test level is converted once with the offset added, and code_error is the worst distance from the table's code. A code is judged against the table's codes within the level's stated width, so a level on a threshold accepts either neighbour.
 - wake_us runs from PD release to the DONE of the first wake conversion within one code of the table.
 
 | bench | sequence | figures |
 |---|---|---|
-| convert | release at 100 ns, one warm-up, six bisection steps, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
-| convert322 | as convert, then 1e-5 LSB either side of x = 322 | code_error |
-| convert_slow | SPEED low, 2 MHz, five bisection steps, codes 2, 9 and 40 | code_error |
-| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then six bisection steps | wake_us, vcmt_first_sample |
-| supply | release, back-to-back conversions, average from the first to the third DONE | supply_ua |
-| powerdown | PD held high, average over 2 to 3 µs | supply_ua |
+| convert | release at 100 ns, one warm-up, six bisection steps from ±8 LSB, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
+| convert_slow | SPEED low, 2 MHz, two bisection steps from ±2 LSB, codes 2, 9 and 40 | code_error |
+| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then four bisection steps from ±8 LSB | wake_us, vcmt_first_sample |
+| supply | release, back-to-back conversions, average from the warm-up DONE over two periods at 1 MS/s and one at 125 kS/s | supply_ua |
+| powerdown | one conversion, PD 600 ns after its DONE in the middle of the next, average over 1 µs from 1 µs after PD | supply_ua, pd_us |
+
+Every deck sets its largest step with `.param tmax` (1 ns), which the `.tran` line takes as TSTEP and TMAX. The metastability of the first trial is judged by benches/metastable.sp, a comparator alone, and no longer by a converter deck.
 
 The control delays every output by 2 ns in co-simulation, the clock-to-output budget of the placed logic.
 
@@ -27,4 +27,4 @@ The control delays every output by 2 ns in co-simulation, the clock-to-output bu
 - **No operating point with the bridges.** The bridges give no logic levels to the operating point, and with SAMPLE low the bootstrap plates have no DC path, so ngspice failed gmin and source stepping and then its transient operating point. The converter transients now start from zero with uic, as at power-on, with PD high from the start.
 - **Slow transients with XSPICE.** ngspice cuts trtol to 1 whenever XSPICE devices are present. The configuration sets xtrtol back to the usual 7.
 - **Timestep too small at slow_cold.** The wake bench stopped 7.7 µs in with "trouble with node refp", and convert_slow 49.8 µs in, both at slow_cold. A 1 TΩ shunt on every node (rshunt) and a 10 pF capacitor on each reference pin each let the wake run finish with the same codes and wake time. We kept the shunt, which changes no part of the design or the bench: on a top plate it leaks about 1 pA.
-- **Timestep too small at an idle latch decision.** The supply bench at typical and 1 MS/s stopped at 3.28 µs, 0.6 ns after a CLK falling edge in the track phase of the fourth conversion, after its figures had been measured. In the track phase both top plates are held at VCMT, so the latch evaluates with no input and its regeneration has nothing to start from. Raising itl4 to 40 did not move the stop, and with trtol left at 1 (xtrtol unset) the same bench ran to its end, so the restored trtol makes this point harder for ngspice. The bench now ends 70 ns after the third DONE. The lasting fix is to hold the latch in reset while SAMPLE_T is high, which also saves its current in 6 of 16 cycles, and it is on the pending list.
+- **Timestep too small at an idle latch decision.** The supply bench at typical and 1 MS/s stopped at 3.28 µs, 0.6 ns after a CLK falling edge in the track phase of the fourth conversion, after its figures had been measured. In the track phase both top plates are held at VCMT, so the latch evaluates with no input and its regeneration has nothing to start from. Raising itl4 to 40 did not move the stop, and with trtol left at 1 (xtrtol unset) the same bench ran to its end, so the restored trtol makes this point harder for ngspice. The bench now ends 70 ns after the third DONE. The lasting fix came with DECIDE, which holds the latch in reset from the end of a conversion to falling edge 7, so it no longer evaluates without an input.
