@@ -116,17 +116,17 @@ is read from the last time point outside its band. Each was run once more with
      - 0.2164 and 0.0695 LSB
      - 62 against 257 (schematic)
    * - supply at 1 MS/s, typical
-     - TSTEP_SUPPLY_1
-     - TSTEP_SUPPLY_01
-     - TSTEP_SUPPLY_CPU
+     - 59.77 µA
+     - 59.88 µA
+     - 98 against 299
    * - stress, fast_hot
      - stress_v 1.4800 V, settle_ns 15.1
      - stress_v 1.4801 V, settle_ns 15.3
      - 27 against 103
    * - wake, slow_cold
-     - TSTEP_WAKE_1
-     - TSTEP_WAKE_01
-     - TSTEP_WAKE_CPU
+     - wake_us 1.0531, VCMT at the first sample 0.7868 V
+     - wake_us 1.0531, VCMT at the first sample 0.7868 V
+     - 214 against 516
    * - convert_slow, fast_hot
      - TSTEP_SLOW_1
      - TSTEP_SLOW_01

@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before any circuit was drawn, by working concrete
-cases through it by hand. Each finding below was fixed in the plan and the design, and each points
-at the bench or test that covers it. Severity is serious where a binding row would fail, moderate
+The findings below come from the design review of the plan, made before any circuit was drawn.
+Each was fixed in the plan and the design, and each points at the bench or test that covers it. Severity is serious where a binding row would fail, moderate
 where a corner case or a later row would.
 
 .. list-table::
@@ -116,9 +115,8 @@ simulation that shows each, where the part exists.
 Review of the first landing
 ---------------------------
 
-The landed design was read whole and run on other levels and curves, and the revised plan was
-read against its budgets. Each case below was fixed, and the shortest run that shows the fix is
-named beside it. Finding 16 belongs to the model and is built with it.
+The review of the first landing found the cases below. Each was fixed, and the shortest run
+that shows the fix is named beside it. Finding 16 belongs to the model and is built with it.
 
 .. list-table::
    :header-rows: 1
