@@ -66,15 +66,16 @@ offset-200:
 
 # OFFSET BY DEVICE GROUP
 # Not run in CI. Each group keeps its own mismatch draw while every other device of the comparator
-# gets mm_ok=0, and the copies are listed as kite_comparator in a configuration beside them.
+# gets mm_ok=0, and the copies are listed as kite_comparator in a configuration beside them. The
+# copies are schematics, so the runs take --schematic in place of the drawn comparator.
 OFFSET_GROUP_OUT ?= build/offset_groups
 OFFSET_GROUP_SAMPLES ?= 100
 OFFSET_GROUPS = pair bleed loads tail clamp latch_pair latch_cross other
-group_pair = preamp:XMinp preamp:XMinn
-group_bleed = preamp:XMref preamp:XMpdiode preamp:XMbleedp preamp:XMbleedn
+group_pair = $(foreach i,1 2 3 4,preamp:XMinp$(i) preamp:XMinn$(i))
+group_bleed = preamp:XMref preamp:XMpdiode1 preamp:XMpdiode2 $(foreach i,1 2 3,preamp:XMbleedp$(i) preamp:XMbleedn$(i))
 group_loads = preamp:Xrloadp preamp:Xrloadn preamp:Xrslowp preamp:Xrslown
 group_tail = preamp:XMdiode preamp:XMtail1 preamp:XMtail2 preamp:XMtail3 preamp:XMtail4 preamp:XMtail5 preamp:XMtail6
-group_clamp = preamp:XMclamp1 preamp:XMclamp2
+group_clamp = preamp:XMclamp1a preamp:XMclamp1b preamp:XMclamp2a preamp:XMclamp2b
 group_latch_pair = latch:XMinp latch:XMinn
 group_latch_cross = latch:XMcrossn latch:XMcrossp latch:XMloadn latch:XMloadp
 # every device outside the named groups
@@ -96,7 +97,7 @@ offset-group-%:
 	done
 	sed 's,"spice/\(comparator\|preamp\|latch\).sp","$(OFFSET_GROUP_OUT)/$*/\1.sp",g' signoff/kite_adc.toml > $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
 	grep -q '"$(OFFSET_GROUP_OUT)/$*/preamp.sp"' $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
-	signoff sim $(OFFSET_GROUP_OUT)/$*/kite_adc.toml offset --corner typical --samples $(OFFSET_GROUP_SAMPLES) \
+	signoff sim $(OFFSET_GROUP_OUT)/$*/kite_adc.toml offset --schematic --corner typical --samples $(OFFSET_GROUP_SAMPLES) \
 		--out $(OFFSET_GROUP_OUT)/$*/run -j 3 > $(OFFSET_GROUP_OUT)/$*/sim.log 2>&1
 
 # CROSSINGS

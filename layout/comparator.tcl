@@ -30,7 +30,7 @@ array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD
 # moved the offset by 1 to 2 mV.
 array set tracks {
     R  {vddpre - midp - prep - - pren - midn}
-    PN {SPEED speedb ITAIL pref - prep - ptail - pren}
+    PN {SPEED speedb ITAIL pref - prep - ptail - pren - vddpre}
     Q1 {INP - pren - ptail - prep - INN}
     Q2 {INP - pren - ptail - prep - INN}
     PP {midp - prep - pref - pren - midn - SPEED speedb}
@@ -165,8 +165,8 @@ set y [mosrow PN sg13_lv_nmos $y {
     t1 2 4 ptail ITAIL VSS       t2 2 4 ptail ITAIL VSS       t3 2 4 ptail ITAIL VSS
     diode 2 4 ITAIL ITAIL VSS    ref 2 4 pref ITAIL VSS
     t4 2 4 ptail ITAIL VSS       t5 2 4 ptail ITAIL VSS       t6 2 4 ptail ITAIL VSS
-    c1a 4 0.5 prep prep pren     c2a 4 0.5 pren pren prep
-    c2b 4 0.5 pren pren prep     c1b 4 0.5 prep prep pren
+    c1a 4 0.5 vddpre prep pren   c2a 4 0.5 vddpre pren prep
+    c2b 4 0.5 vddpre pren prep   c1b 4 0.5 vddpre prep pren
 }]
 
 # PREAMP INPUT QUAD

@@ -20,14 +20,27 @@ XMtail6 tail ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=
 * PMOS sources carry 40 % of each side's current, so the resistors can be larger for gain while their
 * drop leaves the pair saturated at slow_hot with high-sheet rhigh
 XMref pref ITAIL VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMpdiode pref pref VDD VDD sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMbleedp OUTP pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMbleedn OUTN pref VDD VDD sg13_lv_pmos w=12u l=2u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMpdiode1 pref pref VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMpdiode2 pref pref VDD VDD sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMbleedp1 OUTP pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbleedp2 OUTP pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbleedp3 OUTP pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbleedn1 OUTN pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbleedn2 OUTN pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbleedn3 OUTN pref VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUT PAIR
-* 20 um2 a device for 1.4 mV offset sigma, two thirds of the variance, wide for gm/Id near weak inversion
-XMinp OUTN INP tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMinn OUTP INN tail VSS sg13_lv_nmos w=40u l=0.5u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* 20 um2 a device for 1.4 mV offset sigma, two thirds of the variance, wide for gm/Id near weak inversion.
+* Wide devices are listed in their drawn units. The kit model gives one 40 um device 1.6 to 2.2 times
+* the current of four 10 um units at the same bias, so a single instance would not simulate the layout.
+XMinp1 OUTN INP tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinp2 OUTN INP tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinp3 OUTN INP tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinp4 OUTN INP tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinn1 OUTP INN tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinn2 OUTP INN tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinn3 OUTP INN tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMinn4 OUTP INN tail VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * LOADS
 * R for 1 MS/s, plus 7R shorted by a PMOS at SPEED high so the drop holds at one eighth of the tail
@@ -39,10 +52,13 @@ XMfastp midp speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u
 XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * OUTPUT CLAMP
-* Anti-parallel diodes hold the output difference near 0.3 V. At trial 1 the top plates sit up to
-* 1 V apart, and without the clamp the on input device falls into triode with its channel at the
-* low output, so its gate oxide draws nanoamps from a floating top plate at fast_hot.
-XMclamp1 OUTP OUTP OUTN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMclamp2 OUTN OUTN OUTP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Cross-gated followers feed the low output from VDD once the other output is a threshold above it,
+* so the common mode rises at trial 1, when the top plates sit up to 1 V apart. The on input device is
+* then in triode with its channel at the low output, and below about 0.7 V its gate oxide draws
+* nanoamps from a floating top plate at fast_hot.
+XMclamp1a VDD OUTP OUTN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMclamp1b VDD OUTP OUTN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMclamp2a VDD OUTN OUTP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMclamp2b VDD OUTN OUTP VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .ends kite_preamp

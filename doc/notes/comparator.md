@@ -158,3 +158,122 @@ The comparator current was read from a scratch transient at typical, 20 clock pe
 - **Top plates discharged through the preamp gates.** The hold bench gave 1.98 LSB at fast_hot, SPEED low, and 0.28 LSB at SPEED high, against 0.25. At trial 1 one top plate sits near 1.23 V and the other near 0.27 V. The bias generator gives about twice the nominal tail current at fast_hot, so the on side's load drop put that output, and with it the tail, at 0.39 V. The on device was deep in triode with 0.84 V across its gate oxide, and a probe in series with the top plate read 7.3 nA flowing into the comparator. A scratch operating point with these inputs and the bias generator's ITAIL read 8.0 nA of gate current at SPEED low and 7.2 nA at SPEED high. The output clamp holds the low output, and so the tail, near 0.80 V, which cuts the gate current to 0.32 and 0.43 nA. The hold bench then gave 0.157 and 0.046 LSB. Clamps of 2/1 um PMOS and NMOS and of 16/0.5 um NMOS were also run. The narrow ones clamped too loosely (0.5 to 2 nA left), and the wide one cost 9 % of the SPEED low gain at fast_hot for little more. Smaller input devices were not tried, since the offset already misses its plan at fast_hot.
 - **Offset search stopped in the first reset.** In the first 200-sample run, sample 62 stopped with "timestep too small", SPEED named as the troubled node, 0.87 ns into its last bisection step, in the reset half before any decision. The operating point of every step left the SR latch at its metastable point (Q = 0.61 V, QB = 0.60 V), and the latch resolved from there during the first reset. The bench now starts Q at 0 V with `.ic`, and the sample then finished. On sample 1 the start state moved the flip point by 39 uV, four steps of the search, and the 200-sample sigma stayed at 1.61 mV. The first latch netlist, run over the same draws with this start, still stopped three times, at the decision edge, so the earlier stops near the flip point had another cause. The resized latch has not stopped in 680 runs.
 - **An .ic expression on a missing node.** `.ic v(xdut.xlatch.qb)={vdd}` failed the bench tests with ".ic syntax error", because their stand-in comparator has no such node and ngspice rejects the expression once it drops the node. A plain number on a missing node is dropped with a warning. The bench sets Q alone, to 0, and the NOR pair then puts QB at VDD itself.
+
+## Hold drift at the low supply
+
+The hold_drift_low_supply row runs the hold bench at fast_hot with VDD at 1.08 V. With the diode clamp of the current netlist the schematic reads (`signoff sim signoff/kite_adc.toml hold --corner fast_hot --at vdd=1.08,1.32 --at speed=0,1 --schematic`, 133 CPU-s):
+
+| VDD | drift_lsb, SPEED low | drift_lsb, SPEED high | limit |
+|---|---|---|---|
+| 1.08 V | 0.707 | 0.161 | 0.25 |
+| 1.32 V | 0.211 | 0.069 | 0.25 |
+
+At trial 1 TOPN sits at 1.26 V and TOPP at 0.28 V. The converter wires TOPN to the comparator's INP, so the on device is XMinp, with its drain on OUTN. We ran scratch operating points of kite_bias and kite_comparator with the plates held at these voltages, at fast_hot, and with the pair, bleed and clamp devices split into their drawn units. At 1.08 V and SPEED low they put the outputs at 0.81 and 0.57 V. The diode clamp holds the difference near 0.24 V about the balanced common mode of 0.68 V, so the on device is in triode with its channel at 0.57 V, 0.69 V below its gate, and it draws 2.8 nA through its oxide. At 1.32 V the low output sits at 0.76 V and the device draws 0.60 nA. The gate current falls by about 4.5 times for each 0.19 V that the channel rises, and a straight line through the bench's figures at the two supplies places the limit near 0.8 nA, with the low output near 0.73 V.
+
+The drain current flows from the load through the device to the tail, so the channel can never sit above the low output. A cascode or series device in the drain can only put the drain lower, and was not tried. The other ways to raise the low output were weighed first on the scratch operating points (fast_hot, 1.08 V, TOPN at 1.26 V and TOPP at 0.28 V):
+
+| change | low output (V), SPEED low | on device gate current (nA), SPEED low | SPEED high | cost |
+|---|---|---|---|---|
+| none | 0.571 | 2.77 | 4.48 | |
+| diode clamp twice as wide, 4 × 4/0.5 um | 0.582 | 2.55 | 3.94 | |
+| bleed of 4 units of 4/2 um a side, 53 % of the branch | 0.647 | 1.56 | 2.97 | |
+| bleed of 5 units a side, 67 % | 0.715 | 0.89 | 2.15 | |
+| bleed of 6 units a side, 80 % | 0.757 | 0.61 | 1.66 | gain at typical from 8.6 to 6.7 (SPEED low) and from 7.5 to 5.1 (high), outputs 80 to 140 mV below the supply, where the bleed devices leave saturation |
+| clamp devices as followers from VDD, 2 × 4/0.5 um | 0.799 | 0.41 | 1.30 | none found, attempt 1 |
+| the same followers, 2 × 8/0.5 um | 0.839 | 0.27 | 0.83 | gain at fast_hot, SPEED low, 3 % lower |
+
+A larger bleed share lowers the drop at every corner, so the bleed devices leave saturation at typical and slow_cold before the low output at fast_hot is high enough. A smaller input pair was not run either. The gate current scales with gate area, and the 3.5 times smaller area that it would need brings the pair's sigma from 1.41 to about 2.6 mV and the total to about 2.75 mV, against 3 mV.
+
+### Attempt 1: clamp devices as followers from VDD
+
+XMclamp1 and XMclamp2 keep their size (8/0.5 um, drawn as two 4 um units each), their gate and their source. Their drains move from the other output to the preamp supply. When one output rises a threshold above the other, the device then feeds the low output from VDD instead of from the high output. The high output is free to rise to VDD, the common mode rises with it, and so does the on device's channel. Near balance the devices have no gate to source voltage, so the gain and noise stay those of the diode clamp. The total current is that of the tail and the bleed reference branch in both cases.
+
+```
+--- a/spice/preamp.sp
++++ b/spice/preamp.sp
+@@ -39,10 +39,11 @@
+ XMfastn midn speedb VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+ 
+ * OUTPUT CLAMP
+-* Anti-parallel diodes hold the output difference near 0.3 V. At trial 1 the top plates sit up to
+-* 1 V apart, and without the clamp the on input device falls into triode with its channel at the
+-* low output, so its gate oxide draws nanoamps from a floating top plate at fast_hot.
+-XMclamp1 OUTP OUTP OUTN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+-XMclamp2 OUTN OUTN OUTP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
++* Cross-gated followers feed the low output from VDD once the other output is a threshold above it,
++* so the common mode rises at trial 1, when the top plates sit up to 1 V apart. The on input device is
++* then in triode with its channel at the low output, and below about 0.7 V its gate oxide draws
++* nanoamps from a floating top plate at fast_hot.
++XMclamp1 VDD OUTP OUTN VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
++XMclamp2 VDD OUTN OUTP VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+ 
+ .ends kite_preamp
+```
+
+The copy was run as kite_comparator from a copy of the configuration, on the schematic. The operating point at trial 1 (1.08 V, SPEED low) puts the high output at the preamp supply, 1.08 V, and the low one at 0.81 V, and the gate currents at 0.40 nA into the on device and 0.08 nA out of the off one.
+
+| figure | as drawn | attempt 1 | limit | run |
+|---|---|---|---|---|
+| drift_lsb, fast_hot, 1.08 V, SPEED low | 0.707 | 0.149 | 0.25 | hold, `--at vdd=1.08,1.32 --at speed=0,1`, 118 CPU-s |
+| drift_lsb, fast_hot, 1.08 V, SPEED high | 0.161 | 0.050 | 0.25 | the same run |
+| drift_lsb, fast_hot, 1.32 V, SPEED low | 0.211 | 0.071 | 0.25 | the same run |
+| drift_lsb, fast_hot, 1.32 V, SPEED high | 0.069 | 0.018 | 0.25 | the same run |
+| noise_mv at slow_hot, SPEED low | 0.269 | 0.268 | 0.8 | noise `--corner slow_hot`, 2 CPU-s |
+| noise_mv at slow_hot, SPEED high | 0.291 | 0.290 | 0.8 | the same run |
+| preamp gain at slow_hot, SPEED low and high | 7.00, 6.40 | 7.01, 6.40 | | the same run (ac1.gain) |
+| load_share_pct at slow_hot, SPEED low and high | 6.90, 7.59 | 6.89, 7.60 | | the same run |
+| decision_ns at slow_cold | 1.45 | 1.45 | 29.25 | metastable `--corner slow_cold`, 64 CPU-s |
+| idle_decisions at slow_cold | 0 | 0 | 0 | the same run |
+| offset sigma at typical, 20 samples (mV) | 1.49 | 1.49 | 3 | offset `--corner typical --samples 20`, 244 CPU-s |
+| comparator current at typical, SPEED low and high (uA) | 5.35, 38.33 | 5.35, 38.33 | | scratch transient as under Margins after the latch resize |
+| code_error at typical, slow_cold and fast_hot | 0, 0, 0 | 0, 0, 0 | 1 | convert `--corner typical,slow_cold,fast_hot`, 18.4 CPU-min |
+| offset_lsb of the same run | 0.125 | 0.125 | | the same run |
+| code_error at SPEED low, fast_hot and slow_cold | 0, 0 | 0, 0 | 1 | convert_slow `--corner fast_hot,slow_cold`, 13.3 CPU-min |
+| offset_lsb of the same run | 0.5 | 0.5 | | the same run |
+| supply_ua in power-down at fast_hot | 0.2257 | 0.2263 | 1.0 | powerdown `--corner fast_hot`, 57 CPU-s |
+
+The comparator current is 19 % of the 200 uA supply row at 1 MS/s and 13 % of 40 uA at 125 kS/s, as before. The offset range of the 20 samples is -2.55 to 2.20 mV. A scratch recovery transient (the comparator from a 0.625 or 5 uA source, 1 V of overdrive for two clock periods, then 1 mV the other way) decided correctly at every point run, with 1.105 ns from the CLK fall at slow_cold, SPEED high (1.105 ns as drawn), 1.099 ns at slow_cold, SPEED low (1.095 ns), 0.602 ns at fast_hot, 1.08 V, SPEED high (0.602 ns) and 0.604 ns at typical, SPEED high (0.603 ns).
+
+Every row above is met, and apart from the drift no figure moved by more than 0.01 in the units of the table. The change was then taken into spice/preamp.sp and layout/comparator.tcl as below.
+
+### Layout for attempt 1
+
+Only connections change, so the rhigh cells are unaffected, and `make layout` does not pick the change up by itself. In the layout script the four clamp units of row PN (c1a, c1b, c2a, c2b) take vddpre as their drain, and channel PN gets a vddpre track at its top, one empty track above pren, which reaches the vddpre spine:
+
+```
+--- a/layout/comparator.tcl
++++ b/layout/comparator.tcl
+@@ -30,7 +30,7 @@
+ # moved the offset by 1 to 2 mV.
+ array set tracks {
+     R  {vddpre - midp - prep - - pren - midn}
+-    PN {SPEED speedb ITAIL pref - prep - ptail - pren}
++    PN {SPEED speedb ITAIL pref - prep - ptail - pren - vddpre}
+     Q1 {INP - pren - ptail - prep - INN}
+     Q2 {INP - pren - ptail - prep - INN}
+     PP {midp - prep - pref - pren - midn - SPEED speedb}
+@@ -165,8 +165,8 @@
+     t1 2 4 ptail ITAIL VSS       t2 2 4 ptail ITAIL VSS       t3 2 4 ptail ITAIL VSS
+     diode 2 4 ITAIL ITAIL VSS    ref 2 4 pref ITAIL VSS
+     t4 2 4 ptail ITAIL VSS       t5 2 4 ptail ITAIL VSS       t6 2 4 ptail ITAIL VSS
+-    c1a 4 0.5 prep prep pren     c2a 4 0.5 pren pren prep
+-    c2b 4 0.5 pren pren prep     c1b 4 0.5 prep prep pren
++    c1a 4 0.5 vddpre prep pren   c2a 4 0.5 vddpre pren prep
++    c2b 4 0.5 vddpre pren prep   c1b 4 0.5 vddpre prep pren
+ }]
+ 
+ # PREAMP INPUT QUAD
+```
+
+Both changes were run in a copy of the tree at commit e8b9dfb (`make layout`, then `signoff run signoff/kite_comparator.toml --only drc,lvs,pex,spec` from the copy), and the same diff applies to commit 89bdb12, which left these files as they were. DRC, LVS, extraction and the extracted noise row pass. The added track takes the area from 13892 to 13987 um² and the extracted wiring from 613 to 620 fF, and the extracted noise_mv at slow_hot reads 0.285 against 0.284. The hold bench on the extracted comparator and bias generator (`signoff sim signoff/kite_adc.toml hold --corner fast_hot --at vdd=1.08,1.32 --at speed=0,1` from the copy with the change and from one of commit 89bdb12 without it) reads:
+
+| VDD | as drawn, SPEED low | as drawn, SPEED high | attempt 1, SPEED low | attempt 1, SPEED high |
+|---|---|---|---|---|
+| 1.08 V | 0.684 | 0.173 | 0.141 | 0.051 |
+| 1.32 V | 0.203 | 0.083 | 0.050 | 0.017 |
+
+### Wide single-finger devices in the schematic
+
+The schematic gives the input pair as one 40/0.5 um device a side and the bleed sources as one 12/2 um device, while the layout draws four 10 um and three 4 um units. The kit's model does not scale to such wide single fingers. At a fixed bias the drain current of a single 2 um long PMOS finger peaks near 18 um of width and falls beyond it, so that a 40 um finger carries less than a 4 um one (0.56 against 0.62 uA at fast_hot). With its gate 0.32 V above its source, a single 40/0.5 um NMOS carries 1.6 times the current of four 10/0.5 um units at fast_hot and 2.2 times at typical. In the preamp this moves the tail node by 33 mV, and the units netlist reads a gain 2 to 3 % lower at SPEED high (7.46 against 7.64 at typical in the scratch operating point). Our first bleed sweep, with single 18 and 24 um devices, gave falling bleed currents for this reason, and the table above uses units. The gate current at trial 1 differs by 5 % between the two forms, and the extracted netlist has the drawn units. spice/preamp.sp now lists the drawn units of the input pair (four 10/0.5 um a side), the bleed sources (three 4/2 um a side), the bleed diode (two 5/2 um) and the clamps (two 4/0.5 um each), as kite_bias does, so the schematic simulates what is drawn. LVS merges the units and still matches.
+
+On the work tree with both changes (23 December 2026, comparator and bias generator extracted), `signoff sim signoff/kite_adc.toml hold` read 0.141 and 0.051 LSB at 1.08 V and 0.050 and 0.017 LSB at 1.32 V (fast_hot, SPEED low and high), and `signoff sim signoff/kite_comparator.toml noise` read 0.258 and 0.285 mV at slow_hot with load shares of 7.85 and 7.88 %.
