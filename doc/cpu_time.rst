@@ -104,9 +104,9 @@ is read from the last time point outside its band. Each was run once more with
      - figure at 0.1 ns
      - CPU (s), tmax against 0.1 ns
    * - convert, slow_cold
-     - all eight codes exact, offset 0.125 LSB
-     - all eight codes exact (first landing, 0.1 ns fixed step)
-     - 297 against 846 (schematic)
+     - all eight codes exact, offset 0.375 LSB
+     - all eight codes exact, offset 0.375 LSB
+     - 491 against 1243
    * - powerdown, fast_hot
      - 0.2257 µA
      - 0.2258 µA
