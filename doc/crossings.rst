@@ -175,8 +175,9 @@ cdac_ratio_low_supply. The figures below were rerun with the bench as it is now
 Comparator
 ----------
 
-Runs of 23 December 2026 on the schematic, with the latch pair and cross pair at 4/0.5 um
-(``CROSSING_BENCHES="noise metastable" make crossings``). The noise bench ran at both speed
+Runs of 23 December 2026 on the schematic, with the latch pair and cross pair at 4/0.5 um and
+the preamp's diode clamp (``CROSSING_BENCHES="noise metastable" make crossings``). The clamp
+change below is off near balance, where these figures are made. The noise bench ran at both speed
 modes and the metastability bench at 1 MS/s.
 
 .. list-table::
@@ -227,7 +228,7 @@ Sampler, arrays and comparator input
 ------------------------------------
 
 The hold bench ran at both speed modes (``CROSSING_BENCHES=hold make crossings``, same date,
-schematic).
+schematic), first with the preamp's diode clamp.
 
 .. list-table::
    :header-rows: 1
@@ -248,13 +249,37 @@ schematic).
      - **0.707**
      - 0.161
 
-The fast corner at 1.08 V misses the project's 0.25 LSB at SPEED low. We put 0 V ammeters in a
+The fast corner at 1.08 V missed the project's 0.25 LSB at SPEED low. We put 0 V ammeters in a
 copy of that run's deck, in series with each top plate's connection to the sampler and to the
-comparator. Over the window of the figure, 2.4 nA flowed into the comparator's INN and 0.14 nA
-out of INP, against 9 pA into the N sampler. TOPN sat at 1.26 V, above the 1.08 V supply, and
-TOPP at 0.28 V. The on preamp input device, with its gate at 1.26 V and its channel pulled down
-towards the low output, draws the current through its gate oxide. At 1.32 V the output sits
-higher and the same device draws less. The case is kept as the row hold_drift_low_supply and
-stands in signoff/pending with its figure. At x = 1019.8 the code is about 7 LSB wide, so the
-drift is not expected to move the code, but no conversion was run at that crossing.
+comparator. Over the window of the figure, 2.4 nA flowed into the comparator input on TOPN and
+0.14 nA out of the one on TOPP, against 9 pA into the N sampler. TOPN sat at 1.26 V, above the
+1.08 V supply, and TOPP at 0.28 V. The diode clamp held the preamp outputs about 0.24 V either
+side of their balanced level, so the low output sat at 0.57 V. The on preamp input device, with
+its gate at 1.26 V and its channel pulled down to the low output, drew the current through its
+gate oxide. At 1.32 V the outputs sit higher and the same device draws less.
 
+The clamp devices now take their drains from the preamp supply in place of the other output, so
+they feed the low output from the supply once the other output is a threshold above it, and the
+common mode rises (the comparator note has the analysis and the other rows). Near balance they
+are off, so gain, noise and offset did not move. The case is kept as the row
+hold_drift_low_supply. The hold crossings were run again after the change (same date,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - drift_lsb, SPEED low
+     - drift_lsb, SPEED high
+   * - slow_fast_passives, 0 and 85 C
+     - 0.007, 0.017
+     - 0.003, 0.009
+   * - fast_slow_passives, 0 and 85 C
+     - 0.027, 0.056
+     - 0.016, 0.018
+   * - slow_cold, 1.32 V
+     - 0.003
+     - 0.010
+   * - fast_hot, 1.08 V
+     - 0.152
+     - 0.051
