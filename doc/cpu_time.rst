@@ -82,7 +82,7 @@ The extracted blocks cost time. On the schematic, convert took 297 s at slow_col
 convert_slow 309 s at fast_hot, so the wiring capacitance of the two drawn blocks adds about
 65 % to a converter transient.
 
-From the table, one sign-off run of kite_adc costs about 88 CPU-minutes, of which the five
+From the table, one sign-off run of kite_adc costs roughly 85 CPU-minutes, of which the five
 convert runs take 41 and the four wake runs 14. The two drawn blocks' own configurations, the
 planted faults and the pytest suite add about 3 minutes.
 
@@ -110,11 +110,11 @@ is read from the last time point outside its band. Each was run once more with
    * - powerdown, fast_hot
      - 0.2257 µA
      - 0.2258 µA
-     - 59 against 195 (schematic)
+     - 59 against 195, comparator and bias generator on the schematic
    * - hold, fast_hot, SPEED low and high
      - 0.2109 and 0.0688 LSB
      - 0.2164 and 0.0695 LSB
-     - 62 against 257 (schematic)
+     - 62 against 257, with the first preamp clamp, all on the schematic
    * - supply at 1 MS/s, typical
      - 59.77 µA
      - 59.88 µA
@@ -128,9 +128,9 @@ is read from the last time point outside its band. Each was run once more with
      - wake_us 1.0531, VCMT at the first sample 0.7868 V
      - 214 against 516
    * - convert_slow, fast_hot
-     - TSTEP_SLOW_1
-     - TSTEP_SLOW_01
-     - TSTEP_SLOW_CPU
+     - all three codes exact, offset -0.5 LSB
+     - all three codes exact, offset -0.5 LSB
+     - 487 against 3137
 
 The options stay at reltol 1e-4. Looser settings were not tried again at every corner, because
 1e-4 was set against "timestep too small" at slow_cold.
@@ -147,4 +147,15 @@ Bench lengths
 - The power-down bench converts once, asserts PD 600 ns after DONE and averages 1 µs from 1 µs
   after the assertion.
 
-CI_RUN_SECTION
+Clean-clone CI run
+------------------
+
+``bash .ci/run`` ran on a fresh clone of main (commit b029d45) with ../shared beside it and an
+empty HOME, under ``/usr/bin/time -v``, on 23 December 2026. It took 20 minutes 44 seconds on the
+8-core machine and 4891 s of user and 33 s of system time, 82 CPU-minutes in all. One other
+ngspice process of ours (the 0.1 ns check of convert_slow above) shared the machine for the
+first 13 minutes. The spec check of kite_adc took 1182 s of it. convert_slow is the last bench
+of the configuration and started about 7 minutes in, so its two runs set the end of the run.
+
+On a 2-core machine the same work needs about 41 minutes of CPU per core, well inside CI's
+120-minute limit.

@@ -25,38 +25,53 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from `signoff run signoff/kite_adc.toml`, run by .ci/run on a clean clone on 22 December 2026, on the schematic with estimated wire loads, at the corners typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). The model, the logic bench, the flow and the drawn blocks are not built yet, so their rows are open.
+The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit b029d45, `signoff run` on each configuration in signoff/). The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). kite_adc ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and kite_bias and kite_comparator ended SIGNOFF PASS.
 
-| row | limit | result | where |
-|---|---|---|---|
-| codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner |
-| wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner |
-| noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.267 (SPEED low), 0.289 (SPEED high) | slow_hot |
-| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 3.56 mV, missed | typical |
-| supply and reference current at 1 MS/s | ≤ 200 µA | 58.6 µA | typical |
-| supply and reference current at 125 kS/s | ≤ 40 µA | 12.6 µA | typical |
-| powered-down current, analog blocks and references | ≤ 1 µA | 0.227 µA | fast_hot |
-| bias within 5 % after the supply ramp | ≤ 1 µs | 0 µs | every corner |
-| bias within 5 % after power-down release | ≤ 1 µs | 0.069 to 0.095 µs | every corner |
-| width yield over 200 draws (model) | ≥ 99 % | not built | |
-| model against transistors | ≤ 1 LSB | not built | |
-| logic bench, reset test, route and slack | | not built | |
+| row | limit | result | where | netlist |
+|---|---|---|---|---|
+| codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner | mixed |
+| wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner | mixed |
+| noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.258 (SPEED low), 0.285 (SPEED high) | slow_hot | extracted |
+| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 1.53 mV | typical | extracted |
+| supply and reference current at 1 MS/s | ≤ 200 µA | 59.8 µA | typical | mixed |
+| supply and reference current at 125 kS/s | ≤ 40 µA | 12.6 µA | typical | mixed |
+| powered-down current, analog blocks and references | ≤ 1 µA | 0.229 µA | fast_hot | mixed |
+| bias within 5 % after the supply ramp | ≤ 1 µs | 0 to 0.043 µs | every corner | extracted |
+| bias within 5 % after power-down release | ≤ 1 µs | 0.600 µs | every corner | extracted |
+| width yield over 200 draws (model) | ≥ 99 % | not built | | |
+| model against transistors | ≤ 1 LSB | not built | | |
+| logic bench, reset test, route and slack | | not built | | |
+
+The release figure on the extracted bias generator is the instant WAKE falls, 0.6 µs after release, when its edge couples into ITAIL for a fraction of a nanosecond. The core itself settles in 0.11 to 0.18 µs (layout note).
 
 Rows of the project's own, from the same run:
 
-| row | limit | result | where |
-|---|---|---|---|
-| cdac_ratio: bit capacitance against its binary share | ≤ 0.1 % | 0.023 % | every corner |
-| hold_drift: top-plate drift over trial 1, D = 322 against x = 1019.8 | ≤ 0.25 LSB | 0.158 (SPEED low), 0.046 (SPEED high) | fast_hot |
-| first_trial_edge: 1e-5 LSB either side of x = 322 | code 127 or 128 | 128 and 128 | slow_cold |
-| codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold |
-| sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot |
+| row | limit | result | where | netlist |
+|---|---|---|---|---|
+| cdac_ratio: bit capacitance against its binary share | ≤ 0.1 % | 0.0020 % | every corner | schematic |
+| cdac_ratio_low_supply: the same at 1.08 V | ≤ 0.1 % | 0.038 % | fast_hot | schematic |
+| hold_drift: top-plate drift over trial 1, D = 322 against x = 1019.8 | ≤ 0.25 LSB | 0.050 (SPEED low), 0.017 (SPEED high) | fast_hot | mixed |
+| hold_drift_low_supply: the same at 1.08 V | ≤ 0.25 LSB | 0.141 (SPEED low), 0.051 (SPEED high) | fast_hot | mixed |
+| metastable_decision: decision 1e-5 LSB from the flip point, extrapolated | ≤ 29.25 ns | 5.43 ns | slow_cold | extracted |
+| latch_idle: latch decisions while DECIDE is low | 0 | 0 | slow_cold | extracted |
+| codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold | mixed |
+| sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot | schematic |
 
-That run took 26 minutes on eight cores and 150 CPU-minutes (doc/cpu_time.rst).
+The drawn blocks in their own configurations:
+
+| block | DRC (kit KLayout deck) | LVS | area | row |
+|---|---|---|---|---|
+| kite_bias | 0 errors | match | 13132 µm² | bias_release, 0.600 µs at three corners |
+| kite_comparator | 0 errors | match | 13987 µm² | comparator_noise, 0.285 mV at slow_hot |
+
+![kite_bias layout](doc/kite_bias_layout.png)
+![kite_comparator layout](doc/kite_comparator_layout.png)
+
+That run took 20.7 minutes on eight cores and 82 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
 
 ## Use
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs the benches at the corners and holds each figure to its limit. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Open items are listed in signoff/pending.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs the benches at the corners and holds each figure to its limit. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Open items are listed in signoff/pending.
 
 Convert the eight test levels at typical and print the codes:
 
@@ -66,4 +81,4 @@ Run the tests (the pytest suite, then `signoff run` on every configuration in si
 
     make all test
 
-`make table` regenerates the table package from the fitter. The benches are in benches/, and doc/ holds the design notes and the design review.
+`make layout` draws the comparator and the bias generator into build/layout, and `make table` regenerates the table package from the fitter. The benches are in benches/, and doc/ holds the design notes and the design review.
