@@ -73,6 +73,8 @@ The whole configuration ends SIGNOFF PASS in 7.4 s (17.3 s of CPU time).
 | pex | 613.3 fF of wiring capacitance |
 | comparator_noise, slow_hot | 0.257 mV at SPEED low, 0.284 mV at SPEED high (limit 0.8 mV) |
 
+The clamp units then took their drains from vddpre, with a vddpre track at the top of channel PN (comparator note, hold drift at the low supply). In the clean-clone CI run of 23 December 2026 the configuration again ended SIGNOFF PASS, with 620.1 fF of wiring, 13987 um² and comparator_noise at 0.258 and 0.285 mV. The converter rows of that run simulate this extracted netlist, and the README has their figures.
+
 Wiring capacitance of the sensitive nets in the extracted netlist, coupling included:
 
 | net | fF | net | fF |
@@ -95,7 +97,13 @@ Scratch runs on the extracted netlist, without mismatch, from build/hb/scratch c
 | | slow_hot | 4.35 ns | 1.17 ns |
 | preamp -3 dB with the bench's 1 kOhm, 2.2 pF source, SPEED low / high | typical | 7.4 / 40.1 MHz | 12.4 / 49.5 MHz |
 
-The decision time stays well inside the metastable row's 29.25 ns, but it is 3.7 times the schematic's. The preamp's bandwidth falls by 40 % at SPEED low and 19 % at SPEED high, and at SPEED high the output time constant with the bench's source grows from 3.2 to 4.0 ns. The largest parts of prep's wiring are its coupling to pren (12 fF, partly inside the clamp units), to VSS (11 fF) and to the preamp tail (11 fF), the last mostly along the quad's drain and source columns, which lie side by side over the full 10 um finger. We have not yet tried two-finger units with a shared drain. The converter benches have not been run on the extracted netlist, since kite_adc.toml does not yet name the layout.
+The decision time stays well inside the metastable row's 29.25 ns, but it is 3.7 times the schematic's. The preamp's bandwidth falls by 40 % at SPEED low and 19 % at SPEED high, and at SPEED high the output time constant with the bench's source grows from 3.2 to 4.0 ns. The largest parts of prep's wiring are its coupling to pren (12 fF, partly inside the clamp units), to VSS (11 fF) and to the preamp tail (11 fF), the last mostly along the quad's drain and source columns, which lie side by side over the full 10 um finger. We have not yet tried two-finger units with a shared drain.
+
+## Picture
+
+doc/kite_comparator_layout.png was drawn from build/layout/kite_comparator.gds by the comparator line of `make layout-png`:
+
+    $PYTHON_EXE layout/png.py build/layout/kite_comparator.gds doc/kite_comparator_layout.png
 
 ## Problems met
 
