@@ -66,7 +66,7 @@ offset-200:
 
 # OFFSET BY DEVICE GROUP
 # Not run in CI. Each group keeps its own mismatch draw while every other device of the comparator
-# gets mm_ok=0, and the copies are listed as kite_comparator in a configuration beside them. The
+# gets mm_ok=0, and the copies are listed as kite_comparator in a copy of the block list beside them. The
 # copies are schematics, so the runs take --schematic in place of the drawn comparator.
 OFFSET_GROUP_OUT ?= build/offset_groups
 OFFSET_GROUP_SAMPLES ?= 100
@@ -95,8 +95,10 @@ offset-group-%:
 		awk -v cell=$$cell -v keep="$(group_$*)" -v invert=$(if $(filter other,$*),1,0) '$(MISMATCH_OFF)' \
 			spice/$$cell.sp > $(OFFSET_GROUP_OUT)/$*/$$cell.sp || exit 1; \
 	done
-	sed 's,"spice/\(comparator\|preamp\|latch\).sp","$(OFFSET_GROUP_OUT)/$*/\1.sp",g' signoff/kite_adc.toml > $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
-	grep -q '"$(OFFSET_GROUP_OUT)/$*/preamp.sp"' $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
+	sed 's,"spice/\(comparator\|preamp\|latch\).sp","$(OFFSET_GROUP_OUT)/$*/\1.sp",g' signoff/blocks/kite_blocks.toml > $(OFFSET_GROUP_OUT)/$*/kite_blocks.toml
+	sed 's,"signoff/blocks/kite_blocks.toml","$(OFFSET_GROUP_OUT)/$*/kite_blocks.toml",' signoff/kite_adc.toml > $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
+	grep -q '"$(OFFSET_GROUP_OUT)/$*/preamp.sp"' $(OFFSET_GROUP_OUT)/$*/kite_blocks.toml
+	grep -q '"$(OFFSET_GROUP_OUT)/$*/kite_blocks.toml"' $(OFFSET_GROUP_OUT)/$*/kite_adc.toml
 	signoff sim $(OFFSET_GROUP_OUT)/$*/kite_adc.toml offset --schematic --corner typical --samples $(OFFSET_GROUP_SAMPLES) \
 		--out $(OFFSET_GROUP_OUT)/$*/run -j 3 > $(OFFSET_GROUP_OUT)/$*/sim.log 2>&1
 
