@@ -150,12 +150,15 @@ Bench lengths
 Clean-clone CI run
 ------------------
 
-``bash .ci/run`` ran on a fresh clone of main (commit b029d45) with ../shared beside it and an
-empty HOME, under ``/usr/bin/time -v``, on 23 December 2026. It took 20 minutes 44 seconds on the
-8-core machine and 4891 s of user and 33 s of system time, 82 CPU-minutes in all. One other
-ngspice process of ours (the 0.1 ns check of convert_slow above) shared the machine for the
-first 13 minutes. The spec check of kite_adc took 1182 s of it. convert_slow is the last bench
-of the configuration and started about 7 minutes in, so its two runs set the end of the run.
+``bash .ci/run`` ran on a fresh clone of main (commit 0ce3ee7) with ../shared beside it and an
+empty HOME, under ``/usr/bin/time -v``, on 23 December 2026, with nothing else running. It took
+20 minutes 57 seconds on the 8-core machine and 5465 s of user and 35 s of system time, 92
+CPU-minutes in all. The spec check of kite_adc took 1196 s of it. convert_slow is the last bench
+of the configuration and starts about 7 minutes in, so its two runs set the end of the run.
 
-On a 2-core machine the same work needs about 41 minutes of CPU per core, well inside CI's
+An earlier run of the same design on commit b029d45, which differed only in keeping the block
+and bench list inside kite_adc.toml, took 20 minutes 44 seconds and 82 CPU-minutes while one
+other ngspice process shared the machine. Every figure of the two runs agreed.
+
+On a 2-core machine the same work needs about 46 minutes of CPU per core, inside CI's
 120-minute limit.

@@ -25,7 +25,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit b029d45, `signoff run` on each configuration in signoff/). The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). kite_adc ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and kite_bias and kite_comparator ended SIGNOFF PASS.
+The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit 0ce3ee7, `signoff run` on each configuration in signoff/). The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). kite_adc ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and kite_bias and kite_comparator ended SIGNOFF PASS.
 
 | row | limit | result | where | netlist |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ The drawn blocks in their own configurations:
 ![kite_bias layout](doc/kite_bias_layout.png)
 ![kite_comparator layout](doc/kite_comparator_layout.png)
 
-That run took 20.7 minutes on eight cores and 82 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
+That run took 21.0 minutes on eight cores and 92 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
 
 ## Use
 

@@ -64,3 +64,4 @@ The start-up deck takes about 7 s of CPU time at each corner.
 
   Typical was not rerun for convert and wake, nor were hold and stress.
 - The guard in the start-up testbench was checked by clamping the first generator's NMOS gate node to ground from a scratch copy of the deck. It printed the message and no figure. A second scratch run that clamped the node inside the cell, so that the forced copy could not run either, printed figures with a design current of 0.03 uA, so the guard now also requires a design current above 1 uA.
+- Once kite_adc.toml named the bias generator's layout, the start-up rows simulated the extracted netlist, which a patch of spice/bias.sp alone leaves as it is, so the planted start-up fault would no longer have reached the row. The patch now removes the kick device from the schematic and from layout/bias.tcl, and the fault rebuilds the layout (`build = "make layout"`). A scratch copy with the patch gave a final current of 0.3 nA at slow_cold on the extracted netlist, where the rows print no release time. The clean-clone CI run of 23 December 2026 passed the faults check.
