@@ -1,8 +1,8 @@
-// Self-checking testbench of kite_sar against the fitter's table, with a behavioural comparator.
+// Self-checking logic bench of kite_sar around a behavioural comparator, with expected codes from Python.
 `timescale 1ns/1ps
 
 module tb_kite_sar;
-  localparam real PERIOD = 62.5;  // 16 MHz
+  real period = 62.5;  // ns, 16 MHz unless +period_ns is given
 
   logic       CLK = 1'b0;
   logic       PD = 1'b1;
@@ -13,11 +13,15 @@ module tb_kite_sar;
 
   kite_sar dut (.*);
 
-  always #(PERIOD / 2) CLK = !CLK;
+  initial begin
+    if (!$value$plusargs("period_ns=%f", period)) period = 62.5;
+    forever #(period / 2) CLK = !CLK;
+  end
 
   // SCORE
   int passed = 0;
   int failed = 0;
+  int reset_unknowns = 0;
 
   task automatic check(input bit condition, input string what);
     if (condition) begin
@@ -33,9 +37,30 @@ module tb_kite_sar;
     return (^value) !== 1'bx;
   endfunction
 
+  function automatic int unknown_outputs();
+    logic [34:0] outputs;
+    int count = 0;
+    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN};
+    for (int i = 0; i < 35; i++) count += !known(outputs[i]);
+    return count;
+  endfunction
+
+  // CLOCK LIMIT
+  // Counting clocks keeps the limit the same in both speed modes and on any host.
+  int clock_count = 0;
+  int clock_limit = 0;
+
+  always @(posedge CLK) begin
+    clock_count++;
+    if (clock_limit > 0 && clock_count > clock_limit) begin
+      $display("FAIL: timeout after %0d clocks", clock_limit);
+      $fatal(1, "kite_sar logic bench timed out");
+    end
+  end
+
   // COMPARATOR
-  // Answers on every falling edge from the DAC code present at that edge. The X test
-  // overrides it for one decision.
+  // Answers on every falling edge from the DAC code present at that edge. The X tests
+  // override it.
   real  level = 0.0;
   bit   comp_override = 1'b1;
   logic comp_forced = 1'bx;
@@ -66,8 +91,10 @@ module tb_kite_sar;
       code_before = CODE;
       dp_before = DP;
     end else if (monitor_on) begin
+      // DP and DN may hold X only while the X test drives COMP.
+      check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE}), "control outputs known");
       if (!x_window) begin
-        check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN}), "outputs known");
+        check(known({DP, DN}), "DP and DN known");
         check(DN == 10'd1023 - DP, "DN is 1023 - DP");
       end
 
@@ -101,11 +128,15 @@ module tb_kite_sar;
 
   always @(negedge CLK) begin
     #1;
-    if (!PD && monitor_on && phase >= 0) begin
-      check(SAMPLE == (phase < 6), $sformatf("SAMPLE after falling edge %0d", phase));
-      if (phase == 6) begin
-        check(DP == 10'(first_trial), $sformatf("trial 1 is %0d", DP));
-        trials[1] = DP;
+    if (!PD && monitor_on) begin
+      check(known({CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE}), "control outputs known at the falling edge");
+      if (!x_window) check(known({DP, DN}), "DP and DN known at the falling edge");
+      if (phase >= 0) begin
+        check(SAMPLE == (phase < 6), $sformatf("SAMPLE after falling edge %0d", phase));
+        if (phase == 6) begin
+          check(DP == 10'(first_trial), $sformatf("trial 1 is %0d", DP));
+          trials[1] = DP;
+        end
       end
     end
   end
@@ -123,21 +154,30 @@ module tb_kite_sar;
     #1 code = CODE;
   endtask
 
-  // LEVELS FROM THE FITTER
-  int   levels_quarter [$];
-  int   levels_code [$];
+  // LEVELS AND EXPECTED CODES
+  int levels_quarter [$];
+  int levels_code [$];
 
   task automatic read_levels(input string path);
     int file, quarter, code;
+    string header;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("FAIL: cannot open levels file %s", path);
       failed++;
       return;
     end
+    if ($fgets(header, file) == 0 || header.substr(0, 1) != "//") begin
+      $display("FAIL: no header line in %s", path);
+      failed++;
+    end
     while ($fscanf(file, "%d %d\n", quarter, code) == 2) begin
       levels_quarter.push_back(quarter);
       levels_code.push_back(code);
+    end
+    if (!$feof(file)) begin
+      $display("FAIL: unreadable line after %0d levels in %s", levels_quarter.size(), path);
+      failed++;
     end
     $fclose(file);
     if (levels_quarter.size() < 512) begin
@@ -145,6 +185,13 @@ module tb_kite_sar;
       failed++;
     end
   endtask
+
+  function automatic int count_below(input real x);
+    int count = 0;
+    for (int i = 0; i < levels_quarter.size(); i++)
+      if (levels_quarter[i] <= x * 4 && levels_code[i] > count) count = levels_code[i];
+    return count;
+  endfunction
 
   // X ON THE COMPARATOR
   // COMP is X at rising edge 8. Only the comparator flop may take it, and each way it resolves
@@ -154,7 +201,7 @@ module tb_kite_sar;
     logic [9:0] high, low, known_mask;
 
     @(posedge DONE);
-    level = 322.0;
+    level = real'(first_trial);
     wait (phase == 6);
     @(posedge CLK);                         // rising edge 7
     #2;
@@ -192,32 +239,30 @@ module tb_kite_sar;
   bit full_scale_only;  // for a table whose last code rounds past 1023
   realtime release_time, wake_fall_time, sample_t_fall_time;
   int edges_to_sample;
+  int unknown_bits;
 
   initial begin
     logic [7:0] code;
-    logic [34:0] outputs;
-    int unknown_bits;
 
     if (!$value$plusargs("levels=%s", levels_path)) levels_path = "levels.txt";
     if (!$value$plusargs("first_trial=%d", first_trial)) first_trial = 322;
     full_scale_only = $test$plusargs("full_scale_only");
     read_levels(levels_path);
+    if (!$value$plusargs("max_clocks=%d", clock_limit)) clock_limit = 16 * (levels_quarter.size() + 40) + 256;
 
     // Reset with the comparator unknown
     COMP = 1'bx;
-    #(3.3 * PERIOD);
-    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN};
-    unknown_bits = 0;
-    for (int i = 0; i < 35; i++) unknown_bits += !known(outputs[i]);
-    $display("reset_unknowns = %0d", unknown_bits);
-    check(unknown_bits == 0, "outputs known in reset");
+    #(3.3 * period);
+    unknown_bits = unknown_outputs();
+    reset_unknowns += unknown_bits;
+    check(unknown_bits == 0, $sformatf("%0d output bits unknown in reset", unknown_bits));
     check(SAMPLE && SAMPLE_T && !WAKE && !DECIDE && CODE == 0 && !DONE, "reset values");
     check(DN == 10'd1023 - DP, "DN is 1023 - DP in reset");
 
     // Release between edges
     comp_override = 1'b0;
     level = 500.0;
-    #(0.17 * PERIOD);
+    #(0.17 * period);
     PD = 1'b0;
     release_time = $realtime;
     monitor_on = 1'b1;
@@ -231,19 +276,18 @@ module tb_kite_sar;
       if (!WAKE && wake_fall_time == 0) wake_fall_time = $realtime;
     end
     sample_t_fall_time = $realtime;
-    $display("edges_to_sampling = %0d", edges_to_sample);
     check(edges_to_sample <= 9, $sformatf("first conversion starts within three clocks (%0d edges to sampling)", edges_to_sample));
-    check(wake_fall_time > 0 && (sample_t_fall_time - wake_fall_time) > 1.9 * PERIOD
-          && (sample_t_fall_time - wake_fall_time) < 2.1 * PERIOD, "WAKE falls at cycle 4 of the first conversion");
+    check(wake_fall_time > 0 && (sample_t_fall_time - wake_fall_time) > 1.9 * period
+          && (sample_t_fall_time - wake_fall_time) < 2.1 * period, "WAKE falls at cycle 4 of the first conversion");
 
     @(posedge DONE);
     #1 check(CODE == 8'(count_below(500.0)), $sformatf("first code %0d", CODE));
 
-    // Sweep over every code
+    // Every level of the list
     for (int i = 0; i < levels_quarter.size() && !full_scale_only; i++) begin
       convert(levels_quarter[i] / 4.0, code);
       check(code === 8'(levels_code[i]),
-            $sformatf("level %0.2f gives %0d, table %0d", levels_quarter[i] / 4.0, code, levels_code[i]));
+            $sformatf("level %0.2f gives %0d, expected %0d", levels_quarter[i] / 4.0, code, levels_code[i]));
       check(!WAKE, "WAKE low after the first conversion");
     end
 
@@ -260,13 +304,20 @@ module tb_kite_sar;
       x_decision(1'b0, 8'd127);
     end
 
-    // Power-down in the middle of a conversion, then a second wake
+    // Power-down in the middle of a conversion with the comparator unknown, then a second wake
     wait (phase == 10);
     #7 PD = 1'b1;
-    #1 check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE && known({DP, DN}),
+    comp_override = 1'b1;
+    comp_forced = 1'bx;
+    #1 check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE && !DECIDE && known({DP, DN}),
              "power-down resets every output at once");
     monitor_on = 1'b0;
     clocks(4);
+    #1;
+    unknown_bits = unknown_outputs();
+    reset_unknowns += unknown_bits;
+    check(unknown_bits == 0, $sformatf("%0d output bits unknown in power-down", unknown_bits));
+    comp_override = 1'b0;
     level = 100.0;
     #13 PD = 1'b0;
     monitor_on = 1'b1;
@@ -276,22 +327,12 @@ module tb_kite_sar;
     check(!WAKE, "WAKE low at the end of the first conversion");
 
     check(trial_count > 0, "trials recorded");
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed > 0) $fatal(1, "kite_sar testbench failed");
+
+    // SCORE LINES
+    // kite.logic_bench reads these three lines and nothing else.
+    $display("score passed = %0d", passed);
+    $display("score failed = %0d", failed);
+    $display("score reset_unknowns = %0d", reset_unknowns);
     $finish;
-  end
-
-  function automatic int count_below(input real x);
-    int count = 0;
-    for (int i = 0; i < levels_quarter.size(); i++)
-      if (levels_quarter[i] <= x * 4 && levels_code[i] > count) count = levels_code[i];
-    return count;
-  endfunction
-
-  initial begin
-    #(40000 * PERIOD);
-    $display("FAIL: timeout");
-    $display("%0d passed, %0d failed", passed, failed + 1);
-    $fatal(1, "kite_sar testbench timed out");
   end
 endmodule
