@@ -29,7 +29,7 @@ build/rtl/kite_sar_cosim.vvp: $(COSIM_SOURCES)
 # Each deck runs one Icarus simulation holding the control and the bench sequencer.
 BENCH_SOURCES = $(COSIM_SOURCES) benches/stim/kite_stim.v benches/stim/kite_bench_top.v build/rtl/kite_thresholds.vh
 BENCH_VVP = build/rtl/bench_convert.vvp build/rtl/bench_slow.vvp build/rtl/bench_wake.vvp \
-	build/rtl/bench_supply.vvp build/rtl/bench_powerdown.vvp
+	build/rtl/bench_supply.vvp build/rtl/bench_powerdown.vvp build/rtl/bench_probe.vvp
 
 benches: $(BENCH_VVP)
 
@@ -45,6 +45,11 @@ bench_flags_powerdown = -DKITE_RELEASE_NS=100 -DKITE_POWERDOWN -DKITE_PD_AFTER_D
 
 build/rtl/bench_%.vvp: $(BENCH_SOURCES)
 	$(IVERILOG) -g2012 $(bench_flags_$*) -I build/rtl -s kite_bench_top -o $@ $(filter-out %.vh,$(BENCH_SOURCES))
+
+# The model bench holds the DAC itself and runs without the control.
+build/rtl/bench_probe.vvp: benches/stim/kite_probe.v
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -DKITE_RELEASE_NS=100 -s kite_probe -o $@ $<
 
 # TESTS
 # The suite, then every sign-off configuration whole; only SIGNOFF PASS is signed off.

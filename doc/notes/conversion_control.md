@@ -60,16 +60,18 @@ Points that differ from a plain reading of the plan:
 
 ## Testbench
 
-tests/rtl/tb_kite_sar.sv drives kite_sar with a comparator that answers `x >= DP` on every falling edge. The levels and expected codes come from the fitter (`python3 -m kite.fitter --levels FILE`): 0, every threshold, half an LSB below every threshold, the midpoint between neighbouring thresholds, and 1023.5. A monitor checks on every edge that the outputs are known, DN = 1023 − DP, SAMPLE_T and SAMPLE follow the table above, DONE is high only in cycle 15, DECIDE only in cycles 7 to 14, CODE moves only at DONE, and DP is steady from cycle 0 to 7. The bench also covers:
+benches/logic/tb_kite_sar.sv drives kite_sar with a comparator that answers `x >= DP` on every falling edge. `python3 -m kite.logic_bench` writes the levels and their expected codes from the fitter's table (kite.logic_bench.expected_code), compiles the RTL with the bench under Icarus and runs it twice, with a 62.5 ns clock (SPEED high, 1 MS/s) and a 500 ns clock (SPEED low, 125 kS/s). The levels are 0, every threshold exactly and a quarter LSB either side of it, and 1023.5. A monitor checks on every edge that the outputs are known, DN = 1023 − DP, SAMPLE_T and SAMPLE follow the table above, DONE is high only in cycle 15, DECIDE only in cycles 7 to 14, CODE moves only at DONE, and DP is steady from cycle 0 to 7. The bench also covers:
 - reset with COMP unknown (every output known, reset values),
 - PD release between edges (WAKE at release, start within three clocks, WAKE falling at cycle 4),
 - full scale (trials never decrease, last trial 1023, code 255),
-- COMP driven to X for decision 1 at x = 322 (only the comparator flop holds X, DP bits shared by both candidates are known, each resolution gives exactly one candidate and then code 128 or 127),
-- PD asserted in cycle 10 and a second release.
+- COMP driven to X for decision 1 at the first trial (only the comparator flop holds X, DP bits shared by both candidates are known, each resolution gives exactly one candidate and then code 128 or 127),
+- PD asserted in cycle 10 with COMP unknown, and a second release.
 
-tests/test_rtl.py compiles and runs it under Icarus, once more with an over-range table (segment 15 step of 470/64, which ends at 1031 before the clamp), and against five mutated copies of the RTL (no clamp, rounding constant 31, COMP straight into the DAC multiplexer, DONE two cycles long, DECIDE a cycle early), each of which must fail. A missing iverilog fails the tests.
+The command prints `failures` and `reset_unknowns`, each summed over both modes, for the logic rows of kite_adc. reset_unknowns counts the unknown output bits after the power-on reset and after the power-down in the middle of a conversion. The bench ends itself after a count of clocks, and a compile error, a crash, a time-out or a missing score line fails the command.
 
-Results of the last run (`python3 -m pytest -q tests/test_rtl.py`, after DECIDE was added): 9 passed. The bench on the RTL with DECIDE printed `92651 passed, 0 failed` and `reset_unknowns = 0`.
+tests/test_rtl.py runs the bench through the command, once more with an over-range table (segment 15 step of 470/64, which ends at 1031 before the clamp), and against mutated copies of the RTL (no clamp, rounding constant 31, COMP straight into the DAC multiplexer, DONE two cycles long, DECIDE a cycle early, unreset DAC candidates, DONE left out of reset), each of which must fail. The planted fault sar_late_lsb takes the code LSB from the comparator flop in place of COMP, and the logic row catches it with 770 failures.
+
+Results of the last run (`python3 -m kite.logic_bench`, on 23 December 2026): 132422 checks passed in each mode, `failures = 0`, `reset_unknowns = 0`, in 2.2 s of CPU.
 
 ## Co-simulation
 
