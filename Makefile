@@ -148,3 +148,16 @@ mim-unit-drc:
 	klayout -b -r $(KIT_DRC)/rule_decks/sg13g2_maximal.drc -rd input=build/mim_unit/mim_unit.gds -rd topcell=mim_unit \
 		-rd report=$(CURDIR)/build/mim_unit/maximal.lyrdb -rd run_mode=flat -rd thr=1 > build/mim_unit/maximal.log 2>&1
 	$(PYTHON_EXE) layout/kit_pcells.py report build/mim_unit/main.lyrdb build/mim_unit/maximal.lyrdb
+
+# DATASHEET PLOTS
+# Not run in CI. Every plot is drawn from a fresh simulation at typical into doc/, and the plot
+# script needs matplotlib, which the target installs.
+.PHONY: datasheet-plots
+DATASHEET_RUNS ?= build/datasheet
+datasheet-plots: benches
+	$(PYTHON) -m pip install -q matplotlib
+	signoff sim signoff/kite_adc.toml model --corner typical --out $(DATASHEET_RUNS)/model
+	signoff sim signoff/kite_adc.toml yield --corner typical --out $(DATASHEET_RUNS)/yield
+	signoff sim signoff/kite_adc.toml wake --corner typical --out $(DATASHEET_RUNS)/wake
+	signoff sim signoff/kite_adc.toml supply --corner typical --out $(DATASHEET_RUNS)/supply -j 2
+	$(PYTHON) -m kite.plots $(DATASHEET_RUNS) transfer widths wake supply

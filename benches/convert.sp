@@ -7,8 +7,8 @@ kite convert: first transition by bisection, then eight mid-code levels at 1 MS/
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* release 100 ns, warm-up DONE at 1.13 us, then six bisection steps and eight levels
-.tran {tmax} 15.25u 0 {tmax} uic
+* release 100 ns, six bisection steps from the first DONE at 1.13 us, then eight levels
+.tran {tmax} 14.25u 0 {tmax} uic
 .save v(done)
 .control
 run

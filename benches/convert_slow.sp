@@ -7,9 +7,9 @@ kite convert_slow: dark levels at 125 kS/s with a 2 MHz clock
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* release 100 ns, warm-up DONE at 8.5 us, two bisection steps, room for a third conversion at the
-* end of the bracket, and three levels
-.tran {tmax} 57u 0 {tmax} uic
+* release 100 ns, two bisection steps from the first DONE at 8.5 us, room for a third conversion
+* at the end of the bracket, and three levels
+.tran {tmax} 49u 0 {tmax} uic
 .save v(done)
 .control
 run

@@ -31,5 +31,7 @@ echo "vdd_ua = $&vdd_ua"
 echo "refp_ua = $&refp_ua"
 echo "refn_ua = $&refn_ua"
 echo "supply_ua = $&supply_ua"
+* waveform for the datasheet's supply plot
+wrdata supply_wave.txt i(vdd) i(vrefp) i(vrefn) v(done)
 .endc
 .end

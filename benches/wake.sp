@@ -17,5 +17,7 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 run
 meas tran t_release when v(pd)=0.6 fall=1
 meas tran vcmt_first_sample find v(xana.vcmt) when v(sample_t)=0.6 fall=1
+* waveform for the datasheet's wake-up plot
+wrdata wake_wave.txt v(pd) v(done) v(sample_t) v(xana.vcmt)
 .endc
 .end

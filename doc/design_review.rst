@@ -116,7 +116,7 @@ Review of the first landing
 ---------------------------
 
 The review of the first landing found the cases below. Each was fixed, and the shortest run
-that shows the fix is named beside it. Finding 16 belongs to the model and is built with it.
+that shows the fix is named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +164,9 @@ that shows the fix is named beside it. Finding 16 belongs to the model and is bu
        although noise does not move a transition's 50 % point.
      - serious
      - The yield draws capacitor mismatch only and reports the noise beside the widths.
-     - Not built yet: the model, on the pending list.
+     - ``yield`` at four corners (row width_yield), which prints noise_mv and
+       noise_transition_lsb beside the widths, and the model test
+       test_noise_widens_a_transition_and_leaves_its_50_percent_point in tests/test_model.py.
    * - 17
      - The latch evaluated in every clock, also while tracking, and such an idle decision
        stopped the supply bench with "timestep too small".

@@ -106,8 +106,9 @@ module kite_stim (
     convert("wake", mid_code(20), 0.0);
     bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
 `else
+    // The first conversion after release is the first bisection step, because the wake bench
+    // shows that its code is already valid.
     release_power_down();
-    convert("warmup", mid_code(20), 0.0);
     bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
 `ifdef KITE_SLOW
     // dark codes, where a top-plate leak over the long trials would show first

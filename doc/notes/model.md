@@ -1,0 +1,60 @@
+# Converter model
+
+kite/model.py places the transition of every code from the charge balance of the two arrays. The transition of code c is the input x at which the decision at the trial code D(c) flips, with x = 1024 (VINP − VINN + 0.8 V) / 1.6 V. The P array takes D and holds its dummy at VREFN, the N array takes 1023 − D and holds its dummy at VREFP, and the comparator sees TOPN on INP.
+
+## Equations
+
+Each side has its capacitors C_i (ten bits and the dummy), their sum C_arr and C_tot = C_arr + Cp, where Cp is the wire estimate on that top plate. After sampling at VCMT and switching the bottom plates to the trial:
+
+    V_top − VCMT = Σ C_i (V_bottom,i − VIN) / C_tot
+
+V_bottom,i is VREFP or VREFN from the bit's code, and the dummy's as above. We solve V_topN − V_topP = v_offset exactly for the differential input, with VINP = VCM + vd/2 and VINN = VCM − vd/2. The difference is linear in vd with slope (C_arrP/C_totP + C_arrN/C_totN)/2, so a top-plate voltage v becomes v / slope / 1.5625 mV in x. With equal sides the common-mode terms cancel and the transition is x = D + v_offset / slope / LSB. Under mismatch they leave a shift that is common to every code, as does the offset.
+
+Code widths are x(c+1) − x(c) for c = 1 to 254. Any shift common to every code drops out of them, which is how the yield figure removes the common offset. A draw passes when every width is within 1 LSB of the table's D(c+1) − D(c) and above zero.
+
+Comparator noise widens each transition into an error function of its rms value, but it does not move the 50 % point, which is what a measured transition is. The yield draws therefore take capacitor mismatch only, and the noise is printed beside them as noise_mv and as noise_transition_lsb. The decision time is fitted as t = t0 + τ ln(1 mV / v) from two timed decisions, and the band in which a decision is later than half a clock less the 2 ns logic budget is printed as its base-10 logarithm in LSB, because it lies far below what a float can hold.
+
+## Parameters
+
+| parameter | value | source |
+|---|---|---|
+| bit units and dummy | 512 to 1, and 1 | the bit instances' units in kite_cdac, read from $SIGNOFF_NETLIST |
+| unit size | 1.15 × 1.15 µm | w and l of the cap_cmim in kite_cdac_bit, read from the same netlist |
+| unit capacitance | 2.168 fF | 1.5 fF/µm² and 40 aF/µm, the kit's cmim_core at cap_typ |
+| top-plate wires | 40 fF in kite_cdac, 10 fF in kite_analog, each side | CwTOP, CwTOPP and CwTOPN in the netlists |
+| matching coefficient | 1 % for 1 µm², 0.87 % for one unit | agauss(1, 0.01, 1) of cap_carea_mm in the kit's cap_cmim mismatch model, read at run time |
+| comparator noise | mV rms at the comparator input | the noise bench's deck, run by the yield bench at its corner |
+| comparator offset, t0 and τ | flip point and two decisions | benches/model/comparator_timing.sp, run by the yield bench at its corner |
+
+Mismatch is drawn unit by unit, so a bit of n units has an absolute sigma of √n units. Note that the netlist's one instance a bit with m= would share one draw in ngspice, which the drawn array's separate units do not. The reader fails on a missing array, a missing or repeated bit, a missing units parameter and any parameter that is not a plain number. It also checks that the dummies sit on VREFN and VREFP and that INP is on TOPN, because the threshold and the offset sign rest on that wiring.
+
+The timing deck feeds ITAIL from a bench current source (5 µA at SPEED high), as the offset bench does, because the yield bench lists kite_cdac and kite_comparator only. The deck clocks the latch at 16 MHz in both modes. Its inputs are steady from the operating point, so the preamp has settled by the falling edge, and the mode's own half clock enters only the band. It bisects the flip point in 14 decisions from ±20 mV to a bracket of 2.4 µV and then times decisions at 1 mV and 0.1 mV above it, from CLK falling through half the supply to COMP rising through it.
+
+Left out of the model:
+- The comparator's input capacitance and the sampler switches on the top plates. They are common to every code, scale the offset and noise conversion by about 2 % and cancel in the widths.
+- The ±10 % cap_cmim density of the cap corners, which moves C_arr/C_tot by 0.2 %.
+
+## Results
+
+The yield bench ran once a corner through a trial configuration under /tmp that included signoff/blocks/kite_blocks.toml, added the yield bench and a copy of the width_yield row, and took the four corners of the locked limits (`signoff sim CONFIG yield --corner C`). The comparator was extracted from its layout and the arrays were on the schematic. SPEED was 1.
+
+| corner | width_yield_pct | worst width error (LSB) | noise_mv | noise (LSB rms) | offset_mv | t0 (ns) | τ (ps) | band, log10 LSB | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 100 | 0.702 | 0.220 | 0.144 | 0.245 | 1.934 | 27.2 | −437 | 22.3 |
+| slow_cold | 100 | 0.702 | 0.182 | 0.119 | 0.126 | 3.405 | 227.6 | −49.5 | 21.5 |
+| slow_hot | 100 | 0.702 | 0.285 | 0.186 | 0.284 | 3.407 | 113.4 | −99.2 | 21.3 |
+| fast_hot | 100 | 0.702 | 0.353 | 0.231 | −0.145 | 1.288 | 2.7 | −4460 | 21.6 |
+
+The worst width error of the 200 draws is in draw 25 at code 169, whose width spans the 512 carry (D = 507 to 512). The mismatch draws do not depend on the corner, so the width figures are the same at every corner. Over 4000 draws the width error at the 512 carry has a sigma of 0.197 LSB, as planned.
+
+The CPU times are user plus system time of the whole `signoff sim` run under /usr/bin/time, two runs side by side. The timing deck alone took 19.8 s at slow_cold and 20.0 s at fast_hot, the noise deck 0.6 s.
+
+The fitted τ spans two orders of magnitude across the corners. At fast_hot the delay grows by only 6 ps from 1 mV to 0.1 mV, so the two-point τ there is not the StrongARM's regeneration time constant, and the band is the extrapolation's figure rather than a bound. The metastable row, with the bias generator and a third decision at 16 µV, is the figure that gates the decision time.
+
+## Planted fault
+
+tests/faults/cdac_bit8_unit_short.patch gives bit 8 255 units in place of 256 on both arrays. By charge balance every width where bit 8 of the trial code changes then moves by 1024/1023 LSB, down at the 256 and 768 carries and up at the 512 carry, and mismatch pushes about half of each over 1 LSB. On a patched copy of the project the yield bench printed 29 % at typical and at fast_hot, and a trial `signoff run` of the configuration above with the fault entry reported it caught by spec:width_yield at both corners.
+
+## Tests
+
+tests/test_model.py checks the model against known answers: the table's widths with no mismatch, the carry widths with bit 8 a unit short, the offset sign and size, the balance of the top plates at a solved transition, a common-mode shift common to every code, the per-unit sigma, the 0.2 LSB carry sigma, the kit's 1 % coefficient and failures of garbled or missing netlists and kit files. The noise test draws 4000 noisy decisions at each of 241 levels around a transition with a fixed seed, and finds its 50 % point within 0.005 LSB of the charge-balance value, with 16 % and 84 % high at one sigma either side. tests/test_blocksim.py checks the figure reader, the log check and the timing fit, and runs the timing deck with ngspice on a behavioural stand-in of known offset (+3 and −5 mV) and time constant (0.5 ns).
