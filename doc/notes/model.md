@@ -24,19 +24,24 @@ Comparator noise widens each transition into an error function of its rms value,
 | top-plate wires | 40 fF in kite_cdac, 10 fF in kite_analog, each side | CwTOP, CwTOPP and CwTOPN in the netlists |
 | matching coefficient | 1 % for 1 µm², 0.87 % for one unit | agauss(1, 0.01, 1) of cap_carea_mm in the kit's cap_cmim mismatch model, read at run time |
 | comparator noise | mV rms at the comparator input | the noise bench's deck, run by the yield bench at its corner |
-| comparator offset, t0 and τ | flip point and two decisions | benches/model/comparator_timing.sp, run by the yield bench at its corner |
+| comparator offset, t0 and τ | flip point and two decisions | benches/model/comparator_timing.sp, run by the model bench at its corner |
+| bias settling after release | ITAIL within 5 %, VCMT within 10 mV | benches/model/bias_wake.sp, run by the model bench at its corner |
 
 Mismatch is drawn unit by unit, so a bit of n units has an absolute sigma of √n units. Note that the netlist's one instance a bit with m= would share one draw in ngspice, which the drawn array's separate units do not. The reader fails on a missing array, a missing or repeated bit, a missing units parameter and any parameter that is not a plain number. It also checks that the dummies sit on VREFN and VREFP and that INP is on TOPN, because the threshold and the offset sign rest on that wiring.
 
-The timing deck feeds ITAIL from a bench current source (5 µA at SPEED high), as the offset bench does, because the yield bench lists kite_cdac and kite_comparator only. The deck clocks the latch at 16 MHz in both modes. Its inputs are steady from the operating point, so the preamp has settled by the falling edge, and the mode's own half clock enters only the band. It bisects the flip point in 14 decisions from ±20 mV to a bracket of 2.4 µV and then times decisions at 1 mV and 0.1 mV above it, from CLK falling through half the supply to COMP rising through it.
+The timing deck feeds ITAIL from a bench current source (5 µA at SPEED high), as the offset bench does. The deck clocks the latch at 16 MHz in both modes. Its inputs are steady from the operating point, so the preamp has settled by the falling edge, and the mode's own half clock enters only the band. It bisects the flip point in 14 decisions from ±20 mV to a bracket of 2.4 µV and then times decisions at 1 mV and 0.1 mV above it, from CLK falling through half the supply to COMP rising through it.
 
 Left out of the model:
 - The comparator's input capacitance and the sampler switches on the top plates. They are common to every code, scale the offset and noise conversion by about 2 % and cancel in the widths.
 - The ±10 % cap_cmim density of the cap corners, which moves C_arr/C_tot by 0.2 %.
 
+## Wake-up
+
+The model's wake-up time (model_wake_us) counts the control's clocks from PD release: two or three for the synchroniser, the sampling instant six clocks later and DONE on the sixteenth, plus the 2 ns output delay. The first conversion is valid when its sampling instant, at the earliest release phase, comes after the bias generator and VCMT have settled in benches/model/bias_wake.sp (a long power-down, then WAKE for the control's first six clocks). Each later sampling instant adds a conversion. With a settled bias this gives 1.127 µs at 1 MS/s.
+
 ## Results
 
-The yield bench ran once a corner through a trial configuration under /tmp that included signoff/blocks/kite_blocks.toml, added the yield bench and a copy of the width_yield row, and took the four corners of the locked limits (`signoff sim CONFIG yield --corner C`). The comparator was extracted from its layout and the arrays were on the schematic. SPEED was 1.
+The first yield runs, made before the timing deck moved to the model bench, ran once a corner through a trial configuration under /tmp that included signoff/blocks/kite_blocks.toml, added the yield bench and a copy of the width_yield row, and took the four corners of the locked limits (`signoff sim CONFIG yield --corner C`). The comparator was extracted from its layout and the arrays were on the schematic. SPEED was 1.
 
 | corner | width_yield_pct | worst width error (LSB) | noise_mv | noise (LSB rms) | offset_mv | t0 (ns) | τ (ps) | band, log10 LSB | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -50,6 +55,12 @@ The worst width error of the 200 draws is in draw 25 at code 169, whose width sp
 The CPU times are user plus system time of the whole `signoff sim` run under /usr/bin/time, two runs side by side. The timing deck alone took 19.8 s at slow_cold and 20.0 s at fast_hot, the noise deck 0.6 s.
 
 The fitted τ spans two orders of magnitude across the corners. At fast_hot the delay grows by only 6 ps from 1 mV to 0.1 mV, so the two-point τ there is not the StrongARM's regeneration time constant, and the band is the extrapolation's figure rather than a bound. The metastable row, with the bias generator and a third decision at 16 µV, is the figure that gates the decision time.
+
+## Model against transistors
+
+kite/model_bench.py takes the transitions of the codes on either side of the convert bench's eight test levels (codes 3, 17, 47, 64, 97, 128, 191 and 254, sixteen transitions) and places each from the model at the corner, with the comparator offset of the timing deck. It then finds the same transitions on transistors, with kite_analog whole, the comparator and bias generator extracted. The sequencer benches/stim/kite_probe.v holds the DAC at the trial code D(c) and makes single decisions with the control's own edges and its 2 ns output delay: SAMPLE_T falls on a rising edge, SAMPLE on the next falling edge, DECIDE rises a clock later and the latch decides on the falling edge after that. The decision is registered on the following rising edge, where one clock of tracking starts, so a decision takes three clocks. Each transition is bisected in three steps inside ±1 LSB of the model's value, and when every step falls on one side the far end of the bracket is decided too, so a transition outside the bracket reads as more than 1 LSB off. The transient stops when the sequencer raises DONE after its last decision. The figure transition_error_lsb is the worst distance between the transistors' bracket centre and the model, and it has a resolution of 0.125 LSB.
+
+At typical (`signoff sim signoff/kite_adc.toml model --corner typical`, 23 December 2026) every transistor transition lay within its 0.25 LSB bracket next to the model, 0.125 LSB above it in thirteen cases and 0.125 LSB below in three, so transition_error_lsb was 0.125. The comparator's flip point was +0.245 mV, 0.161 LSB at the input, and the bias generator settled 0.375 µs after release, which gives model_wake_us = 1.127 against 1.053 µs for the transistors' wake row. The run took 344 s of CPU, 9.5 µs of transient.
 
 ## Planted fault
 
