@@ -37,13 +37,13 @@ build/rtl/kite_thresholds.vh: kite/fitter.py kite/stimgen.py
 	mkdir -p build/rtl
 	$(PYTHON) -m kite.stimgen $@
 
-bench_flags_convert = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=6 -DKITE_BRACKET_LSB=8.0
+bench_flags_convert = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=4 -DKITE_BRACKET_LSB=2.0
 bench_flags_slow = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_SLOW
-bench_flags_wake = -DKITE_RELEASE_NS=200 -DKITE_BISECT_STEPS=4 -DKITE_BRACKET_LSB=8.0 -DKITE_WAKE
+bench_flags_wake = -DKITE_RELEASE_NS=200 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_WAKE
 bench_flags_supply = -DKITE_RELEASE_NS=100 -DKITE_SUPPLY
 bench_flags_powerdown = -DKITE_RELEASE_NS=100 -DKITE_POWERDOWN -DKITE_PD_AFTER_DONE_NS=600
 
-build/rtl/bench_%.vvp: $(BENCH_SOURCES)
+build/rtl/bench_%.vvp: $(BENCH_SOURCES) Makefile
 	$(IVERILOG) -g2012 $(bench_flags_$*) -I build/rtl -s kite_bench_top -o $@ $(filter-out %.vh,$(BENCH_SOURCES))
 
 # The model bench holds the DAC itself and runs without the control.
@@ -161,3 +161,10 @@ datasheet-plots: benches
 	signoff sim signoff/kite_adc.toml wake --corner typical --out $(DATASHEET_RUNS)/wake
 	signoff sim signoff/kite_adc.toml supply --corner typical --out $(DATASHEET_RUNS)/supply -j 2
 	$(PYTHON) -m kite.plots $(DATASHEET_RUNS) transfer widths wake supply
+
+# CONVERSION CONTROL FLOW
+# The stock OpenROAD flow on kite_sar with its figures, outside signoff.
+.PHONY: flow
+FLOW_OUT ?= build/flow
+flow:
+	$(PYTHON) -B -m kite.flow $(FLOW_OUT)

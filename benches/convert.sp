@@ -7,10 +7,13 @@ kite convert: first transition by bisection, then eight mid-code levels at 1 MS/
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* release 100 ns, six bisection steps from the first DONE at 1.13 us, then eight levels
-.tran {tmax} 14.25u 0 {tmax} uic
-.save v(done)
+* release 100 ns, four bisection steps from the first DONE at 1.13 us, room for a conversion at
+* the end of the bracket, then eight levels
+.tran {tmax} 13.25u 0 {tmax} uic
+.save v(done) v(pd)
 .control
+* The sequencer parks the converter in power-down after its last record, which ends the run.
+stop when time > 1u when v(pd) > 0.6
 run
 .endc
 .end

@@ -10,8 +10,10 @@ kite convert_slow: dark levels at 125 kS/s with a 2 MHz clock
 * release 100 ns, two bisection steps from the first DONE at 8.5 us, room for a third conversion
 * at the end of the bracket, and three levels
 .tran {tmax} 49u 0 {tmax} uic
-.save v(done)
+.save v(done) v(pd)
 .control
+* The sequencer parks the converter in power-down after its last record, which ends the run.
+stop when time > 1u when v(pd) > 0.6
 run
 .endc
 .end

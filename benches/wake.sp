@@ -10,10 +10,13 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* release 200 ns, two wake conversions, four bisection steps
-.tran {tmax} 6.35u 0 {tmax} uic
+* release 200 ns, two wake conversions, two bisection steps and room for a conversion at the end
+* of the bracket
+.tran {tmax} 5.35u 0 {tmax} uic
 .save v(done) v(pd) v(sample_t) v(xana.vcmt)
 .control
+* The sequencer parks the converter in power-down after its last record, which ends the run.
+stop when time > 1u when v(pd) > 0.6
 run
 meas tran t_release when v(pd)=0.6 fall=1
 meas tran vcmt_first_sample find v(xana.vcmt) when v(sample_t)=0.6 fall=1

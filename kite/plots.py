@@ -116,20 +116,29 @@ def wake(runs, command):
 
 
 # SUPPLY CURRENT
+def rising_edges(time, wave, level=0.6):
+    above = wave > level
+    return time[1:][above[1:] & ~above[:-1]]
+
+
 def supply(runs, command):
     figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.5))
-    for axis, speed, title in zip(axes, (1, 0), ("1 MS/s, 16 MHz", "125 kS/s, 2 MHz")):
+    # the supply bench averages from the first DONE to the third at 1 MS/s and the second at 125 kS/s
+    for axis, speed, last, title in zip(axes, (1, 0), (3, 2), ("1 MS/s, 16 MHz", "125 kS/s, 2 MHz")):
         folder = run_folder(runs, "supply", f"typical_speed_{speed}")
         time, (vdd, refp, refn, done) = read_wave(folder / "supply_wave.txt", 4)
-        total = -(vdd + refp + refn) * 1e6
-        axis.plot(time * 1e6, total, linewidth=0.5, color="C0")
-        first = time[np.argmax(done > 0.6)]
-        window = time >= first
-        average = np.trapezoid(total[window], time[window]) / (time[window][-1] - first)
-        axis.axhline(average, color="C3", linestyle="--", label=f"mean after the first DONE {average:.1f} uA")
+        edges = rising_edges(time, done)
+        if len(edges) < last:
+            raise PlotError(f"{folder}: {len(edges)} DONE pulses, expected {last}")
+        window = (time >= edges[0]) & (time <= edges[last - 1])
+        span = edges[last - 1] - edges[0]
+        average = sum(abs(np.trapezoid(wave[window], time[window])) for wave in (vdd, refp, refn)) / span * 1e6
+        axis.plot(time * 1e6, -vdd * 1e6, linewidth=0.5, color="C0", label="VDD")
+        axis.axvspan(edges[0] * 1e6, edges[last - 1] * 1e6, color="0.9")
+        axis.axhline(average, color="C3", linestyle="--", label=f"VDD and references, mean over the shaded span {average:.1f} uA")
         axis.set_ylim(-50, 400)
         axis.set_ylabel("uA")
-        axis.set_title(f"supply and reference current at typical, {title}", fontsize=9)
+        axis.set_title(f"supply current at typical, {title}", fontsize=9)
         axis.legend(fontsize=7)
     axes[-1].set_xlabel("time (us)")
     save(figure, "kite_supply.png", command)

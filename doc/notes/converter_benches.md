@@ -10,13 +10,13 @@ The sequencer sets PD and a 31-bit level word, which the level source turns into
 
 | bench | sequence | figures |
 |---|---|---|
-| convert | release at 100 ns, one warm-up, six bisection steps from ±8 LSB, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
-| convert_slow | SPEED low, 2 MHz, two bisection steps from ±2 LSB, codes 2, 9 and 40 | code_error |
-| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then four bisection steps from ±8 LSB | wake_us, vcmt_first_sample |
+| convert | release at 100 ns, four bisection steps from ±2 LSB starting with the first conversion, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
+| convert_slow | SPEED low, 2 MHz, two bisection steps from ±2 LSB starting with the first conversion, codes 2, 9 and 40 | code_error |
+| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then two bisection steps from ±2 LSB | wake_us, vcmt_first_sample |
 | supply | release, back-to-back conversions, average from the warm-up DONE over two periods at 1 MS/s and one at 125 kS/s | supply_ua |
 | powerdown | one conversion, PD 600 ns after its DONE in the middle of the next, average over 1 µs from 1 µs after PD | supply_ua, pd_us |
 
-Every deck sets its largest step with `.param tmax` (1 ns), which the `.tran` line takes as TSTEP and TMAX. The metastability of the first trial is judged by benches/metastable.sp, a comparator alone, and no longer by a converter deck.
+Every deck sets its largest step with `.param tmax` (1 ns), which the `.tran` line takes as TSTEP and TMAX. Each deck leaves room for a conversion at the far end of its bracket, and convert, convert_slow and wake stop once the sequencer parks the converter in power-down after its last record (`stop when time > 1u when v(pd) > 0.6`), so that unused room costs nothing. The first conversion after release is the first bisection step, because the wake row shows that its code is already valid. The brackets of ±2 LSB hold the systematic offsets met at the corners (0.375 to 0.5 LSB), and a transition outside a bracket fails the row, because the log then stays one-sided. The metastability of the first trial is judged by benches/metastable.sp, a comparator alone, and no longer by a converter deck.
 
 The control delays every output by 2 ns in co-simulation, the clock-to-output budget of the placed logic.
 
