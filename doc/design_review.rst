@@ -51,8 +51,9 @@ where a corner case or a later row would.
      - A 1.14 µm unit capacitor is below the 1.30 µm² minimum MIM area.
      - moderate
      - Unit of 1.15 × 1.15 µm (2.17 fF, unit sigma 0.87 %).
-     - ``cdac`` bench prints each bit's capacitance (row cdac_ratio). The kit DRC run on one unit
-       is not done yet and is on the pending list.
+     - ``cdac`` bench prints each bit's capacitance (row cdac_ratio). ``make mim-unit-drc`` ran
+       the kit's DRC on one unit: every MIM rule passes, and TM1.a fails on the PCell's 1.26 µm of
+       TopMetal1, which stays open on the pending list until the array is drawn.
    * - 6
      - A COMP edge near the clock can make each DAC flop take a different decision, so trial 2
        becomes a mixture of 628 and 112.
@@ -72,7 +73,9 @@ where a corner case or a later row would.
      - The supply rows count the analog supply and references but not the conversion logic.
      - moderate
      - The flow prints the logic's power, and a goal bounds the sum.
-     - Not built yet: the flow is on the pending list.
+     - ``flow`` bench (rows logic_supply_1msps and logic_supply_125ksps) and the two goals
+       supply_with_logic_1msps_ua and supply_with_logic_125ksps_ua in every CI run. The logic
+       draws about 106 µA at 16 MHz, four times the plan's 25 µA (flow note).
 
 Second review
 -------------
@@ -96,8 +99,9 @@ simulation that shows each, where the part exists.
      - The co-simulated control delays every output by 2 ns, the clock-to-output budget. The
        flow's constraints must hold DP, DN, SAMPLE and SAMPLE_T to 2 ns at the slow corner with
        real loads.
-     - ``convert`` and every converter bench run with the delay. The flow constraint is pending
-       with the flow.
+     - ``convert`` and every converter bench run with the delay. The flow's constraints hold DP,
+       DN, SAMPLE, SAMPLE_T, DECIDE and WAKE to 2 ns from the CLK pin with the estimated loads
+       (rows setup_slow and setup_fast).
    * - 10
      - The start-up figures are times to within 5 % of the final current. A core stuck at zero
        current reaches its own final value at once and passes.
@@ -156,8 +160,8 @@ that shows the fix is named beside it.
        0.1 ns largest step.
      - serious
      - Each converter deck sets its largest step from what it resolves. The 125 kS/s supply runs
-       over one period, the wake bisection takes four steps, convert_slow two, and convert322
-       is gone.
+       over one period, the bisections take four steps in convert and two in wake and
+       convert_slow, the decks stop when their sequencer is done, and convert322 is gone.
      - The clean-clone CI run, timed in :doc:`cpu_time`.
    * - 16
      - Comparator noise drawn into the yield draws fails about 45 % of draws at fast_hot,
