@@ -1,90 +1,99 @@
 CPU time of the benches
 =======================
 
-The converter transients set the length of a CI run. Each figure below is the user plus system
-time of one ``signoff sim signoff/kite_adc.toml BENCH --corner C -j 1`` run, read with
-``/usr/bin/time``, with five such runs side by side on the 8-core machine of this project. Each
-run is one ngspice process on one thread. They were made on 23 December 2026 with the comparator
-and the bias generator extracted from their layouts (capacitance only) and the samplers and
-arrays on the schematic. A bench with a speed sweep (supply, hold, noise) is timed over both
-modes, and offset over its 20 samples.
+The converter transients and the model bench set the length of a CI run. The table below gives
+the time of every run in the clean-clone CI run of 23 December 2026 (commit f69d870), read from
+the run folders as the time from the netlist's creation to the last file written. Each run is
+one ngspice process on one thread, so this is close to its CPU time, with eight runs sharing the
+8-core machine. The comparator and the bias generator are extracted from their layouts
+(capacitance only), the samplers and arrays are on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - slow_cold (s)
-     - fast_hot (s)
-     - rows and corners in CI
+     - time of each run (s)
+     - runs in CI
+   * - model
+     - 9.5 µs, 48 single decisions and two block decks
+     - 344 to 379
+     - four corners
    * - convert
-     - 15.25 µs
-     - 491
-     - 492
-     - codes at four corners, codes_typical
-   * - wake
-     - 6.35 µs
-     - 214
-     - 215
-     - wake at four corners
+     - 12.1 µs, stopped after its last level
+     - 284 to 304
+     - four corners
    * - convert_slow
-     - 57 µs at 2 MHz
-     - 503
-     - 487
-     - codes_slow_mode at slow_cold and fast_hot
-   * - supply, both modes
-     - 3.25 µs and 17.5 µs
-     - 262
-     - 240
-     - supply_1msps and supply_125ksps at typical
-   * - powerdown
-     - 3.8 µs
-     - 85
-     - 84
-     - powerdown at fast_hot
-   * - offset, 20 samples
-     - 20 × 14 decisions of 62 ns
-     - 348
-     - 336
-     - offset_sigma (stretch) at typical
-   * - hold, both modes, both rows
+     - 41 µs at 2 MHz
+     - 357 (slow_cold), 458 (fast_hot)
+     - two corners
+   * - wake
+     - 4.3 µs
+     - 102 to 110
+     - four corners
+   * - supply
+     - 3.25 µs at 1 MS/s, 17.5 µs at 125 kS/s
+     - 83 and 201
+     - typical, both modes
+   * - offset
+     - 14 decisions of 62 ns a sample
+     - 14 to 15 a sample
+     - 20 samples at typical
+   * - flow
+     - the stock OpenROAD flow on kite_sar, two threads
+     - 144 (wall)
+     - once
+   * - hold
      - 0.9 µs and 5.5 µs
-     - 182
-     - 135
-     - hold_drift and hold_drift_low_supply at fast_hot
+     - 22 to 47
+     - fast_hot, four points
    * - metastable
      - one comparator, 15 steps and three timed decisions
-     - 83
-     - 94
-     - metastable_decision and latch_idle at slow_cold
-   * - stress
-     - a few track phases
-     - 29
-     - 27
-     - sampler_stress at fast_hot
-   * - startup
-     - 14 µs, bias alone
-     - 11
-     - 11
-     - two rows at four corners, and the planted fault
-   * - cdac
-     - ten small-signal points
-     - 6
-     - 5
-     - cdac_ratio at four corners, cdac_ratio_low_supply
-   * - noise, both modes
-     - .noise and .ac
-     - 3
-     - 3
-     - noise at slow_hot
+     - 76
+     - slow_cold
+   * - powerdown
+     - 3.8 µs
+     - 65
+     - fast_hot
+   * - stress, startup, cdac, noise, yield, logic
+     - short decks, the model and Icarus
+     - 1 to 24
+     - every corner the rows name
 
-The extracted blocks cost time. On the schematic, convert took 297 s at slow_cold and
-convert_slow 309 s at fast_hot, so the wiring capacitance of the two drawn blocks adds about
-65 % to a converter transient.
+The whole run took 14 minutes 57 seconds on the 8-core machine and 5002 s of user and 44 s of
+system time, 84 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
+HOME and nothing else running). The spec check of kite_adc took 832 s of it, the three planted
+faults 23 s. On a 2-core machine the same work needs about 42 minutes of CPU per core, inside
+CI's 120-minute limit.
 
-From the table, one sign-off run of kite_adc costs roughly 85 CPU-minutes, of which the five
-convert runs take 41 and the four wake runs 14. The two drawn blocks' own configurations, the
-planted faults and the pytest suite add about 3 minutes.
+The previous CI run, before the model, the flow and the bench changes below, took 21 minutes and
+92 CPU-minutes. The model bench adds about 24 CPU-minutes and the flow about 3, and the shorter
+converter decks more than make up for both.
+
+Model bench
+-----------
+
+Whole conversions of the sixteen transitions would cost about 160 CPU-minutes, so the model
+bench makes single decisions with the DAC held at the trial code, three bisection steps a
+transition, in one transient a corner. We budgeted it before it was written: at the measured
+cost of about 37 s of CPU per simulated microsecond, 48 decisions of four clocks (12 µs) came to
+about 29 CPU-minutes over four corners. Two changes brought it to 24:
+
+- A decision takes three clocks: the sampling edge, the DECIDE edge and the register edge, where
+  one clock of tracking starts. The control itself tracks for six clocks. At slow_cold the same
+  sixteen transitions with six clocks of tracking (a copy of the sequencer, 8 clocks a decision)
+  gave exactly the same decisions and bracket centres.
+- The transient stops when the sequencer raises DONE after its last decision
+  (``stop when v(done) > 0.6``), so the room left for edge decisions costs nothing when it is
+  not needed. The first version ran on in power-down for 4 µs and took 434 s at typical.
+
+A profile of one short run at typical showed about 690 time points a decision. A quarter of them
+come from the 1 ns largest step in quiet stretches, and the rest from the clock edges, the
+sampling edge, the register edge with the start of tracking (the largest share) and the latch
+decision. With a 2 ns largest step the decisions at typical were the same and the CPU time fell
+from 345 to 287 s, but ngspice then printed "Error: time reversal" from the Icarus interface a
+dozen times, as it rejected steps after the logic had advanced. The bench keeps 1 ns, where that
+message never appeared.
 
 Largest step
 ------------
@@ -138,27 +147,21 @@ The options stay at reltol 1e-4. Looser settings were not tried again at every c
 Bench lengths
 -------------
 
-- The 125 kS/s supply averages over one conversion period, from the warm-up conversion's DONE
-  to the next, and the 1 MS/s supply over two.
-- The wake bench bisects its offset in four steps from a 16 LSB bracket, and convert_slow in two
-  from a 4 LSB bracket, which ends 1 LSB wide. When every step falls on one side, the far end of
-  the bracket is converted too, so a transition outside the bracket fails the row.
-- convert322 is gone. The metastability bench, a comparator alone, takes its place.
+- convert, convert_slow and wake stop once their sequencer parks the converter in power-down
+  after its last record (``stop when time > 1u when v(pd) > 0.6``). Each deck still has room for
+  a conversion at the far end of its bisection bracket, which a one-sided bisection needs.
+- The first conversion after release is the first bisection step. The wake row shows that its
+  code is valid, and the offsets agree with the earlier runs (0.375 LSB at slow_cold, −0.5 LSB
+  in slow mode at fast_hot).
+- convert bisects the first transition in four steps from ±2 LSB (0.25 LSB, as the earlier six
+  steps from ±8 LSB), wake in two steps from ±2 LSB (1 LSB, as before) and convert_slow in two
+  from ±2 LSB. The systematic offsets at the corners lie between −0.5 and 0.5 LSB, and a
+  transition outside a bracket leaves the log one-sided, which fails the row.
+- convert at fast_hot took 279 s alone after these changes, against 492 s before. wake at
+  slow_cold took 95 s against 214 s, with the same wake_us and offset.
+- The 125 kS/s supply averages over one conversion period, from the first DONE to the next, and
+  the 1 MS/s supply over two.
 - The power-down bench converts once, asserts PD 600 ns after DONE and averages 1 µs from 1 µs
   after the assertion.
-
-Clean-clone CI run
-------------------
-
-``bash .ci/run`` ran on a fresh clone of main (commit 0ce3ee7) with ../shared beside it and an
-empty HOME, under ``/usr/bin/time -v``, on 23 December 2026, with nothing else running. It took
-20 minutes 57 seconds on the 8-core machine and 5465 s of user and 35 s of system time, 92
-CPU-minutes in all. The spec check of kite_adc took 1196 s of it. convert_slow is the last bench
-of the configuration and starts about 7 minutes in, so its two runs set the end of the run.
-
-An earlier run of the same design on commit b029d45, which differed only in keeping the block
-and bench list inside kite_adc.toml, took 20 minutes 44 seconds and 82 CPU-minutes while one
-other ngspice process shared the machine. Every figure of the two runs agreed.
-
-On a 2-core machine the same work needs about 46 minutes of CPU per core, inside CI's
-120-minute limit.
+- The yield bench runs only the comparator's noise deck (about 1 s). The comparator timing deck
+  (about 20 s) runs in the model bench, which needs its offset.

@@ -1,0 +1,389 @@
+kite-column datasheet
+=====================
+
+kite-column is a companding SAR analog-to-digital converter for the column readout of an image
+sensor, on IHP SG13G2 with 1.2 V sg13_lv devices. It converts a differential pixel voltage at
+1 MS/s into an 8-bit code on an offset square-root curve over a 10-bit range. Code c has its
+threshold at (c/9.2 + 4.6)² − 21.16 LSB of the 10-bit scale, so the dark codes are one LSB wide
+and the curve follows a square root above.
+
+The converter samples the input on the bottom plates of two binary cap_cmim arrays of 1024 units
+each, through bootstrapped switches. A resistor-loaded preamplifier drives a StrongARM latch, and
+a beta-multiplier bias generator with start-up feeds the preamplifier and the top-plate level
+VCMT. The conversion control searches the output code in eight decisions, four for the segment
+and four within it, and for each trial code it sets the DAC to that code's threshold from a
+16-segment piecewise-linear table. A Python fitter writes the table into the SystemVerilog
+control. A conversion takes 16 clocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - use
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+     - analog blocks and logic
+   * - VREFP, VREFN
+     - reference
+     - 0.95 V and 0.15 V
+     - DAC drivers only
+   * - VINP, VINN
+     - analog input
+     - 0.15 to 0.95 V each, 0.55 V common mode
+     - −0.8 V (dark) to +0.8 V (full well) differential
+   * - CLK
+     - input
+     - 16 MHz or 2 MHz
+     - 16 clocks a conversion
+   * - PD
+     - input
+     - high for power-down
+     - analog blocks off and the control held in reset
+   * - SPEED
+     - input
+     - 1 for 1 MS/s, 0 for 125 kS/s
+     - preamplifier bias and loads
+   * - CODE[7:0]
+     - output
+     - logic levels
+     - the last code
+   * - DONE
+     - output
+     - logic levels
+     - high for one clock when CODE changes
+
+The first code after PD falls comes with the first DONE, about 1.13 µs after release at 1 MS/s.
+An input x in 10-bit LSB is 1024 (VINP − VINN + 0.8 V) / 1.6 V, so one LSB is 1.5625 mV.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - PD
+     - SPEED
+     - CLK
+     - rate
+   * - fast
+     - 0
+     - 1
+     - 16 MHz
+     - 1 MS/s
+   * - slow
+     - 0
+     - 0
+     - 2 MHz
+     - 125 kS/s
+   * - power-down
+     - 1
+     - either
+     - may run
+     - none
+
+Transfer function
+-----------------
+
+The fitter joins the curve at breakpoints every 16 codes, and every threshold rounded to 10 bits
+lies within 1.26 LSB of the curve. The smallest code width is 1 LSB. A conversion starts with
+the trial code 322, the threshold of code 128. CODE is the largest c whose threshold D(c) the
+input reaches, with the comparator offset added to every threshold alike.
+
+Performance
+-----------
+
+Every figure below comes from the clean-clone CI run of 23 December 2026 on commit f69d870
+(``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every
+configuration ended SIGNOFF PASS. The source is model for the Python model, extracted where
+every block the bench uses is drawn and extracted, mixed where the drawn comparator and bias
+generator are extracted and the samplers and arrays are on the schematic, schematic for a bench
+of undrawn blocks, RTL for Icarus, and routed for the OpenROAD flow. The margin is the distance
+to the limit, in the row's unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 12 16 14
+
+   * - row
+     - limit
+     - figure
+     - margin
+     - corner
+     - source
+   * - eight mid-code levels through 1 kΩ at 1 MS/s, offset removed
+     - ≤ 1 code
+     - 0
+     - 1 code
+     - typical, and every corner
+     - mixed
+   * - wake-up from power-down to the first valid code
+     - ≤ 2 µs
+     - 1.053 µs
+     - 0.947 µs
+     - every corner
+     - mixed
+   * - wake-up, stretch
+     - ≤ 1.5 µs
+     - 1.053 µs
+     - 0.447 µs
+     - every corner
+     - mixed
+   * - comparator input-referred noise, estimate from .noise
+     - ≤ 0.8 mV rms
+     - 0.285 mV (SPEED high), 0.258 mV (SPEED low)
+     - 0.515 mV
+     - slow_hot
+     - extracted
+   * - untrimmed comparator offset sigma, 20 samples, stretch
+     - ≤ 3 mV
+     - 1.53 mV
+     - 1.47 mV
+     - typical
+     - extracted
+   * - supply and reference current at 1 MS/s
+     - ≤ 200 µA
+     - 59.8 µA
+     - 140.2 µA
+     - typical
+     - mixed
+   * - the same with the logic's current (goal)
+     - ≤ 200 µA
+     - 165.6 µA
+     - 34.4 µA
+     - typical
+     - mixed and routed
+   * - supply and reference current at 125 kS/s
+     - ≤ 40 µA
+     - 12.6 µA
+     - 27.4 µA
+     - typical
+     - mixed
+   * - the same with the logic's current (goal)
+     - ≤ 40 µA
+     - 26.0 µA
+     - 14.0 µA
+     - typical
+     - mixed and routed
+   * - powered-down current of the analog blocks and references
+     - ≤ 1 µA
+     - 0.229 µA
+     - 0.771 µA
+     - fast_hot
+     - mixed
+   * - bias within 5 % after the supply ramp
+     - ≤ 1 µs
+     - 0.043 µs
+     - 0.957 µs
+     - every corner, worst slow_cold
+     - extracted
+   * - bias within 5 % after power-down release
+     - ≤ 1 µs
+     - 0.600 µs
+     - 0.400 µs
+     - every corner
+     - extracted
+   * - width yield, 200 untrimmed capacitor mismatch draws, offset removed
+     - ≥ 99 %
+     - 100 %
+     - 1 %
+     - every corner
+     - model
+   * - model against transistors, sixteen transitions next to the eight test levels
+     - ≤ 1 LSB
+     - 0.375 LSB
+     - 0.625 LSB
+     - every corner, worst slow_cold
+     - model against mixed
+   * - logic bench failures, every code in both modes
+     - 0
+     - 0
+     - none
+     - no corner
+     - RTL
+   * - unknown output bits after reset
+     - 0
+     - 0
+     - none
+     - no corner
+     - RTL
+   * - routing violations of the conversion control
+     - 0
+     - 0
+     - none
+     - stock flow
+     - routed
+   * - worst setup slack, 5 % derate
+     - ≥ 0 ns
+     - 0.27 ns (slow), 1.27 ns (fast)
+     - 0.27 ns
+     - Liberty slow and fast
+     - routed
+   * - worst hold slack, 5 % derate
+     - ≥ 0 ns
+     - 0.26 ns (slow), 0.11 ns (fast)
+     - 0.11 ns
+     - Liberty slow and fast
+     - routed
+
+The rows of the project's own, from the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 16 12 16 14
+
+   * - row
+     - limit
+     - figure
+     - margin
+     - corner
+     - source
+   * - bit capacitance against its binary share
+     - ≤ 0.1 %
+     - 0.0020 %
+     - 0.098 %
+     - every corner
+     - schematic
+   * - the same at 1.08 V on the fast corner
+     - ≤ 0.1 %
+     - 0.038 %
+     - 0.062 %
+     - fast_hot, 1.08 V
+     - schematic
+   * - top-plate drift over trial 1, D = 322 against x = 1019.8
+     - ≤ 0.25 LSB
+     - 0.050 LSB (SPEED low), 0.017 LSB (SPEED high)
+     - 0.200 LSB
+     - fast_hot
+     - mixed
+   * - the same at 1.08 V
+     - ≤ 0.25 LSB
+     - 0.141 LSB (SPEED low), 0.051 LSB (SPEED high)
+     - 0.109 LSB
+     - fast_hot, 1.08 V
+     - mixed
+   * - decision 1e-5 LSB from the flip point, extrapolated
+     - ≤ 29.25 ns
+     - 5.43 ns
+     - 23.8 ns
+     - slow_cold
+     - extracted
+   * - latch decisions while DECIDE is low
+     - 0
+     - 0
+     - none
+     - slow_cold
+     - extracted
+   * - codes 2, 9 and 40 at 125 kS/s
+     - ≤ 1 code
+     - 0
+     - 1 code
+     - fast_hot, slow_cold
+     - mixed
+   * - largest difference across any sampler device
+     - ≤ 1.65 V
+     - 1.48 V
+     - 0.17 V
+     - fast_hot
+     - schematic
+   * - supply current of the routed control at 16 MHz
+     - ≤ 200 µA
+     - 105.8 µA
+     - 94.2 µA
+     - typical Liberty
+     - routed
+   * - the same at 2 MHz
+     - ≤ 40 µA
+     - 13.4 µA
+     - 26.6 µA
+     - typical Liberty
+     - routed
+
+Notes on these figures:
+
+- The release figure of the bias generator is the instant WAKE falls in the start-up bench, when
+  its edge couples into ITAIL for a fraction of a nanosecond. The core settles in 0.11 to
+  0.18 µs.
+- The model bench resolves a transition to a 0.25 LSB bracket and reads its centre, so its
+  figures are steps of 0.125 LSB. At slow_cold every transistor transition lies 0.375 LSB above
+  the model, which matches the offset that the convert bench finds there (0.375 LSB). The model
+  holds only the comparator's own flip point (+0.08 LSB at slow_cold), so the rest of that shift
+  is outside the model. It was not split further.
+- The worst width error of the 200 draws is 0.70 LSB, at code 169, whose width spans the 512
+  carry. Comparator noise, printed beside the widths, widens each transition by 0.12 to
+  0.23 LSB rms over the corners and does not move it.
+- The logic draws four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. The
+  goals hold the sums within the specification's supply limits.
+- The model's wake-up time from the bias block deck is 1.127 µs at every corner, against
+  1.053 µs on transistors, because the model takes the latest release phase.
+
+Plots
+-----
+
+Each plot was drawn on 23 December 2026 by ``make datasheet-plots``, which runs
+``signoff sim`` at typical for the model, yield, wake and supply benches into build/datasheet and
+then ``python3 -m kite.plots build/datasheet transfer widths wake supply``. Each plot carries its
+own command in its corner. The layout plots come from ``make layout-png``.
+
+.. figure:: kite_transfer.png
+
+   Thresholds of the table against the specification's curve, and the transistors' transitions
+   from the model bench (left). Right: the table's rounded error against the curve, and the
+   transistors' distance from the model.
+
+.. figure:: kite_widths.png
+
+   Code width error of the model over 200 capacitor mismatch draws, least to greatest and sigma
+   for every code, against the 1 LSB limit.
+
+.. figure:: kite_wake.png
+
+   Wake-up from a long power-down at 1 MS/s. VCMT charges through the stiff divider while WAKE is
+   high, and the first DONE comes 1.053 µs after PD falls.
+
+.. figure:: kite_supply.png
+
+   VDD current over back-to-back conversions in both modes. The dashed line is the supply row,
+   the mean of the VDD and reference currents over the shaded span.
+
+.. figure:: kite_bias_layout.png
+
+   Bias generator layout, 13132 µm².
+
+.. figure:: kite_comparator_layout.png
+
+   Comparator layout, 13987 µm².
+
+Area
+----
+
+Area is reported only. The drawn bias generator takes 13132 µm² and the drawn comparator
+13987 µm². The routed conversion control has 15300 µm² of cells at 26 % core utilisation. The
+arrays are not drawn yet, and their estimate at a unit pitch of about 2.6 µm is 0.015 to
+0.02 mm² for both.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - what it does
+   * - ``make all test``
+     - builds the table, the co-simulation images and both layouts, runs pytest and then
+       ``signoff run`` on every configuration
+   * - ``signoff sim signoff/kite_adc.toml BENCH --corner C``
+     - one bench at one corner, for example convert, model or yield
+   * - ``make flow``
+     - the stock OpenROAD flow on the conversion control into build/flow
+   * - ``make datasheet-plots``
+     - the plots above
+   * - ``make crossings``
+     - each block's bench at the crossings of the corners, outside CI

@@ -25,7 +25,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit 0ce3ee7, `signoff run` on each configuration in signoff/). The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). kite_adc ended SIGNOFF OPEN, with only the rows of the model, the logic bench and the flow open, and kite_bias and kite_comparator ended SIGNOFF PASS.
+The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit f69d870, `signoff run` on each configuration in signoff/). Every configuration ended SIGNOFF PASS: kite_adc, kite_bias and kite_comparator. The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block it uses is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic; model means the Python model. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). doc/datasheet.rst gives every row with its margin, and the plots.
 
 | row | limit | result | where | netlist |
 |---|---|---|---|---|
@@ -38,11 +38,17 @@ The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run`
 | powered-down current, analog blocks and references | ≤ 1 µA | 0.229 µA | fast_hot | mixed |
 | bias within 5 % after the supply ramp | ≤ 1 µs | 0 to 0.043 µs | every corner | extracted |
 | bias within 5 % after power-down release | ≤ 1 µs | 0.600 µs | every corner | extracted |
-| width yield over 200 draws (model) | ≥ 99 % | not built | | |
-| model against transistors | ≤ 1 LSB | not built | | |
-| logic bench, reset test, route and slack | | not built | | |
+| width yield over 200 capacitor mismatch draws | ≥ 99 % | 100 %, worst width error 0.70 LSB | every corner | model, arrays read from the schematic |
+| model against transistors, sixteen transitions | ≤ 1 LSB | 0.125 (0.375 at slow_cold) | every corner | model against mixed |
+| logic bench, every code in both modes | 0 failures | 0 | Icarus | RTL |
+| reset test, unknown output bits | 0 | 0 | Icarus | RTL |
+| routing violations | 0 | 0 | stock OpenROAD flow | routed |
+| setup slack, 5 % derate | ≥ 0 | 0.27 ns (slow), 1.27 ns (fast) | Liberty corners | routed |
+| hold slack, 5 % derate | ≥ 0 | 0.26 ns (slow), 0.11 ns (fast) | Liberty corners | routed |
 
 The release figure on the extracted bias generator is the instant WAKE falls, 0.6 µs after release, when its edge couples into ITAIL for a fraction of a nanosecond. The core itself settles in 0.11 to 0.18 µs (layout note).
+
+The conversion control draws 105.8 µA at 16 MHz and 13.4 µA at 2 MHz in the flow's power report, four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. With the supply rows that is 165.6 µA against 200 µA and 26.0 µA against 40 µA, which two goals of kite_adc hold.
 
 Rows of the project's own, from the same run:
 
@@ -56,6 +62,9 @@ Rows of the project's own, from the same run:
 | latch_idle: latch decisions while DECIDE is low | 0 | 0 | slow_cold | extracted |
 | codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold | mixed |
 | sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot | schematic |
+| logic_supply_1msps, logic_supply_125ksps: the routed control's current | ≤ 200 µA, ≤ 40 µA | 105.8 µA, 13.4 µA | typical Liberty | routed |
+
+The planted faults (bias_no_startup, cdac_bit8_unit_short, sar_late_lsb, and bias_layout_slip in kite_bias) were each caught in the same run.
 
 The drawn blocks in their own configurations:
 
@@ -67,11 +76,11 @@ The drawn blocks in their own configurations:
 ![kite_bias layout](doc/kite_bias_layout.png)
 ![kite_comparator layout](doc/kite_comparator_layout.png)
 
-That run took 21.0 minutes on eight cores and 92 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
+That run took 15.0 minutes on eight cores and 84 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
 
 ## Use
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs the benches at the corners and holds each figure to its limit. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Open items are listed in signoff/pending.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs the benches at the corners and holds each figure to its limit. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Open items are listed in signoff/pending.
 
 Convert the eight test levels at typical and print the codes:
 
@@ -81,4 +90,4 @@ Run the tests (the pytest suite, then `signoff run` on every configuration in si
 
     make all test
 
-`make layout` draws the comparator and the bias generator into build/layout, and `make table` regenerates the table package from the fitter. The benches are in benches/, and doc/ holds the design notes and the design review.
+`make layout` draws the comparator and the bias generator into build/layout, `make table` regenerates the table package from the fitter, `make flow` runs the stock OpenROAD flow on the conversion control into build/flow, and `make datasheet-plots` simulates at typical and redraws the plots of doc/datasheet.rst. The benches are in benches/, and doc/ holds the design notes and the design review.

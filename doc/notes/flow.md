@@ -85,3 +85,7 @@ The logic draws four times the plan's estimate of 25 µA. At 16 MHz the flops ta
 ## CPU time
 
 The whole script, from the RTL to the figures, took 169 to 187 s of CPU (user plus system, read with /usr/bin/time) and 113 to 125 s of wall time on two cores, over two direct runs and three runs under `signoff sim`. Detailed routing takes 94 s of it and global routing with its repairs 18 s. The three OpenROAD sessions for the figures take about 1 s each, and the two Icarus runs less than 1 s.
+
+The clean-clone CI run of 23 December 2026 (commit f69d870) gave the same figures, with the flow bench taking 144 s of wall time on two threads. The goals of kite_adc read 165.6 µA (limit 200) and 26.0 µA (limit 40) for the supply rows plus the logic.
+
+The logic current is four times the plan's 25 µA. The 56 flip-flops take about 57 µW of the 127 µW at 16 MHz, mostly clock power while their data holds, the clock tree 31 µW and the gates 40 µW. A clock tree of sg13g2_buf_4 only gave 95.8 µA but cut the slow setup slack to 0.16 ns, so the default buffers stay. Clock gating the trial, prefix and code registers would save more and has not been tried.
