@@ -77,7 +77,8 @@ class Timing:
 
 # DECKS
 def compose(deck_text, bench, speed, latch_node=None):
-    """A bench deck with the corner header and the cells after its title, at the given SPEED."""
+    """A bench deck with the corner header and the cells after its title, at the given SPEED, with
+    $ROOT as the project's folder."""
     if speed not in (0, 1):
         raise BlockSimError(f"SPEED is {speed!r}, expected 0 or 1")
     title, newline, body = deck_text.partition("\n")
@@ -89,7 +90,7 @@ def compose(deck_text, bench, speed, latch_node=None):
         count = len(pattern.findall(body))
         if count != 1:
             raise BlockSimError(f"the deck holds {count} lines {name}, expected 1")
-    body = SPEED_LINE.sub(f".param speed={speed}", body)
+    body = SPEED_LINE.sub(f".param speed={speed}", body).replace("$ROOT", str(ROOT))
     if not THREADS_LINE.search(body):
         body = CONTROL_LINE.sub(".control\nset num_threads=1", body)
     if LATCH_IC.search(body):
@@ -122,7 +123,9 @@ def run_deck(bench, name, text):
     deck.write_text(text + ("" if text.endswith("\n") else "\n"))
     log_path = folder / "deck.log"
     with open(log_path, "w") as log:
-        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # ngspice expands $ROOT in the .include lines of included files from the environment
+        environment = dict(os.environ, ROOT=str(ROOT))
+        result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     log = log_path.read_text()
     if result.returncode != 0:
         raise BlockSimError(f"{deck}: ngspice exited with {result.returncode}, see {log_path}")

@@ -271,19 +271,6 @@ def render_sv(table, command):
     return "\n".join(lines)
 
 
-def render_levels(table):
-    """Bench vectors: level in 1/4 LSB and the table's code, one pair a line."""
-    values = table.thresholds()
-    levels = {0, 4 * 1023 + 2}
-    for index, value in enumerate(values):
-        levels.add(4 * value)
-        levels.add(4 * value - 2)
-        if index + 1 < len(values):
-            levels.add(2 * (value + values[index + 1]))
-    lines = [f"{level} {code_for_level(level / 4, table)}" for level in sorted(levels)]
-    return "\n".join(lines) + "\n"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m kite.fitter",
@@ -295,7 +282,6 @@ def main(argv=None):
     parser.add_argument("--max-length", type=int, default=MAX_SEGMENT_LENGTH)
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_LSB)
     parser.add_argument("--sv", help="write the SystemVerilog package here")
-    parser.add_argument("--levels", help="write bench levels and expected codes here")
     arguments = parser.parse_args(argv)
 
     try:
@@ -318,18 +304,12 @@ def main(argv=None):
     # committed copy and a rebuilt copy must compare equal.
     raw_argv = sys.argv[1:] if argv is None else list(argv)
     command = shlex.join(["python3", "-m", "kite.fitter", *raw_argv])
-    texts = []
-    if arguments.sv:
-        texts.append((arguments.sv, render_sv(fitted, command)))
-    if arguments.levels:
-        texts.append((arguments.levels, render_levels(fitted)))
-    for target, text in texts:
-        if target == "-":
-            sys.stdout.write(text)
-        else:
-            Path(target).write_text(text)
+    if arguments.sv == "-":
+        sys.stdout.write(render_sv(fitted, command))
+    elif arguments.sv:
+        Path(arguments.sv).write_text(render_sv(fitted, command))
 
-    report = sys.stderr if "-" in (arguments.sv, arguments.levels) else sys.stdout
+    report = sys.stderr if arguments.sv == "-" else sys.stdout
     print(f"segments = {fitted.segment_count}", file=report)
     print(f"worst_error_lsb = {rounded_errors(curve, fitted).max():.3f}", file=report)
     return 0

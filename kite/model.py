@@ -24,6 +24,7 @@ MID_SCALE = 1 << (BITS - 1)  # x at zero differential input
 AREA_CAPACITANCE = 1.5e-3  # F/m2
 PERIMETER_CAPACITANCE = 40e-12  # F/m
 
+ANALOG_NETLIST = Path(__file__).resolve().parents[1] / "spice" / "analog.sp"  # kite_analog, for the top-plate wires
 KIT_MISMATCH_LIB = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 BIT_CELL = "kite_cdac_bit"
 ARRAY_CELL = "kite_cdac"

@@ -10,9 +10,8 @@ import numpy as np
 from kite import blocksim, fitter, model
 
 ROOT = Path(__file__).resolve().parents[1]
-HARNESS = ROOT / "benches" / "include" / "kite_bench.inc"
+DECK = ROOT / "benches" / "model" / "transitions.sp"
 SEQUENCER = ROOT / "build" / "rtl" / "bench_probe.vvp"
-ANALOG_NETLIST = ROOT / "spice" / "analog.sp"
 
 LEVEL_CODES = (3, 17, 47, 64, 97, 128, 191, 254)  # the convert bench's mid-code levels
 BRACKET_LSB = 1.0
@@ -22,8 +21,7 @@ LOG_NAME = "probe_decisions.txt"
 
 # FRAME TIMING
 # 16 MHz clock, release 100 ns into the run, first sampling edge on the eighth rising edge after
-# it, then three clocks a decision. The transient has room for an edge decision on every
-# transition and stops when the sequencer raises DONE.
+# it, then three clocks a decision, as the deck's transient assumes
 PERIOD_NS = 62.5
 LOGIC_BUDGET_NS = 2.0
 RELEASE_NS = 100.0
@@ -137,28 +135,6 @@ def worst(results, codes):
     return codes[index], results[index][1]
 
 
-# DECK
-def deck_text(header, netlist, transient, root=ROOT):
-    harness = HARNESS.read_text().replace("$ROOT", str(root))
-    lines = [
-        "kite model bench: single decisions of kite_analog next to the eight test levels",
-        f".include {header}",
-        f".include {netlist}",
-        ".param speed=1 period=62.5n",
-        ".param tmax=1n",
-        harness,
-        f'.model kite_bench_model d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]',
-        f".tran {{tmax}} {transient:.3f}n 0 {{tmax}} uic",
-        ".save v(comp) v(done)",
-        ".control",
-        "stop when v(done) > 0.6",
-        "run",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def vrefs_and_common_mode(environment=None):
     environment = os.environ if environment is None else environment
     values = []
@@ -180,7 +156,7 @@ def main():
         raise ProbeError(f"{SEQUENCER}: not built (make benches)")
 
     # MODEL AT THIS CORNER
-    p, n = model.drawn_sides(ANALOG_NETLIST, bench.netlist)
+    p, n = model.drawn_sides(model.ANALOG_NETLIST, bench.netlist)
     timing = blocksim.comparator_timing(bench, 1)
     wake = blocksim.bias_wake(bench, 1)
     codes = transition_codes()
@@ -192,7 +168,7 @@ def main():
     probe = bench.folder / "probe"
     probe.mkdir(parents=True, exist_ok=True)
     write_plan(probe / PLAN_NAME, codes, trials, centres)
-    blocksim.run_deck(bench, "probe", deck_text(bench.header, bench.netlist, transient_ns(len(codes))))
+    blocksim.run_deck(bench, "probe", blocksim.compose(DECK.read_text(), bench, 1))
     decisions = read_decisions(probe / LOG_NAME, centres)
     results = errors(centres, decisions)
 

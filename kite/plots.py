@@ -77,7 +77,7 @@ def transfer(runs, command):
 def widths(runs, command):
     netlist = run_folder(runs, "yield", "typical") / "cells.spice"
     array = model.read_array(netlist)
-    p, n = model.drawn_sides(yield_bench.ANALOG_NETLIST, netlist)
+    p, n = model.drawn_sides(model.ANALOG_NETLIST, netlist)
     coefficient = model.read_matching_coefficient()
     codes = np.array(fitter.thresholds())
     rng = np.random.default_rng(yield_bench.MISMATCH_SEED)

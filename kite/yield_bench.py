@@ -2,14 +2,11 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from kite import blocksim, fitter, model
 
-ROOT = Path(__file__).resolve().parents[1]
-ANALOG_NETLIST = ROOT / "spice" / "analog.sp"
 DRAWS = 200
 MISMATCH_SEED = 1  # the yield draws, fixed for every corner and run
 WIDTH_LIMIT_LSB = 1.0
@@ -45,7 +42,7 @@ def main():
 
         # ARRAYS AND KIT
         array = model.read_array(bench.netlist)
-        p, n = model.drawn_sides(ANALOG_NETLIST, bench.netlist)
+        p, n = model.drawn_sides(model.ANALOG_NETLIST, bench.netlist)
         coefficient = model.read_matching_coefficient()
         codes = np.array(fitter.thresholds())
 

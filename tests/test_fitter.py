@@ -190,17 +190,3 @@ def test_committed_package_is_fresh():
     assert result.returncode == 0, result.stderr
     committed = (ROOT / "rtl" / "kite_table_pkg.sv").read_text()
     assert committed == result.stdout
-
-
-def test_levels_file_lists_table_codes(tmp_path):
-    target = tmp_path / "levels.txt"
-    assert run_fitter("--levels", str(target)).returncode == 0
-    pairs = [tuple(map(int, line.split())) for line in target.read_text().splitlines()]
-    table = fitter.table()
-    by_level = dict(pairs)
-    assert by_level[4 * 322] == 128
-    assert by_level[4 * 322 - 2] == 127
-    assert by_level[4 * 1023 + 2] == 255
-    assert by_level[0] == 0
-    assert sorted(set(by_level.values())) == list(range(256))
-    assert len(pairs) > 2 * len(table.thresholds())

@@ -14,7 +14,7 @@ FAIL at 4219.750 ns: level 1.00 gives 0, expected 1
 score passed = 132037
 score failed = 385
 score reset_unknowns = 3
-/work/benches/logic/tb_kite_sar.sv:331: $finish called at 775219750 (1ps)
+benches/logic/tb_kite_sar.sv:331: $finish called at 775219750 (1ps)
 """
 
 

@@ -133,6 +133,9 @@ def test_sixteen_transitions_around_the_test_levels():
 def test_transient_leaves_room_for_every_edge_decision():
     frames_ns = 16 * 4 * model_bench.FRAME_CLOCKS * model_bench.PERIOD_NS
     assert model_bench.transient_ns(16) > model_bench.RELEASE_NS + frames_ns
+    tran = [line.split() for line in model_bench.DECK.read_text().splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0][2] == "12.7u"
+    assert model_bench.transient_ns(16) == pytest.approx(12700.0)
 
 
 def test_missing_reference_fails():

@@ -28,3 +28,5 @@ The control delays every output by 2 ns in co-simulation, the clock-to-output bu
 - **Slow transients with XSPICE.** ngspice cuts trtol to 1 whenever XSPICE devices are present. The configuration sets xtrtol back to the usual 7.
 - **Timestep too small at slow_cold.** The wake bench stopped 7.7 µs in with "trouble with node refp", and convert_slow 49.8 µs in, both at slow_cold. A 1 TΩ shunt on every node (rshunt) and a 10 pF capacitor on each reference pin each let the wake run finish with the same codes and wake time. We kept the shunt, which changes no part of the design or the bench: on a top plate it leaks about 1 pA.
 - **Timestep too small at an idle latch decision.** The supply bench at typical and 1 MS/s stopped at 3.28 µs, 0.6 ns after a CLK falling edge in the track phase of the fourth conversion, after its figures had been measured. In the track phase both top plates are held at VCMT, so the latch evaluates with no input and its regeneration has nothing to start from. Raising itl4 to 40 did not move the stop, and with trtol left at 1 (xtrtol unset) the same bench ran to its end, so the restored trtol makes this point harder for ngspice. The bench now ends 70 ns after the third DONE. The lasting fix came with DECIDE, which holds the latch in reset from the end of a conversion to falling edge 7, so it no longer evaluates without an input.
+- **Bench image not rebuilt after a flag change.** After the bisection flags in the Makefile changed, `make benches` left build/rtl/bench_wake.vvp as it was, because the images depended only on their sources. The wake deck, already shortened for the new bisection, ran the old six-conversion sequence and stopped before its last record, and convert_post failed with "the log has no end record". The images now depend on the Makefile too.
+- **Stop condition on an unsaved node.** The first `stop when v(done) > 0.6` in the model bench printed "v(done): no such node" at every step and never stopped, because the deck saved only v(comp). Every deck with a stop condition now saves the node it watches.

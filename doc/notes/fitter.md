@@ -13,7 +13,6 @@ The curve comes from the specification's formula or from a one-column file with 
 | `thresholds()` | the 255 rounded thresholds, as the RTL forms them |
 | `code_for_level(x)` | the table code for a 10-bit level x |
 | `python3 -m kite.fitter --sv FILE` | the SystemVerilog package (`-` for stdout) |
-| `python3 -m kite.fitter --levels FILE` | testbench levels in 1/4 LSB with their codes |
 
 The package's first line is the command that wrote it. `make table` and the rebuilt copy `build/rtl/kite_table_pkg.sv` both use `--sv -` with a shell redirect, so that the two copies carry the same command line and compare equal.
 

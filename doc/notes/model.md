@@ -82,3 +82,8 @@ tests/faults/cdac_bit8_unit_short.patch gives bit 8 255 units in place of 256 on
 ## Tests
 
 tests/test_model.py checks the model against known answers: the table's widths with no mismatch, the carry widths with bit 8 a unit short, the offset sign and size, the balance of the top plates at a solved transition, a common-mode shift common to every code, the per-unit sigma, the 0.2 LSB carry sigma, the kit's 1 % coefficient and failures of garbled or missing netlists and kit files. The noise test draws 4000 noisy decisions at each of 241 levels around a transition with a fixed seed, and finds its 50 % point within 0.005 LSB of the charge-balance value, with 16 % and 84 % high at one sigma either side. tests/test_blocksim.py checks the figure reader, the log check and the timing fit, and runs the timing deck with ngspice on a behavioural stand-in of known offset (+3 and −5 mV) and time constant (0.5 ns).
+
+## Problems met
+
+- The first model bench ran its reserve of edge decisions in power-down after the last decision, 4 µs of transient that cost about 90 s a corner. It now stops when the sequencer raises DONE.
+- With a 2 ns largest step ngspice printed "Error: time reversal" from the Icarus interface about a dozen times a run, as it rejected steps after the logic had advanced. The decisions were unchanged, but the bench keeps 1 ns, where the message never appeared.
