@@ -66,6 +66,12 @@ HOME and nothing else running). The spec check of kite_adc took 832 s of it, the
 faults 23 s. On a 2-core machine the same work needs about 42 minutes of CPU per core, inside
 CI's 120-minute limit.
 
+A second clean-clone run after the clean-up commit 56e313c, which changed no figure, took
+17 minutes 11 seconds and 5644 s of user and 51 s of system time, 95 CPU-minutes. Every run in it
+took 15 to 25 % longer than in the first (the model bench 416 to 456 s, convert 309 to 320 s,
+convert_slow 423 and 554 s), with the same figures, so we take 95 CPU-minutes as the figure to
+plan against. On a 2-core machine that is about 48 minutes of CPU per core.
+
 The previous CI run, before the model, the flow and the bench changes below, took 21 minutes and
 92 CPU-minutes. The model bench adds about 24 CPU-minutes and the flow about 3, and the shorter
 converter decks more than make up for both.

@@ -101,7 +101,8 @@ Performance
 
 Every figure below comes from the clean-clone CI run of 23 December 2026 on commit f69d870
 (``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every
-configuration ended SIGNOFF PASS. The source is model for the Python model, extracted where
+configuration ended SIGNOFF PASS. A second clean-clone run on commit 56e313c gave the same
+figures. The source is model for the Python model, extracted where
 every block the bench uses is drawn and extracted, mixed where the drawn comparator and bias
 generator are extracted and the samplers and arrays are on the schematic, schematic for a bench
 of undrawn blocks, RTL for Icarus, and routed for the OpenROAD flow. The margin is the distance

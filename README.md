@@ -25,7 +25,7 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit f69d870, `signoff run` on each configuration in signoff/). Every configuration ended SIGNOFF PASS: kite_adc, kite_bias and kite_comparator. The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block it uses is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic; model means the Python model. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). doc/datasheet.rst gives every row with its margin, and the plots.
+The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit f69d870, `signoff run` on each configuration in signoff/). Every configuration ended SIGNOFF PASS: kite_adc, kite_bias and kite_comparator. A second clean-clone run on commit 56e313c gave the same figures and verdicts. The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block it uses is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic; model means the Python model. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). doc/datasheet.rst gives every row with its margin, and the plots.
 
 | row | limit | result | where | netlist |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The drawn blocks in their own configurations:
 ![kite_bias layout](doc/kite_bias_layout.png)
 ![kite_comparator layout](doc/kite_comparator_layout.png)
 
-That run took 15.0 minutes on eight cores and 84 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
+That run took 15.0 minutes on eight cores and 84 CPU-minutes, and the second 17.2 minutes and 95 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
 
 ## Use
 
