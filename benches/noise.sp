@@ -4,7 +4,8 @@ kite comparator input-referred noise
 
 .param speed=1
 
-* SUPPLY AND BIAS
+* SUPPLY, REFERENCES AND BIAS
+* ITAIL comes from the bias generator at the same corner.
 Vdd vdd 0 {vdd}
 Vspeed speeds 0 {speed*vdd}
 Rspeed speeds spd 300
@@ -12,8 +13,16 @@ Vpd pds 0 0
 Rpd pds pd 300
 Vdecide decides 0 {vdd}
 Rdecide decides decide 300
-Itail vdd itail {0.625u + speed*4.375u}
-Rtail vdd itail 100meg
+Vrefp refps 0 {vrefp}
+Rrefp refps refp 50
+Vrefn refns 0 {vrefn}
+Rrefn refns refn 50
+Vwake wakes 0 0
+Rwake wakes wake 300
+Xbias vdd 0 refp refn pd spd wake itail_bias vcmt kite_bias
+Vitail itail_bias itail 0
+Cwit itail 0 20f
+Cwvc vcmt 0 50f
 
 * CLOCK HIGH, LATCH IN RESET
 Vclk clks 0 {vdd}
@@ -45,6 +54,13 @@ Rtherm thin thout 1k
 Rtherm2 thout 0 1g noisy=0
 
 .control
+* BIAS
+* .noise takes the operating point, where a beta multiplier can also rest at zero current, so the
+* tail current is read first, and a core that did not start gives no figure.
+op
+let itail_ua = abs(i(vitail)) * 1e6
+print itail_ua
+
 * PREAMP GAIN
 ac dec 10 1k 10k
 let gain = mag(v(xdut.prep) - v(xdut.pren))[0]
@@ -73,7 +89,11 @@ let latch_v2 = 4*kt/(5*5e-15*0.3)
 let latch_mv = 1000*sqrt(latch_v2)/ac1.gain
 let noise_mv = sqrt(preamp_mv^2 + latch_mv^2)
 print ac1.gain preamp_mv latch_mv
-print noise_mv
+if op1.itail_ua gt 0.1
+  print noise_mv
+else
+  echo "noise: ITAIL below 0.1 uA at the operating point, the bias core did not start"
+end
 
 * NOISE PARTS
 * Every contribution of the integrated plot goes to a file in the run folder, where kite.noise_post

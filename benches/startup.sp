@@ -61,47 +61,63 @@ meas tran i_rel find i(vitail) at=$&tfin
 meas tran i_design find i(vitailf) at=$&tfin
 meas tran v_cmt_end find v(vcmt) at=$&tfin
 
-* SETTLING
-* The last sample outside the 5% band after each event gives the settling
-* time. A run that never leaves the band counts as zero.
+* WAKE EDGE
+* The falling edge of WAKE couples into ITAIL for a fraction of a nanosecond. Its peak and the
+* time that ITAIL spends outside the 5% band in the 20 ns after the edge are reported on their own.
 let t = time
 let itail = i(vitail)
-let out_up = (abs(itail - i_up) gt 0.05 * abs(i_up)) * (t ge ton) * (t le tup)
-let out_rel = (abs(itail - i_rel) gt 0.05 * abs(i_rel)) * (t ge trel) * (t le tfin)
-let last_up = vecmax(out_up * t)
-let last_rel = vecmax(out_rel * t)
-let power_up_us = 0
-let release_us = 0
-if last_up gt ton
-  let power_up_us = (last_up - ton) * 1e6
-end
-if last_rel gt trel
-  let release_us = (last_rel - trel) * 1e6
-end
+let twake = trel + 0.6u
+let near = (t ge twake) * (t le twake + 20n)
+let wake_kick_pct = vecmax(abs(itail - i_rel) * near) / abs(i_rel) * 100
+let outside = integ((abs(itail - i_rel) gt 0.05 * abs(i_rel)) * near)
+let wake_out_ns = outside[length(outside) - 1] * 1e9
 
 * VCMT within 5 mV of its end value after release
 let vcmt = v(vcmt)
 let out_cmt = (abs(vcmt - v_cmt_end) gt 5m) * (t ge trel) * (t le tfin)
 let last_cmt = vecmax(out_cmt * t)
-let vcmt_release_us = 0
-if last_cmt gt trel
-  let vcmt_release_us = (last_cmt - trel) * 1e6
-end
+let vcmt_release_us = (last_cmt gt trel) * (last_cmt - trel) * 1e6
+set vcmt_release = "$&vcmt_release_us"
+set wake_kick = "$&wake_kick_pct"
+set wake_out = "$&wake_out_ns"
+
+* SETTLING
+* ITAIL is averaged over 4 ns (two steps of the linearised charge) before it is held to the band,
+* so that the WAKE-edge kick above does not count as settling. The last average outside the 5%
+* band after each event gives the settling time. A run that never leaves the band counts as zero.
+set i_up_a = "$&i_up"
+set i_rel_a = "$&i_rel"
+set i_design_a = "$&i_design"
+set v_cmt_a = "$&v_cmt_end"
+let charge = integ(i(vitail))
+linearize charge
+let last = length(charge) - 1
+let tavg = time[2, last]
+let iavg = (charge[2, last] - charge[0, last - 2]) / 4n
+let out_up = (abs(iavg - ($i_up_a)) gt 0.05 * abs($i_up_a)) * (tavg ge ton) * (tavg le tpd - 10n)
+let out_rel = (abs(iavg - ($i_rel_a)) gt 0.05 * abs($i_rel_a)) * (tavg ge trel) * (tavg le tend - 10n)
+let last_up = vecmax(out_up * tavg)
+let last_rel = vecmax(out_rel * tavg)
+let power_up_us = (last_up gt ton) * (last_up - ton) * 1e6
+let release_us = (last_rel gt trel) * (last_rel - trel) * 1e6
+let vcmt_release_us = ($vcmt_release)
+let wake_kick_pct = ($wake_kick)
+let wake_out_ns = ($wake_out)
 
 * REPORT
 * Both final currents must lie within 0.7 to 1.3 times the design current,
 * and the design current must exceed 1 uA (3.3 to 9.9 uA over the corners).
 * A core stuck at zero current also settles at once, so outside that window
 * the settling figures are withheld and the rows fail.
-let bias_final_ua = abs(i_rel) * 1e6
-let bias_up_ua = abs(i_up) * 1e6
-let bias_design_ua = abs(i_design) * 1e6
-let vcmt_v = v_cmt_end
+let bias_final_ua = abs($i_rel_a) * 1e6
+let bias_up_ua = abs($i_up_a) * 1e6
+let bias_design_ua = abs($i_design_a) * 1e6
+let vcmt_v = ($v_cmt_a)
 print bias_design_ua bias_up_ua bias_final_ua
 let ratio_up = bias_up_ua / bias_design_ua
 let ratio_rel = bias_final_ua / bias_design_ua
 if bias_design_ua gt 1 and ratio_up gt 0.7 and ratio_up lt 1.3 and ratio_rel gt 0.7 and ratio_rel lt 1.3
-  print power_up_us release_us vcmt_release_us vcmt_v
+  print power_up_us release_us vcmt_release_us vcmt_v wake_kick_pct wake_out_ns
 else
   echo "startup: bias current outside 0.7 to 1.3 times the design current, the core did not start"
 end

@@ -7,6 +7,7 @@ PARTS_NAME = "noise_parts.txt"
 TOTAL = "onoise_total"
 PART_PREFIX = "onoise_total_"
 LOAD_DEVICE = ".nr1"  # inner device of the kit's rhigh subcircuit
+COMPARATOR = "n.xdut."  # the bench's comparator instance; the bias generator's rhigh parts are not loads
 
 
 class PartsError(Exception):
@@ -41,6 +42,8 @@ def is_load_part(name):
     if not name.startswith(PART_PREFIX):
         return False
     device = name[len(PART_PREFIX):].lower()
+    if not device.startswith(COMPARATOR):
+        return False
     at = device.find(LOAD_DEVICE)
     if at < 0:
         return False

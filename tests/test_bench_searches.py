@@ -37,6 +37,7 @@ def run_deck(work, bench, replacements, parameters):
 # OFFSET BISECTION
 OFFSET_STANDIN = [
     ("clk decide inp inn comp kite_comparator", "clk decide inp inn comp standin_comparator"),
+    ("wake itail vcmt kite_bias", "wake itail vcmt standin_bias_steady"),
 ]
 
 
@@ -45,7 +46,7 @@ def offset_search(work, offset, polarity=1):
         work,
         "offset.sp",
         OFFSET_STANDIN,
-        {"vdd": 1.2, "offset": offset, "polarity": polarity},
+        {"vdd": 1.2, "vrefp": 0.95, "vrefn": 0.15, "offset": offset, "polarity": polarity},
     )
 
 
@@ -69,7 +70,7 @@ def test_comparator_with_swapped_inputs_gives_no_figure(tmp_path):
 
 
 # START-UP WINDOW
-def startup_window(work, tau_up, tau_release, i_final=5e-6, i_design=5e-6, forced=True):
+def startup_window(work, tau_up, tau_release, i_final=5e-6, i_design=5e-6, forced=True, kick=0, kick_width=0.2e-9):
     replacements = [
         ("vrefn pd speed wake itail vcmt kite_bias", "vrefn pd speed wake itail vcmt standin_bias"),
         ("vrefnf 0 vddf 0 itailf vcmtf kite_bias", "vrefnf 0 vddf 0 itailf vcmtf standin_bias_forced"),
@@ -89,6 +90,8 @@ def startup_window(work, tau_up, tau_release, i_final=5e-6, i_design=5e-6, force
             "i_design": i_design,
             "tau_up": tau_up,
             "tau_release": tau_release,
+            "kick": kick,
+            "kick_width": kick_width,
         },
     )
 
@@ -100,6 +103,31 @@ def test_startup_window_times_known_settling(tmp_path, tau_up, tau_release):
     # 5 % band of a first-order step: tau ln 20, read on a 2 ns grid
     assert figures["power_up_us"] == pytest.approx(tau_up * math.log(20) * 1e6, abs=0.005)
     assert figures["release_us"] == pytest.approx(tau_release * math.log(20) * 1e6, abs=0.005)
+
+
+# A kick of +60 % for 0.25 ns when WAKE falls. The stand-in diode (100 kOhm) and the bench's
+# 20 fF on ITAIL round it off with tau = 2 ns to a peak of 0.6 (1 - exp(-0.125)) = 7.05 %, about
+# 0.76 ns outside the 5 % band, and the 4 ns average moves by 3.75 %. The release figure must
+# follow the settling, fast or slow.
+@pytest.mark.parametrize("tau_release", [50e-9, 300e-9])
+def test_startup_wake_kick_leaves_the_release_figure_to_the_settling(tmp_path, tau_release):
+    figures, log = startup_window(tmp_path, 100e-9, tau_release, kick=0.6, kick_width=0.25e-9)
+    assert "release_us" in figures, log
+    assert figures["release_us"] == pytest.approx(tau_release * math.log(20) * 1e6, abs=0.005)
+
+
+def test_startup_wake_kick_is_reported_on_its_own(tmp_path):
+    figures, log = startup_window(tmp_path, 100e-9, 50e-9, kick=0.6, kick_width=0.25e-9)
+    assert figures["wake_kick_pct"] == pytest.approx(7.05, abs=0.5), log
+    assert figures["wake_out_ns"] == pytest.approx(0.76, abs=0.15)
+
+
+def test_startup_long_wake_disturbance_counts_as_settling(tmp_path):
+    figures, log = startup_window(tmp_path, 100e-9, 50e-9, kick=-0.2, kick_width=30e-9)
+    assert "release_us" in figures, log
+    assert figures["release_us"] == pytest.approx(0.630, abs=0.005)
+    # the report window ends 20 ns after the edge
+    assert figures["wake_out_ns"] == pytest.approx(20, abs=1)
 
 
 def test_startup_core_stuck_at_zero_gives_no_figure(tmp_path):

@@ -50,6 +50,12 @@ def test_flat_extracted_names_are_counted(tmp_path):
     assert noise_post.load_share(noise_post.read_parts(path)) == pytest.approx(25.0, rel=1e-6)
 
 
+def test_bias_generator_resistors_are_not_loads(tmp_path):
+    parts = KNOWN + [("onoise_total_n.xbias.xrcore.nr1_body thermal noise", 5.0e-4)]
+    path = write_parts(tmp_path, parts)
+    assert noise_post.load_share(noise_post.read_parts(path)) == pytest.approx(25.0, rel=1e-6)
+
+
 def test_a_name_printed_twice_counts_twice(tmp_path):
     parts = KNOWN + [("onoise_total_n.xdut.xpre.xrloadn.nr1_body thermal noise", 4.0e-4)]
     path = write_parts(tmp_path, parts)

@@ -38,17 +38,30 @@ run
 * SETTLING
 * The last sample outside the band after release: 5 % of the final ITAIL, 10 mV of the final VCMT.
 * VCMT sets the common mode of both top plates alike, so the preamp pair tolerates more than
-* an LSB of it.
+* an LSB of it. ITAIL is averaged over 4 ns (four steps of the linearised charge) first, so that
+* the sub-nanosecond kick of the WAKE edge does not count as settling.
 let tfin = tend - 10n
 meas tran i_end find i(vitail) at=$&tfin
 meas tran v_end find v(vcmt) at=$&tfin
 let t = time
-let out_itail = (abs(i(vitail) - i_end) gt 0.05 * abs(i_end)) * (t ge trel)
 let out_vcmt = (abs(v(vcmt) - v_end) gt 10m) * (t ge trel)
-let itail_settle_us = (vecmax(out_itail * t) - trel) * 1e6
 let vcmt_settle_us = (vecmax(out_vcmt * t) - trel) * 1e6
 let itail_ua = abs(i_end) * 1e6
 let vcmt_v = v_end
+set i_end_a = "$&i_end"
+set vcmt_settle = "$&vcmt_settle_us"
+set itail_end = "$&itail_ua"
+set vcmt_end = "$&vcmt_v"
+let charge = integ(i(vitail))
+linearize charge
+let last = length(charge) - 1
+let tavg = time[4, last]
+let iavg = (charge[4, last] - charge[0, last - 4]) / 4n
+let out_itail = (abs(iavg - ($i_end_a)) gt 0.05 * abs($i_end_a)) * (tavg ge trel)
+let itail_settle_us = (vecmax(out_itail * tavg) - trel) * 1e6
+let vcmt_settle_us = ($vcmt_settle)
+let vcmt_v = ($vcmt_end)
+let itail_ua = ($itail_end)
 print itail_ua vcmt_v
 if itail_ua gt 1
   print itail_settle_us vcmt_settle_us

@@ -4,7 +4,8 @@ kite comparator flip point and decision timing for the model
 .param speed=1
 .param vdiff=0
 
-* SUPPLY AND BIAS
+* SUPPLY, REFERENCES AND BIAS
+* ITAIL comes from the bias generator at the same corner.
 Vdd vdd 0 {vdd}
 Vspeed speeds 0 {speed*vdd}
 Rspeed speeds spd 300
@@ -13,8 +14,15 @@ Vpd pds 0 0
 Rpd pds pd 300
 Vdecide decides 0 {vdd}
 Rdecide decides decide 300
-Itail vdd itail {0.625u + speed*4.375u}
-Rtail vdd itail 100meg
+Vrefp refps 0 {vrefp}
+Rrefp refps refp 50
+Vrefn refns 0 {vrefn}
+Rrefn refns refn 50
+Vwake wakes 0 0
+Rwake wakes wake 300
+Xbias vdd 0 refp refn pd spd wake itail vcmt kite_bias
+Cwit itail 0 20f
+Cwvc vcmt 0 50f
 
 * CLOCK
 * 16 MHz in both modes, high first for one reset. The inputs are steady from the operating point

@@ -9,3 +9,9 @@ Bcomp out VSS V = v(VDD) * 0.5 * (1 + tanh((v(grow) - 0.1) / 2m))
 Rout out COMP 100
 Rtail ITAIL VSS 100k
 .ends
+* Steady stand-in for the bias generator that feeds the tail
+.subckt kite_bias vdd vss vrefp vrefn pd speed wake itail vcmt
+Iitail vdd itail 5u
+Rtop vrefp vcmt 1meg
+Rbottom vcmt vss 4meg
+.ends
