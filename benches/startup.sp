@@ -76,7 +76,7 @@ let wake_out_ns = outside[length(outside) - 1] * 1e9
 let vcmt = v(vcmt)
 let out_cmt = (abs(vcmt - v_cmt_end) gt 5m) * (t ge trel) * (t le tfin)
 let last_cmt = vecmax(out_cmt * t)
-let vcmt_release_us = (last_cmt gt trel) * (last_cmt - trel) * 1e6
+let vcmt_release_us = (last_cmt gt trel) * abs(last_cmt - trel) * 1e6
 set vcmt_release = "$&vcmt_release_us"
 set wake_kick = "$&wake_kick_pct"
 set wake_out = "$&wake_out_ns"
@@ -98,8 +98,8 @@ let out_up = (abs(iavg - ($i_up_a)) gt 0.05 * abs($i_up_a)) * (tavg ge ton) * (t
 let out_rel = (abs(iavg - ($i_rel_a)) gt 0.05 * abs($i_rel_a)) * (tavg ge trel) * (tavg le tend - 10n)
 let last_up = vecmax(out_up * tavg)
 let last_rel = vecmax(out_rel * tavg)
-let power_up_us = (last_up gt ton) * (last_up - ton) * 1e6
-let release_us = (last_rel gt trel) * (last_rel - trel) * 1e6
+let power_up_us = (last_up gt ton) * abs(last_up - ton) * 1e6
+let release_us = (last_rel gt trel) * abs(last_rel - trel) * 1e6
 let vcmt_release_us = ($vcmt_release)
 let wake_kick_pct = ($wake_kick)
 let wake_out_ns = ($wake_out)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kite import blocksim, fitter, model
+from kite import blocksim, fitter, model, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "model" / "transitions.sp"
@@ -156,7 +156,7 @@ def main():
         raise ProbeError(f"{SEQUENCER}: not built (make benches)")
 
     # MODEL AT THIS CORNER
-    p, n = model.drawn_sides(model.ANALOG_NETLIST, bench.netlist)
+    p, n = model.drawn_sides(netlist.ANALOG_NETLIST, bench.netlist)
     timing = blocksim.comparator_timing(bench, 1)
     wake = blocksim.bias_wake(bench, 1)
     codes = transition_codes()
@@ -194,6 +194,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ProbeError, blocksim.BlockSimError, model.ModelError, fitter.FitError, OSError) as error:
+    except (ProbeError, blocksim.BlockSimError, model.ModelError, netlist.NetlistError, fitter.FitError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kite import fitter, model, model_bench, yield_bench  # noqa: E402
+from kite import fitter, model, model_bench, netlist, yield_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = (6.4, 3.6)
@@ -75,10 +75,10 @@ def transfer(runs, command):
 
 # CODE WIDTHS
 def widths(runs, command):
-    netlist = run_folder(runs, "yield", "typical") / "cells.spice"
-    array = model.read_array(netlist)
-    p, n = model.drawn_sides(model.ANALOG_NETLIST, netlist)
-    coefficient = model.read_matching_coefficient()
+    cells = run_folder(runs, "yield", "typical") / "cells.spice"
+    array = netlist.read_array(cells)
+    p, n = model.drawn_sides(netlist.ANALOG_NETLIST, cells)
+    coefficient = netlist.read_matching_coefficient()
     codes = np.array(fitter.thresholds())
     rng = np.random.default_rng(yield_bench.MISMATCH_SEED)
     p_draws, n_draws = model.draw_sides(p, n, array, coefficient, rng, yield_bench.DRAWS)

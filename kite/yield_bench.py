@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from kite import blocksim, fitter, model
+from kite import blocksim, fitter, model, netlist
 
 DRAWS = 200
 MISMATCH_SEED = 1  # the yield draws, fixed for every corner and run
@@ -41,9 +41,9 @@ def main():
         speed = read_speed(os.environ.get("SIGNOFF_SPEED", "1"))
 
         # ARRAYS AND KIT
-        array = model.read_array(bench.netlist)
-        p, n = model.drawn_sides(model.ANALOG_NETLIST, bench.netlist)
-        coefficient = model.read_matching_coefficient()
+        array = netlist.read_array(bench.netlist)
+        p, n = model.drawn_sides(netlist.ANALOG_NETLIST, bench.netlist)
+        coefficient = netlist.read_matching_coefficient()
         codes = np.array(fitter.thresholds())
 
         # COMPARATOR AT THIS CORNER
@@ -51,7 +51,7 @@ def main():
 
         percent, worst, draw, code = yield_figures(p, n, array, coefficient, codes)
         noise_lsb = float(model.top_plate_to_lsb(noise_mv * 1e-3, p, n))
-    except (model.ModelError, blocksim.BlockSimError, fitter.FitError, ValueError, OSError) as error:
+    except (model.ModelError, netlist.NetlistError, blocksim.BlockSimError, fitter.FitError, ValueError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
 

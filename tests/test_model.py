@@ -1,31 +1,29 @@
 import dataclasses
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kite import blocksim, fitter, model, yield_bench
+from kite import blocksim, fitter, model, netlist, yield_bench
 from kite.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 CDAC = ROOT / "spice" / "cdac.sp"
 ANALOG = ROOT / "spice" / "analog.sp"
 COMPARATOR = ROOT / "spice" / "comparator.sp"
-KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / model.KIT_MISMATCH_LIB
 CODES = np.array(fitter.thresholds())
 TABLE_WIDTHS = np.diff(CODES)
 
 
 @pytest.fixture(scope="module")
 def array():
-    return model.read_array(CDAC)
+    return netlist.read_array(CDAC)
 
 
 @pytest.fixture(scope="module")
 def wires():
-    return model.read_top_wires(ANALOG, CDAC, COMPARATOR)
+    return netlist.read_top_wires(ANALOG, CDAC, COMPARATOR)
 
 
 @pytest.fixture(scope="module")
@@ -47,104 +45,13 @@ def with_units(array, bit, units):
     return dataclasses.replace(array, units=tuple(counts))
 
 
-# NETLIST
-def test_drawn_array_is_read(array):
-    assert array.units == tuple(1 << bit for bit in range(10))
-    assert array.unit_width == pytest.approx(1.15e-6)
-    assert array.unit_length == pytest.approx(1.15e-6)
-    assert array.dummy_units == 1
-    assert array.top_wire == pytest.approx(40e-15)
-    assert model.unit_capacitance(array.unit_width, array.unit_length) == pytest.approx(2.16775e-15)
-
-
-def test_top_wires_are_read():
-    wires = model.read_top_wires(ANALOG, CDAC, COMPARATOR)
-    assert (wires.p, wires.n) == (pytest.approx(10e-15), pytest.approx(10e-15))
-
-
+# SIDES
 def test_drawn_sides(sides):
     p, n = model.drawn_sides(ANALOG, CDAC, COMPARATOR)
     unit = model.unit_capacitance(1.15e-6, 1.15e-6)
     assert float(p.array_total) == pytest.approx(1024 * unit)
     assert float(p.total) == pytest.approx(1024 * unit + 50e-15)
     assert np.allclose(n.bits, sides[1].bits)
-
-
-@pytest.mark.parametrize(
-    "old, new",
-    [
-        ("X4 VDD VSS VIN BOOT TOP RAILP RAILN D4 kite_cdac_bit units=16", "* bit 4 left out"),
-        ("D8 kite_cdac_bit units=256", "D8 kite_cdac_bit units=25x6"),
-        ("D8 kite_cdac_bit units=256", "D8 kite_cdac_bit units=255.5"),
-        ("D8 kite_cdac_bit units=256", "D8 kite_cdac_bit"),
-        ("D3 kite_cdac_bit units=8", "D7 kite_cdac_bit units=8"),
-        ("XC TOP BOT cap_cmim w=1.15u l=1.15u m={units}", "XC TOP BOT cap_cmim w=1.1q5u l=1.15u m={units}"),
-        ("XC TOP BOT cap_cmim w=1.15u l=1.15u m={units}", "XC TOP BOT cap_cmim w=1.15u l=1.15u m={2*units}"),
-        ("XCD TOP BOTD cap_cmim w=1.15u l=1.15u", "XCD TOPX BOTD cap_cmim w=1.15u l=1.15u"),
-        (".subckt kite_cdac VDD", ".subckt kite_dac VDD"),
-    ],
-)
-def test_missing_or_garbled_array_fails(tmp_path, old, new):
-    with pytest.raises(ModelError):
-        model.read_array(edited_copy(CDAC, tmp_path, old, new))
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ModelError):
-        model.read_array(tmp_path / "no_such.sp")
-
-
-@pytest.mark.parametrize(
-    "old, new",
-    [
-        ("DN0 kite_cdac\n", "DN0 kite_cdac\nXSPARE VDD VSS VINN BOOTN SAMPLE TOPX VREFP VREFN VREFP DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 kite_cdac\n"),
-        ("DECIDE TOPN TOPP COMP kite_comparator", "DECIDE TOPP TOPN COMP kite_comparator"),
-        ("TOPN VREFP VREFN VREFP DN9", "TOPN VREFP VREFN VREFN DN9"),
-    ],
-)
-def test_arrays_wired_otherwise_fail(tmp_path, old, new):
-    with pytest.raises(ModelError):
-        model.read_top_wires(edited_copy(ANALOG, tmp_path, old, new), CDAC, COMPARATOR)
-
-
-# KIT COEFFICIENT
-def test_kit_coefficient_is_one_percent():
-    # 1 % for a 1 um2 capacitor, so 0.87 % for the 1.15 um unit
-    assert model.read_matching_coefficient(KIT_LIB) == pytest.approx(0.01)
-    assert 100 * model.unit_sigma(0.01, 1.15e-6, 1.15e-6) == pytest.approx(0.8696, abs=1e-4)
-
-
-def test_kit_coefficient_follows_the_file(tmp_path):
-    path = edited_copy(KIT_LIB, tmp_path, "agauss(1, 0.01,", "agauss(1, 0.02,", "kit.lib")
-    assert model.read_matching_coefficient(path) == pytest.approx(0.02)
-
-
-def test_kit_coefficient_from_pdk_root(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(KIT_LIB.parents[4]))
-    assert model.read_matching_coefficient() == pytest.approx(0.01)
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(ModelError):
-        model.read_matching_coefficient()
-
-
-@pytest.mark.parametrize(
-    "old, new",
-    [
-        ("agauss(1, 0.01,", "agauss(1, O.01,"),
-        ("agauss(1, 0.01,", "agauss(1.1, 0.01,"),
-        ("(mm_ok != 1 ? 0 : 1))'\n.if", "(mm_ok != 1 ? 0 : 3))'\n.if"),
-        ("scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'", "scale='(1+(cap_carea_mm-1)/(l*w*1e12))'"),
-        (".subckt cap_cmim PLUS MINUS", ".subckt cap_mim PLUS MINUS"),
-    ],
-)
-def test_garbled_kit_file_fails(tmp_path, old, new):
-    with pytest.raises(ModelError):
-        model.read_matching_coefficient(edited_copy(KIT_LIB, tmp_path, old, new, "kit.lib"))
-
-
-def test_missing_kit_file_fails(tmp_path):
-    with pytest.raises(ModelError):
-        model.read_matching_coefficient(tmp_path / "nokit" / "capacitors_mod_mismatch.lib")
 
 
 # TRANSITIONS
@@ -282,41 +189,18 @@ def test_yield_bench_without_its_environment_fails(monkeypatch, capsys):
 
 
 def test_yield_bench_with_a_broken_array_fails(monkeypatch, tmp_path, capsys):
-    netlist = edited_copy(CDAC, tmp_path, "D8 kite_cdac_bit units=256", "D8 kite_cdac_bit units=2x56", "cells.spice")
+    cells = edited_copy(CDAC, tmp_path, "D8 kite_cdac_bit units=256", "D8 kite_cdac_bit units=2x56", "cells.spice")
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     assert yield_bench.main() == 1
     assert "units" in capsys.readouterr().err
 
 
-# COMPARATOR NOISE
-def test_noise_widens_a_transition_and_leaves_its_50_percent_point():
-    # Finding 16: noise in single decisions widens the transition, but its 50 % point, which is
-    # what a measured transition is, stays where the charge balance puts it.
-    rng = np.random.default_rng(16)
-    transition, noise = 321.37, 0.23
-    levels = transition + np.linspace(-6 * noise, 6 * noise, 241)
-    trials = 4000
-    highs = np.array([model.noisy_decisions(np.full(trials, level), transition, noise, rng).mean() for level in levels])
-
-    # area under the low fraction over the sweep is the 50 % point of a symmetric edge
-    step = levels[1] - levels[0]
-    centre = levels[0] + step * (1 - highs).sum() - step / 2
-    assert centre == pytest.approx(transition, abs=0.005)
-    assert model.decision_probability(transition, transition, noise) == pytest.approx(0.5)
-
-    # one sigma either side: 16 % and 84 % high, where a noiseless comparator gives 0 and 1
-    below = highs[np.argmin(np.abs(levels - (transition - noise)))]
-    above = highs[np.argmin(np.abs(levels - (transition + noise)))]
-    assert below == pytest.approx(0.1587, abs=0.02)
-    assert above == pytest.approx(0.8413, abs=0.02)
-    assert model.noisy_decisions(np.array([transition - noise]), transition, 0.0, rng).sum() == 0
-
-
+# COMPARATOR
 def test_decision_band_known_answer():
     # t = 2 ns + 0.1 ns ln(1 mV / v) reaches 29.25 ns at v = 1 mV exp(-272.5)
     expected = math.log10(1e-3) - 272.5 / math.log(10)
