@@ -16,7 +16,9 @@ RINP inps vinp 1k
 RINN inns vinn 1k
 
 * LOGIC
-* WAKE for the first 300 ns, then top plates released at tsample and the trial driven half a clock later
+* The bench opens with 100 ns of hold, as after a conversion, so that both bootstrap capacitors are
+* charged when tracking starts. WAKE is high for the first 300 ns, the top plates are released at
+* tsample and the trial is driven half a clock later.
 VPD pds 0 0
 RPD pds pd 200
 VDECIDE decides 0 {vdd}
@@ -27,9 +29,9 @@ VWAKE wakes 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 RWAKE wakes wake 200
 VCLK clks 0 PULSE(0 {vdd} 0 100p 100p {period/2-100p} {period})
 RCLK clks clk 100
-VSAMT samts 0 PWL(0 {vdd} {tsample} {vdd} {tsample+100p} 0)
+VSAMT samts 0 PWL(0 0 100n 0 100.1n {vdd} {tsample} {vdd} {tsample+100p} 0)
 RSAMT samts sample_t 200
-VSAMP samps 0 PWL(0 {vdd} {ttrial} {vdd} {ttrial+100p} 0)
+VSAMP samps 0 PWL(0 0 100n 0 100.1n {vdd} {ttrial} {vdd} {ttrial+100p} 0)
 RSAMP samps sample 200
 VDP9 dp9s 0 0
 RDP9 dp9s dp9 200
