@@ -57,9 +57,14 @@ class Side:
 
 
 def nominal_side(array, wire=0.0):
-    """Drawn capacitors of one side, with the array's own top wires and `wire` from outside it."""
-    bits = np.array([count * unit_capacitance(array.unit_width, array.unit_length) for count in array.units])
-    dummy = np.array(array.dummy_units * unit_capacitance(array.dummy_width, array.dummy_length))
+    """Capacitors of one side, with the array's own top wires and `wire` from outside it.
+
+    A bit's capacitance to TOP is its units plus the wiring from its bottom plate to TOP, which
+    moves with the bit as its units do.
+    """
+    unit = unit_capacitance(array.unit_width, array.unit_length)
+    bits = np.array([count * unit for count in array.units]) + np.array(array.bit_wiring)
+    dummy = np.array(array.dummy_units * unit_capacitance(array.dummy_width, array.dummy_length) + array.dummy_wiring)
     return Side(bits, dummy, array.top_wire + wire)
 
 
@@ -156,10 +161,14 @@ def draw_sides(p, n, array, coefficient, rng, count):
     bit_sigma = unit_sigma(coefficient, array.unit_width, array.unit_length) * np.sqrt(units) / units
     dummy_sigma = unit_sigma(coefficient, array.dummy_width, array.dummy_length) / math.sqrt(array.dummy_units)
 
+    unit_bits = units * unit_capacitance(array.unit_width, array.unit_length)
+    unit_dummy = array.dummy_units * unit_capacitance(array.dummy_width, array.dummy_length)
+
+    # only the units are drawn, not the wiring beside them
     def draw(side):
         normal = rng.standard_normal((count, BITS + 1))
-        bits = side.bits * (1 + bit_sigma * normal[:, :BITS])
-        dummy = side.dummy * (1 + dummy_sigma * normal[:, BITS])
+        bits = side.bits + unit_bits * bit_sigma * normal[:, :BITS]
+        dummy = side.dummy + unit_dummy * dummy_sigma * normal[:, BITS]
         return Side(bits, dummy, side.parasitic)
 
     p_draws = draw(p)

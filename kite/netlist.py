@@ -14,6 +14,7 @@ ARRAY_CELL = "kite_cdac"
 ANALOG_CELL = "kite_analog"
 COMPARATOR_CELL = "kite_comparator"
 KIT_CAPACITOR = "cap_cmim"
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class NetlistError(ValueError):
@@ -154,14 +155,22 @@ class Array:
     dummy_units: int
     dummy_width: float
     dummy_length: float
-    top_wire: float  # F, wire estimates on TOP inside the array cell
+    top_wire: float  # F on TOP inside the array cell, to nets that hold still during a trial
+    bit_wiring: tuple = (0.0,) * BITS  # F from each bit's bottom plate to TOP outside its units
+    dummy_wiring: float = 0.0
 
 
 def read_array(*paths):
-    """The kite_cdac array of the netlist files: bit units, cap_cmim sizes, dummy and top wires."""
+    """The kite_cdac array of the netlist files: bit units, cap_cmim sizes, dummy and top wires.
+
+    The schematic holds one kite_cdac_bit a bit. An extracted array is flat, and each unit is
+    put to its bit through the bottom plate's driver and the data inverter that drives it.
+    """
     cells = read_subcircuits(*paths)
-    bit = _cell(cells, BIT_CELL, paths)
     array = _cell(cells, ARRAY_CELL, paths)
+    if BIT_CELL not in cells:
+        return _read_flat_array(array)
+    bit = cells[BIT_CELL]
 
     # one bit
     if "top" not in bit.ports or "d" not in bit.ports:
@@ -218,6 +227,94 @@ def read_array(*paths):
         dummy_length,
         top_wire,
     )
+
+
+def _read_flat_array(array):
+    top = "top"
+    if top not in array.ports:
+        raise NetlistError(f"{ARRAY_CELL} has no TOP port")
+
+    # units on TOP by bottom-plate net
+    plates = {}
+    for where, nodes, parameters in _instances(array, KIT_CAPACITOR):
+        if len(nodes) != 2:
+            raise NetlistError(f"{where}: {KIT_CAPACITOR} with {len(nodes)} nodes")
+        if top not in nodes or nodes[0] == nodes[1]:
+            continue
+        bottom = nodes[1] if nodes[0] == top else nodes[0]
+        count = spice_count(parameters.get("m", "1"), f"{where}: m")
+        plates.setdefault(bottom, []).append((where, count, _capacitor_size(where, parameters)))
+    if not plates:
+        raise NetlistError(f"{ARRAY_CELL}: no {KIT_CAPACITOR} on TOP")
+
+    # channel neighbours: for each net, the (gate, other side) of every MOS that it ends
+    channels = {}
+    for master in KIT_MOS:
+        for where, nodes, _ in _instances(array, master):
+            if len(nodes) != 4:
+                raise NetlistError(f"{where}: {master} with {len(nodes)} nodes")
+            drain, gate, source, _ = nodes
+            channels.setdefault(drain, []).append((gate, source))
+            channels.setdefault(source, []).append((gate, drain))
+
+    # bit of each bottom plate, two channel hops from its data port
+    owner = {}
+    for bottom in plates:
+        neighbours = channels.get(bottom, [])
+        data = set()
+        for gate, _ in neighbours:
+            for inverter_gate, _ in channels.get(gate, []):
+                match = re.fullmatch(r"d(\d+)", inverter_gate)
+                if match and inverter_gate in array.ports and int(match.group(1)) < BITS:
+                    data.add(int(match.group(1)))
+        is_dummy = any(other == "vdum" for _, other in neighbours)
+        if len(data) == 1 and not is_dummy:
+            owner[bottom] = data.pop()
+        elif is_dummy and not data:
+            owner[bottom] = "dummy"
+        else:
+            raise NetlistError(f"{ARRAY_CELL}: bottom plate {bottom} is driven by {sorted(data) or 'no data bit'}"
+                               + (" and VDUM" if is_dummy else ""))
+
+    # units and sizes
+    units = [0] * BITS
+    dummy_units = 0
+    sizes = set()
+    for bottom, entries in plates.items():
+        for where, count, size in entries:
+            sizes.add(size)
+            if owner[bottom] == "dummy":
+                dummy_units += count
+            else:
+                units[owner[bottom]] += count
+    if len(sizes) != 1:
+        raise NetlistError(f"{ARRAY_CELL}: units of {len(sizes)} sizes on TOP")
+    missing = [index for index in range(BITS) if units[index] == 0]
+    if missing:
+        raise NetlistError(f"{ARRAY_CELL}: no unit of bit {', '.join(map(str, missing))}")
+    if dummy_units == 0:
+        raise NetlistError(f"{ARRAY_CELL}: no dummy unit on TOP")
+
+    # extracted wiring on TOP
+    bit_wiring = [0.0] * BITS
+    dummy_wiring = 0.0
+    top_wire = 0.0
+    for where, tokens in array.lines:
+        if not tokens[0].startswith("c") or top not in tokens[1:3]:
+            continue
+        if len(tokens) < 4 or tokens[1] == tokens[2]:
+            raise NetlistError(f"{where}: cannot read the capacitor {' '.join(tokens)!r}")
+        other = tokens[2] if tokens[1] == top else tokens[1]
+        value = spice_number(tokens[3], where)
+        if owner.get(other) == "dummy":
+            dummy_wiring += value
+        elif other in owner:
+            bit_wiring[owner[other]] += value
+        else:
+            top_wire += value
+
+    width, length = sizes.pop()
+    return Array(tuple(units), width, length, dummy_units, width, length, top_wire, tuple(bit_wiring), dummy_wiring)
 
 
 def _capacitor_size(where, parameters):

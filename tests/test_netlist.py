@@ -116,3 +116,88 @@ def test_garbled_kit_file_fails(tmp_path, old, new):
 def test_missing_kit_file_fails(tmp_path):
     with pytest.raises(NetlistError):
         netlist.read_matching_coefficient(tmp_path / "nokit" / "capacitors_mod_mismatch.lib")
+
+
+# EXTRACTED ARRAY
+# A flat kite_cdac as the extraction writes it, small enough to read: each bit's units as
+# instances with m, its driver, sampling switch and data inverter, and the dummy.
+def flat_array(bits=None, extra=""):
+    bits = bits or {index: [1 << index] for index in range(10)}
+    lines = [".subckt kite_cdac vdd vss vin boot sample top vrefp vrefn vdum d9 d8 d7 d6 d5 d4 d3 d2 d1 d0"]
+    for index, counts in bits.items():
+        for number, count in enumerate(counts):
+            lines.append(f"XC{index}_{number} top x{index}_bot cap_cmim w=1.15u l=1.15u m={count}")
+        lines += [
+            f"XS{index} x{index}_bot boot vin vss sg13_lv_nmos w=0.3u l=0.13u",
+            f"XP{index} x{index}_bot x{index}_db railp vdd sg13_lv_pmos w=0.5u l=0.13u",
+            f"XN{index} x{index}_bot x{index}_db railn vss sg13_lv_nmos w=0.3u l=0.13u",
+            f"XIP{index} x{index}_db d{index} vdd vdd sg13_lv_pmos w=0.6u l=0.13u",
+            f"XIN{index} x{index}_db d{index} vss vss sg13_lv_nmos w=0.3u l=0.13u",
+        ]
+    lines += [
+        "XCD top botd cap_cmim w=1.15u l=1.15u",
+        "XSD botd boot vin vss sg13_lv_nmos w=0.3u l=0.13u",
+        "XDN botd en vdum vss sg13_lv_nmos w=0.3u l=0.13u",
+        "XRING vss vss cap_cmim w=1.15u l=1.15u",
+        "C1 top vss 20f",
+        "C2 x9_bot top 1.5f",
+        "C3 top x0_bot 0.25f",
+        "C4 top botd 0.1f",
+        "C5 x9_bot vss 30f",
+    ]
+    return "\n".join(lines) + "\n" + extra + ".ends\n"
+
+
+def write_flat(folder, text):
+    path = folder / "kite_cdac.spice"
+    path.write_text(text)
+    return path
+
+
+def test_extracted_array_is_read(tmp_path):
+    array = netlist.read_array(write_flat(tmp_path, flat_array()))
+    assert array.units == tuple(1 << bit for bit in range(10))
+    assert (array.unit_width, array.unit_length) == (pytest.approx(1.15e-6), pytest.approx(1.15e-6))
+    assert array.dummy_units == 1
+    assert array.top_wire == pytest.approx(20e-15)
+    assert array.bit_wiring[9] == pytest.approx(1.5e-15)
+    assert array.bit_wiring[0] == pytest.approx(0.25e-15)
+    assert sum(array.bit_wiring[1:9]) == 0
+    assert array.dummy_wiring == pytest.approx(0.1e-15)
+
+
+def test_extracted_wiring_joins_its_bit(tmp_path):
+    array = netlist.read_array(write_flat(tmp_path, flat_array()))
+    bits = model.nominal_side(array).bits
+    unit = model.unit_capacitance(1.15e-6, 1.15e-6)
+    assert bits[9] == pytest.approx(512 * unit + 1.5e-15)
+    assert bits[8] == pytest.approx(256 * unit)
+
+
+def test_extracted_units_add_up_and_a_stray_unit_is_counted(tmp_path):
+    bits = {index: [1 << index] for index in range(10)}
+    bits[3] = [5, 3]
+    bits[8], bits[7] = [255], [129]
+    array = netlist.read_array(write_flat(tmp_path, flat_array(bits)))
+    assert array.units[3] == 8
+    assert (array.units[8], array.units[7]) == (255, 129)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("XIN8 x8_db d8 vss", "XIN8 x8_db d9 vss"),
+        ("XIP8 x8_db d8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u\nXIN8 x8_db d8 vss vss sg13_lv_nmos w=0.3u l=0.13u\n", ""),
+        ("XC5_0 top x5_bot cap_cmim w=1.15u l=1.15u", "XC5_0 top x5_bot cap_cmim w=1.25u l=1.15u"),
+        ("XC5_0 top x5_bot cap_cmim w=1.15u l=1.15u m=32", "XC5_0 top x5_bot cap_cmim w=1.15u l=1.15u m=3x2"),
+        ("XCD top botd cap_cmim", "XCD topx botd cap_cmim"),
+        ("XC2_0 top x2_bot", "XC2_0 top stray"),
+        ("C1 top vss 20f", "C1 top vss"),
+        (".subckt kite_cdac vdd", ".subckt kite_dac vdd"),
+    ],
+)
+def test_garbled_extracted_array_fails(tmp_path, old, new):
+    text = flat_array()
+    assert old in text
+    with pytest.raises(NetlistError):
+        netlist.read_array(write_flat(tmp_path, text.replace(old, new, 1)))
