@@ -136,6 +136,19 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/kite_bias.gds doc/kite_bias_layout.png kite_bias 1200
 	$(PYTHON_EXE) layout/png.py build/layout/kite_comparator.gds doc/kite_comparator_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/kite_sampler.gds doc/kite_sampler_layout.png kite_sampler 1200
+
+# SAMPLER LAYOUT
+# One side's bootstrap circuits and top-plate switch, all from the kit's Magic generators.
+.PHONY: layout-sampler
+layout: layout-sampler
+
+layout-sampler:
+	mkdir -p build/layout
+	rm -f build/layout/kite_sampler.gds
+	$(MAGIC) layout/sampler.tcl < /dev/null > build/layout/kite_sampler.log 2>&1
+	@if grep -q "^Error" build/layout/kite_sampler.log || [ ! -s build/layout/kite_sampler.gds ]; then \
+		grep -A5 "^Error" build/layout/kite_sampler.log; echo "layout: Magic failed, see build/layout/kite_sampler.log"; exit 1; fi
 
 # One kit cap_cmim of 1.15 x 1.15 um through the kit's KLayout decks, one thread. Not in CI.
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc

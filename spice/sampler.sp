@@ -74,6 +74,5 @@ Xtzu tz t vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 Xtpr gt vdd tbp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtpd tbp tpull vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw top gt vcmt vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 3 kOhm, 7 ns into 2.2 pF, 12 pA off
-Cwgt gt vss 2f ; wire estimate
 
 .ends kite_sampler
