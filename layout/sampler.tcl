@@ -6,16 +6,18 @@ source layout/wires.tcl
 
 # WIRE TABLES
 # Metal3 tracks from the row up, "-" an empty pitch. TOP, the boosted gates and the boosted
-# plates lie nearest the rows and the logic farthest, with the supplies between them.
-set channel(N) {top gt vcmt tcbn - vin boot bcbn bz tz - vdd bbp tbp hm1 hm2 -
+# plates lie nearest the rows and the logic farthest, with the supplies between them. The
+# top-plate switch's gate keeps an empty pitch on either side, because it is boosted from a
+# capacitor of only 0.1 pF.
+set channel(N) {top - gt - vcmt tcbn - vin boot - bcbn bz tz - vdd bbp tbp hm1 hm2 -
                 bhold thold bpull tpull sdb tdb sd td s t sb tb sample sample_t}
-set channel(P) {boot bz bcbp - gt tz tcbp - vdd pm1 pm2 -
+set channel(P) {boot - bz bcbp - gt - tz tcbp - vdd pm1 pm2 -
                 bhold thold bpull tpull sdb tdb sd td s t sb tb sample sample_t}
 
 # Metal4 spines, leftwards from the left edge of the rows and rightwards from the right edge.
 # The capacitor plates take the outermost spines, next to their capacitors.
-set spines(left) {boot bz s sb sample sd bhold bpull - vin bcbn bcbp}
-set spines(right) {gt tz t tb sample_t td thold tpull vcmt - vdd vss tdb sdb tcbn tcbp}
+set spines(left) {boot - bz s sb sample sd bhold bpull - vin sdb - bcbn bcbp}
+set spines(right) {gt - - tz t tb sample_t td thold tpull vcmt - vdd vss - tdb tcbn tcbp}
 
 # TERMINALS
 set pins {}
@@ -44,6 +46,7 @@ proc jog {net ch x y left} {
 proc mosrow {type x y0 ch rail devices} {
     set top $y0
     foreach {name w l d gate s} $devices {
+        if {[info exists ::spaced($name)]} {set x [g [expr {$x + $::spaced($name)}]]}
         lassign [place $type $name $w $l $x $y0] bb pd ps pg
         # below 0.5 um the generator's Metal1 on a terminal is short of M1.d
         if {$w < 0.5} {
@@ -69,7 +72,9 @@ proc rail {diffusion contact y x1 x2} {
 
 # NMOS ROW
 # Input bootstrap, its logic, the top-plate logic and bootstrap, and the top-plate switch at
-# the right end, next to the edge where the array's sheet meets TOP.
+# the right end, next to the edge where the array's sheet meets TOP. The top-plate bootstrap
+# is moved right under its own NWell, which keeps its boosted gate's tracks short.
+array set spaced {tzd 7.6}
 set nrail 0.5
 lassign [mosrow sg13_lv_nmos 1.0 [expr {$nrail + 0.7}] N [list vss $nrail] {
     bbot 2 0.13 bcbn bhold vss    bin 2 0.13 vin boot bcbn      bzd 0.5 0.13 bz s bcbn
@@ -80,8 +85,8 @@ lassign [mosrow sg13_lv_nmos 1.0 [expr {$nrail + 0.7}] N [list vss $nrail] {
     i3n 0.5 0.13 tb sample_t vss  i4n 0.5 0.13 t tb vss         d3n 0.5 1 tdb t vss
     d4n 0.5 0.13 td tdb vss       h2c 1 0.13 thold t hm2        h2d 1 0.13 hm2 td vss
     p2c 0.5 0.13 tpull t vss      p2d 0.5 0.13 tpull td vss
-    tpd 0.5 0.13 tbp tpull vss    tpr 0.5 0.13 gt vdd tbp       tzn 0.5 0.13 tz gt tcbn
-    tzd 0.5 0.13 tz t tcbn        tin 0.3 1 vcmt gt tcbn        tbot 0.5 0.13 tcbn thold vss
+    tzd 0.5 0.13 tz t tcbn        tbot 0.5 0.13 tcbn thold vss  tpd 0.5 0.13 tbp tpull vss
+    tpr 0.5 0.13 gt vdd tbp       tzn 0.5 0.13 tz gt tcbn       tin 0.3 1 vcmt gt tcbn
     sw 1 0.13 top gt vcmt
 }] xn ntop
 rail psd psc $nrail 0.3 [expr {$xn - 0.8}]
@@ -206,8 +211,8 @@ proc cap {name w top bottom x y side} {
     magic::gencell sg13g2::cap_cmim $name w $w l $w wmax 40 lmax 40
     lassign [box values] x1 y1 x2 y2
     set near [expr {$side > 0 ? $x1 : $x2}]
-    set yt [expr {$y1 + 1.8}]
-    set yb [expr {$y2 - 1.2}]
+    set yt [expr {$y2 - 1.8}]
+    set yb [expr {$y1 + 1.2}]
     rect m6 [expr {$spx($top) - 1.0 * $side}] [expr {$yt - 1.0}] [expr {$near + 2.8 * $side}] [expr {$yt + 1.0}]
     rect m5 [expr {$spx($top) - 0.5}] [expr {$yt - 0.5}] [expr {$spx($top) + 0.5}] [expr {$yt + 0.5}]
     rect via5 [expr {$spx($top) - 0.31}] [expr {$yt - 0.31}] [expr {$spx($top) + 0.31}] [expr {$yt + 0.31}]
@@ -216,13 +221,25 @@ proc cap {name w top bottom x y side} {
     via via4 $spx($bottom) $yb 0 0
     lappend spy($top) $yt
     lappend spy($bottom) $yb
-    return [list $x1 $y1 $x2 $y2]
 }
-lassign [cap cb 18 bcbp bcbn [expr {$capleft - 19.2}] $prail -1] cbx
-set y [expr {$ytop + 4.0}]
-foreach {name w top bottom} {ct 8 tcbp tcbn  cd2 4 tdb vss  cd1 4 sdb vss} {
-    set y [expr {[lindex [cap $name $w $top $bottom $capx $y 1] 3] + 2.5}]
+# Each capacitor stands so that its straps meet the tracks of its plates, which keeps the
+# boosted plates' spines short.
+proc track {ch net} {expr {$::chan($ch) + 0.3 + 0.6 * [lsearch -exact $::channel($ch) $net]}}
+cap cb 18 bcbp bcbn [expr {$capleft - 19.2}] [expr {[track N bcbn] - 1.2}] -1
+set y [expr {[track P tcbp] + 1.8 - 9.2}]
+foreach {name w top bottom} {ct 8 tcbp tcbn  cd2 4 tdb vss} {
+    cap $name $w $top $bottom $capx $y 1
+    set y [expr {$y - 2.5 - 5.2}]
 }
+
+# The input side's delay capacitor stands left of the rows, so that its node keeps clear of
+# the top-plate side's. Its bottom plate drops to the substrate rail, drawn on to its left.
+set spx(rail) [g [expr {$capleft + 1.0}]]
+cap cd1 4 sdb rail [expr {$capleft - 5.2}] [expr {$nrail - 1.2}] -1
+rect m1 $spx(rail) [expr {$nrail - 0.13}] 0.3 [expr {$nrail + 0.13}]
+via via1 $spx(rail) $nrail 0.4 0.4
+via via2 $spx(rail) $nrail 0 0.4
+via via3 $spx(rail) $nrail 0 0.4
 
 # SPINES AND PORT LABELS
 foreach net [concat $spines(right) $spines(left)] {
