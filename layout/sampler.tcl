@@ -16,8 +16,17 @@ set channel(P) {boot - bz bcbp - gt - tz tcbp - vdd pm1 pm2 -
 
 # Metal4 spines, leftwards from the left edge of the rows and rightwards from the right edge.
 # The capacitor plates take the outermost spines, next to their capacitors.
-set spines(left) {boot - bz s sb sample sd bhold bpull - vin sdb - bcbn bcbp}
-set spines(right) {gt - - tz t tb sample_t td thold tpull vcmt - vdd vss - tdb tcbn tcbp}
+set spines(left) {boot - sample - vin - bcbn bcbp}
+set spines(right) {gt - - sample_t - vcmt - vdd vss - tcbn tcbp}
+
+# The logic nets have spines over their own devices, so that their tracks stay short:
+# {first and last NMOS of a group} {nets left to right, 0.6 um apart, centred on it}.
+set local {
+    {bbot bpd} {bz}
+    {i1n p1d}  {sb - s - sdb - sd - bhold - bpull}
+    {i3n p2d}  {tb - t - tdb - td - thold - tpull}
+    {tzd sw}   {tz}
+}
 
 # TERMINALS
 set pins {}
@@ -58,6 +67,7 @@ proc mosrow {type x y0 ch rail devices} {
         term $d $ch $rail {*}$pd
         term $s $ch $rail {*}$ps
         jog $gate $ch {*}$pg [lindex $bb 0]
+        set ::edges($name) [list [lindex $bb 0] [lindex $bb 2]]
         set x [g [expr {[lindex $bb 2] + 1.0}]]
         set top [expr {max($top, [lindex $bb 3])}]
     }
@@ -142,6 +152,18 @@ foreach net $spines(left) {
     incr k
 }
 set capleft [g [expr {-0.3 - 0.6 * $k - 2.0}]]
+foreach {group nets} $local {
+    lassign $group first last
+    set middle [expr {([lindex $edges($first) 0] + [lindex $edges($last) 1]) / 2.0}]
+    set k 0
+    foreach net $nets {
+        if {$net ne "-"} {
+            set spx($net) [g [expr {$middle + 0.6 * ($k - ([llength $nets] - 1) / 2.0)}]]
+            set spy($net) {}
+        }
+        incr k
+    }
+}
 
 # TOP leaves on TopMetal1 at the right edge, clear of the capacitors' TopMetal1 by more than
 # TM1.b, so that the array's sheet can run over the edge.
@@ -203,8 +225,8 @@ label top c m6
 port make
 
 # CAPACITORS
-# Top plates by TopMetal1 and TopVia1, bottom plates on Metal5, each to its spine on the side
-# of the rows (side 1: the capacitor stands right of its spines).
+# Top plates by TopMetal1 and TopVia1, bottom plates on Metal5, each to its spine (side 1: the
+# capacitor stands right of its top plate's spine).
 proc cap {name w top bottom x y side} {
     global spx spy
     box ${x}um ${y}um ${x}um ${y}um
@@ -217,7 +239,8 @@ proc cap {name w top bottom x y side} {
     rect m5 [expr {$spx($top) - 0.5}] [expr {$yt - 0.5}] [expr {$spx($top) + 0.5}] [expr {$yt + 0.5}]
     rect via5 [expr {$spx($top) - 0.31}] [expr {$yt - 0.31}] [expr {$spx($top) + 0.31}] [expr {$yt + 0.31}]
     via via4 $spx($top) $yt 0 0
-    rect m5 [expr {$spx($bottom) - 0.5 * $side}] [expr {$yb - 0.5}] [expr {$near + 0.6 * $side}] [expr {$yb + 0.5}]
+    set ends [list [expr {$spx($bottom) - 0.5}] [expr {$spx($bottom) + 0.5}] [expr {$near + 0.6 * $side}]]
+    rect m5 [tcl::mathfunc::min {*}$ends] [expr {$yb - 0.5}] [tcl::mathfunc::max {*}$ends] [expr {$yb + 0.5}]
     via via4 $spx($bottom) $yb 0 0
     lappend spy($top) $yt
     lappend spy($bottom) $yb
@@ -226,23 +249,17 @@ proc cap {name w top bottom x y side} {
 # boosted plates' spines short.
 proc track {ch net} {expr {$::chan($ch) + 0.3 + 0.6 * [lsearch -exact $::channel($ch) $net]}}
 cap cb 18 bcbp bcbn [expr {$capleft - 19.2}] [expr {[track N bcbn] - 1.2}] -1
-set y [expr {[track P tcbp] + 1.8 - 9.2}]
-foreach {name w top bottom} {ct 8 tcbp tcbn  cd2 4 tdb vss} {
-    cap $name $w $top $bottom $capx $y 1
-    set y [expr {$y - 2.5 - 5.2}]
+cap ct 8 tcbp tcbn $capx [expr {[track P tcbp] + 1.8 - 9.2}] 1
+
+# The delay capacitors stand above channel P over their own spines, with their bottom plates
+# joined to the vss spine on Metal5.
+set y [g [expr {$chan(P) + [llength $channel(P)] * 0.6 + 1.5}]]
+foreach {name net} {cd1 sdb  cd2 tdb} {
+    cap $name 4 $net vss [expr {$spx($net) + 1.5}] $y 1
 }
 
-# The input side's delay capacitor stands left of the rows, so that its node keeps clear of
-# the top-plate side's. Its bottom plate drops to the substrate rail, drawn on to its left.
-set spx(rail) [g [expr {$capleft + 1.0}]]
-cap cd1 4 sdb rail [expr {$capleft - 5.2}] [expr {$nrail - 1.2}] -1
-rect m1 $spx(rail) [expr {$nrail - 0.13}] 0.3 [expr {$nrail + 0.13}]
-via via1 $spx(rail) $nrail 0.4 0.4
-via via2 $spx(rail) $nrail 0 0.4
-via via3 $spx(rail) $nrail 0 0.4
-
 # SPINES AND PORT LABELS
-foreach net [concat $spines(right) $spines(left)] {
+foreach net [concat $spines(right) $spines(left) {*}[dict values $local]] {
     if {$net eq "-"} continue
     set y1 [tcl::mathfunc::min {*}$spy($net)]
     set y2 [tcl::mathfunc::max {*}$spy($net)]
