@@ -59,13 +59,13 @@ Xbtop boot bz bcbp bcbp sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 Xbzd bz s bcbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives only the top device's gate
 Xbzn bz boot bcbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xbzu bz s vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbpr boot vdd bbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; BOOT low 2 ns after SAMPLE at typical
+Xbpr boot vdd bbp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; BOOT low 2 ns after SAMPLE at typical, 3.9 ns drawn
 Xbpd bbp bpull vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as wide as its series device
 
 * TOP-PLATE SWITCH
-* The same bootstrap on VCMT gives the switch about 0.85 VDD of gate drive,
-* enough to pass 0.79 V at 1.08 V.
-Xct tcbp tcbn cap_cmim w=8u l=8u ; 0.1 pF against about 10 fF of gate and wire
+* The same bootstrap on VCMT gives the switch about 0.75 VDD of gate drive as
+* drawn, enough to pass 0.79 V at 1.08 V.
+Xct tcbp tcbn cap_cmim w=8u l=8u ; 0.1 pF against about 10 fF of gates and 17 fF of drawn wire
 Xtin vcmt gt tcbn vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, it conducts while the bottom plate is held
 Xtbot tcbn thold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a quarter of Xbbot for a fifth of its capacitor
 Xtch tcbp gt vdd tcbp sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of Xbch for a fifth of its capacitor
