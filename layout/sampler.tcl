@@ -105,8 +105,8 @@ set chan(N) [g [expr {$ntop + 0.8}]]
 # PMOS ROW
 # Three NWells: the charge and top devices of each bootstrap sit in a well of their own on
 # the capacitor's top plate, and the rest in one well on vdd. Each well's tap rail rises to
-# its net's track left of the well. The wells keep 4 um apart, which leaves the 1.8 um of
-# PWell that NW.b1 asks between wells of different nets.
+# its net's track left of the well. Devices in neighbouring wells stand 4 um apart, which
+# leaves 2.4 um of PWell between the wells (NW.b1 asks 1.8 um between wells on other nets).
 set prail [g [expr {$chan(N) + [llength $channel(N)] * 0.6 + 1.2}]]
 set y0 [expr {$prail + 0.8}]
 set x 2.5
