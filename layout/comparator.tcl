@@ -29,11 +29,11 @@ array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD
 # several microns apart, because wiring differences of 0.2 to 0.5 fF between the latch sides
 # moved the offset by 1 to 2 mV.
 array set tracks {
-    R  {vddpre - midp - prep - - pren - midn}
-    PN {SPEED speedb ITAIL pref - prep - ptail - pren - vddpre}
-    Q1 {INP - pren - ptail - prep - INN}
-    Q2 {INP - pren - ptail - prep - INN}
-    PP {midp - prep - pref - pren - midn - SPEED speedb}
+    R  {VSS midp - prep - vddpre - pren - midn VSS}
+    PN {SPEED speedb ITAIL pref vddpre VSS prep - ptail - pren VSS}
+    Q1 {VSS INP - pren - ptail - prep - INN VSS}
+    Q2 {VSS INN - prep - ptail - pren - INP VSS}
+    PP {SPEED speedb VSS midn - pren - pref - prep - midp VSS}
     LN {prep - pren - - - - xn|q - xp|qb - qd|COMP - - - - - - outn - outp - - - - - - - ltail - -
         setp setn - - - - lclk lclkb clkl}
     LP {xp|q - xn|qb - qd|COMP - sq - sqb - - - outp - outn - - - - setn setp - - - - - - - - - -
@@ -46,8 +46,8 @@ array set tracks {
 # Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, then the
 # supplies, which keep them away from the logic spines. COMP keeps clear of ITAIL, whose node is
 # the tail mirror's gate.
-set spines {prep - - pren - - vddlat - - VDD - - COMP - - vddpre INP INN ptail - midp - midn - pref
-            speedb SPEED ITAIL VSS}
+set spines {VSS midn - pren - INP - ptail - INN - prep - midp VSS - - vddlat - - VDD - - COMP - -
+            vddpre pref speedb SPEED ITAIL VSS}
 set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 
 # The latch and logic nets have spines of their own over their devices, so that their tracks stay
@@ -268,9 +268,13 @@ foreach row {PP LP TP} {
 set right 0
 foreach row $rows {set right [expr {max($right, $end($row))}]}
 set i 0
+set shields {}
 foreach net $spines {
-    if {$net ne "-"} {
-        set spx($net) [g [expr {$right + 0.5 + 0.6 * $i}]]
+    set x [g [expr {$right + 0.5 + 0.6 * $i}]]
+    if {$net eq "VSS" && $i < [llength $spines] - 1} {
+        lappend shields $x
+    } elseif {$net ne "-"} {
+        set spx($net) $x
         set spy($net) {}
     }
     incr i
@@ -293,7 +297,9 @@ foreach {group nets} $local {
 foreach row $rows {
     set i 0
     foreach entry $tracks($row) {
-        foreach net [split $entry |] {set trk($row,$net) $i}
+        if {$entry ne "VSS"} {
+            foreach net [split $entry |] {set trk($row,$net) $i}
+        }
         incr i
     }
 }
@@ -302,7 +308,7 @@ foreach row $rows {
     foreach entry $tracks($row) {
         set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
         incr i
-        if {$entry eq "-"} continue
+        if {$entry in {- VSS}} continue
         set spans {}
         foreach net [split $entry |] {
             set xs {}
@@ -339,8 +345,41 @@ foreach row $rows {
                 if {$x1 < $b + 1.0 && $x2 > $a - 1.0} {error "track $entry in channel $row: spans meet"}
             }
             lappend spans $x1 $x2
+            lappend extent($row,[expr {$i - 1}]) $x1 $x2
             rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         }
+    }
+}
+
+# SHIELD TRACKS
+# A VSS entry spans the tracks next to it and ties to the shield spines that it crosses.
+set shieldy {}
+foreach row $rows {
+    set count [llength $tracks($row)]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $tracks($row) $i] ne "VSS"} continue
+        set xs {}
+        foreach step {-1 1} {
+            for {set j [expr {$i + $step}]} {$j >= 0 && $j < $count} {incr j $step} {
+                if {[info exists extent($row,$j)]} {
+                    lappend xs {*}$extent($row,$j)
+                    break
+                }
+            }
+        }
+        set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        set tied 0
+        foreach xs $shields {
+            if {$xs > $x1 && $xs < $x2} {
+                via via3 $xs $y
+                incr tied
+            }
+        }
+        if {!$tied} {error "shield track $i in channel $row meets no shield spine"}
+        lappend shieldy $y
+        rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 }
 foreach p $pins {
@@ -364,14 +403,18 @@ foreach row [lrange $rows 1 end] {
     rect $d [expr {$x1 - 0.07}] [expr {$yr - 0.15}] [expr {$x2 + 0.07}] [expr {$yr + 0.15}]
     rect $c $x1 [expr {$yr - 0.08}] $x2 [expr {$yr + 0.08}]
     rect m1 $x1 [expr {$yr - 0.13}] [expr {$spx($net) + 0.2}] [expr {$yr + 0.13}]
-    via via1 $spx($net) $yr 0.4 0.4
-    via via2 $spx($net) $yr 0 0.4
-    via via3 $spx($net) $yr 0
+    set stacks [list $spx($net)]
+    if {$net eq "VSS"} {lappend stacks {*}$shields}
+    foreach xs $stacks {
+        via via1 $xs $yr 0.4 0.4
+        via via2 $xs $yr 0 0.4
+        via via3 $xs $yr 0
+    }
     lappend spy($net) $yr
 }
 
 # SPINES AND PORT LABELS
-set spined [lsearch -all -inline -not -exact [concat $spines {*}[dict values $local]] -]
+set spined [lsort -unique [lsearch -all -inline -not -exact [concat $spines {*}[dict values $local]] -]]
 foreach net $spined {
     if {[llength $spy($net)] < 2 && $net ni $ports} {error "spine $net joins nothing"}
     set ends $spy($net)
@@ -379,6 +422,13 @@ foreach net $spined {
     set y1 [tcl::mathfunc::min {*}$ends]
     set y2 [tcl::mathfunc::max {*}$ends]
     spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
+}
+set ends $shieldy
+foreach net $spines {
+    if {$net ne "-"} {lappend ends {*}$spy($net)}
+}
+foreach xs $shields {
+    spine VSS $xs [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0
 }
 
 select top cell
