@@ -18,9 +18,9 @@ array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 0.93 LP 18.04 TN 9
 # Extra space left of some devices. An input pair unit then couples to its own gate and terminals
 # only, which are the same for both sides of the pair, and the latch clock inverters stand clear
 # of the n side's output inverter.
-array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0}
+array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0 setn1 3.0 setp1 3.0}
 # Mirror images of the n side's devices across the latch's axis
-set mirrored {invn2 loadp rstoutp rstxp invp2}
+set mirrored {invn2 loadp rstoutp rstxp invp2 setn1 bufn rstn2 setp1 bufp rstp2}
 array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
 
 # CHANNEL TRACKS
@@ -30,13 +30,13 @@ array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD
 # moved the offset by 1 to 2 mV.
 array set tracks {
     R  {VSS midp - prep - vddpre - pren - midn VSS}
-    PN {SPEED speedb ITAIL pref vddpre VSS prep - ptail - pren VSS}
+    PN {SPEED speedb ITAIL pref vddpre VSS - prep - ptail - pren - VSS}
     Q1 {VSS INP - pren - ptail - prep - INN VSS}
     Q2 {VSS INN - prep - ptail - pren - INP VSS}
     PP {SPEED speedb VSS midn - pren - pref - prep - midp VSS}
-    LN {prep - pren - - - - xn|q - xp|qb - qd|COMP - - - - - - outn - outp - - - - - - - ltail - -
+    LN {VSS - prep - pren - VSS - - - xn|qd - xp|q - qb - COMP - - - - outn - outp - - - - - - - ltail - -
         setp setn - - - - lclk lclkb clkl}
-    LP {xp|q - xn|qb - qd|COMP - sq - sqb - - - outp - outn - - - - setn setp - - - - - - - - - -
+    LP {xp|sq - xn|qd - q - qb - COMP - sqb - outp - outn - - - - setn setp - - - - - - - - - -
         lclk lclkb clkl}
     TN {ITAIL - - PD pdb pdi CLK clkb gs gd DECIDE clklb clkl - - COMP}
     TP {PD pdb pdi clkh CLK clkb DECIDE clklb clkl vddpre vddlat}
@@ -46,7 +46,7 @@ array set tracks {
 # Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, then the
 # supplies, which keep them away from the logic spines. COMP keeps clear of ITAIL, whose node is
 # the tail mirror's gate.
-set spines {VSS midn - pren - INP - ptail - INN - prep - midp VSS - - vddlat - - VDD - - COMP - -
+set spines {VSS midn - pren - INP - ptail - INN - prep - midp VSS - - vddlat - - VDD - -
             vddpre pref speedb SPEED ITAIL VSS}
 set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 
@@ -55,7 +55,7 @@ set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 set local {
     {ca1 ca2}     {xn outn - lclk - outp xp}
     {ck1n ck2n}   {clkl lclkb}
-    {setn1 bufn}  {setp setn - q - qb - qd}
+    {setn1 rstn1} {qd - q - setn setp - qb - COMP}
     {pdn complow} {PD - pdb - pdi - CLK - clkb - clklb - DECIDE}
 }
 
@@ -63,7 +63,7 @@ set local {
 # Each track of a pair spans both nets' pins and spines, each rise climbs to the higher of the two
 # tracks and each spine spans both spines' ends, so that the two sides carry equal wire.
 array set pair {prep pren pren prep xn xp xp xn outn outp outp outn midp midn midn midp
-                setp setn setn setp INP INN INN INP}
+                setp setn setn setp INP INN INN INP sq sqb sqb sq}
 
 # TERMINALS
 # A terminal on another net than its row's rail rises to the channel: {net row x y}.
@@ -216,9 +216,8 @@ set y [mosrow LN sg13_lv_nmos $y {
     cb2 2 0.5 outp outn xp       ca2 2 0.5 xn outp outn
     dl4 2 0.5 VSS VSS VSS
     invn2 0.5 0.13 setn outp VSS
-    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS
-    rstn1 0.5 0.13 qb setp VSS   rstn2 0.5 0.13 qb q VSS
-    dumn 0.5 0.13 qd q VSS       bufn 0.5 0.13 COMP qb VSS
+    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS      dumn 0.5 0.13 qd q VSS
+    bufn 0.5 0.13 COMP qb VSS    rstn2 0.5 0.13 qb q VSS      rstn1 0.5 0.13 qb setp VSS
 }]
 
 # LATCH PMOS (NWell vddlat)
@@ -232,9 +231,8 @@ set y [mosrow LP sg13_lv_pmos $y {
     loadn 2 0.3 outn outp vddlat       loadp 2 0.3 outp outn vddlat
     rstoutp 0.5 0.13 outp lclk vddlat  rstxp 0.5 0.13 xp lclk vddlat
     invp2 1 0.13 setn outp vddlat
-    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq
-    rstp1 1 0.13 sqb setp vddlat       rstp2 1 0.13 qb q sqb
-    dump 1 0.13 qd q vddlat            bufp 1 0.13 COMP qb vddlat
+    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq         dump 1 0.13 qd q vddlat
+    bufp 1 0.13 COMP qb vddlat         rstp2 1 0.13 qb q sqb        rstp1 1 0.13 sqb setp vddlat
 }]
 
 # LOGIC NMOS
@@ -352,21 +350,21 @@ foreach row $rows {
 }
 
 # SHIELD TRACKS
-# A VSS entry spans the tracks next to it and ties to the shield spines that it crosses.
+# A VSS entry spans the paired tracks within two places of it and ties to the shield spines that
+# it crosses.
 set shieldy {}
 foreach row $rows {
     set count [llength $tracks($row)]
     for {set i 0} {$i < $count} {incr i} {
         if {[lindex $tracks($row) $i] ne "VSS"} continue
         set xs {}
-        foreach step {-1 1} {
-            for {set j [expr {$i + $step}]} {$j >= 0 && $j < $count} {incr j $step} {
-                if {[info exists extent($row,$j)]} {
-                    lappend xs {*}$extent($row,$j)
-                    break
-                }
+        foreach j [list [expr {$i - 2}] [expr {$i - 1}] [expr {$i + 1}] [expr {$i + 2}]] {
+            set entry [lindex $tracks($row) $j]
+            if {$j >= 0 && [info exists pair($entry)] && [info exists extent($row,$j)]} {
+                lappend xs {*}$extent($row,$j)
             }
         }
+        if {![llength $xs]} {error "shield track $i in channel $row has no pair beside it"}
         set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
