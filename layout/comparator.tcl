@@ -24,7 +24,9 @@ set mirrored {invn2 loadp rstoutp rstxp invp2 setn1 bufn rstn2 setp1 bufp rstp2}
 array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
 
 # CHANNEL TRACKS
-# Bottom to top, 0.6 um apart; "-" leaves a track empty. The two sides of a latch pair take
+# Bottom to top, 0.6 um apart; "-" leaves a track empty, and VSS is a shield track. The two sides
+# of a preamp pair sit at mirror places between shields, in opposite orders in the channels that they
+# share, because a coupling falls only as the inverse of the spacing. The two sides of a latch pair take
 # neighbouring tracks, low in the channel so that their rises stay short, and the groups are kept
 # several microns apart, because wiring differences of 0.2 to 0.5 fF between the latch sides
 # moved the offset by 1 to 2 mV.
@@ -43,9 +45,9 @@ array set tracks {
 }
 
 # SPINES
-# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, then the
-# supplies, which keep them away from the logic spines. COMP keeps clear of ITAIL, whose node is
-# the tail mirror's gate.
+# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp pairs stand in mirror order
+# between two VSS shields, the supplies and the shared preamp nets right of them. A VSS entry other
+# than the last is a shield spine.
 set spines {VSS midn - pren - INP - ptail - INN - prep - midp VSS - - vddlat - - VDD - -
             vddpre pref speedb SPEED ITAIL VSS}
 set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
@@ -201,7 +203,8 @@ set y [mosrow PP sg13_lv_pmos $y {
 # StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, then the SR latch
 # at the right end beside the spines. The two output inverters stand either side of the
 # cross-coupled pair, the right one mirrored. The last cross-coupled unit has its source on the
-# left, so that each output lies beside the other side's node as often as the other does.
+# left, so that each output lies beside the other side's node as often as the other does. The SR
+# latch is the mirror of itself, q side left, and setn1 stands clear of invn2 as invn1 does of ck2n.
 set y [mosrow LN sg13_lv_nmos $y {
     ltail 2 0.13 ltail lclk VSS
     dl1 2 0.5 VSS VSS VSS

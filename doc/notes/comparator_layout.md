@@ -1,6 +1,6 @@
 # Comparator layout
 
-kite_comparator is drawn by layout/comparator.tcl, which Magic runs from `make layout`. The script places the kit's own sg13_lv_nmos and sg13_lv_pmos generators, one finger a device, and the four rhigh loads as the kit's KLayout PCells from layout/kit_pcells.py. Every wire is drawn by the script from written tables. The top cell holds the device cells and is 78.6 by 176.7 um (13,890 um²).
+kite_comparator is drawn by layout/comparator.tcl, which Magic runs from `make layout`. The script places the kit's own sg13_lv_nmos and sg13_lv_pmos generators, one finger a device, and the four rhigh loads as the kit's KLayout PCells from layout/kit_pcells.py. Every wire is drawn by the script from written tables. The top cell holds the device cells and is 82.6 by 184.5 um (15,244 um² in the run under Results).
 
 We split wide schematic devices into equal parallel units, which LVS merges again: the input pair into four 10/0.5 um units a side, the bleed PMOS into three 4/2 um units, the reference diode into two 5/2 um units, the clamps into two 4/0.5 um units, the supply switches into 4/0.3 um units and the StrongARM pairs into two 2/0.5 um units.
 
@@ -19,13 +19,16 @@ The rows are stacked from the bottom, each with a wiring channel above it. Each 
 | TN | input inverters, latch clock gate, ITAIL clamp, COMP clamp | VSS |
 | TP | input inverters, latch clock gate, supply switches | VDD |
 
-The script gives the track order of every channel as a table, bottom to top, with "-" for an empty track and "a|b" for two nets that share a track in separate spans. It stops with an error if a terminal has no track, a track reaches nothing or two spans on a shared track meet. The spine order is a second table. Most spines stand right of the rows. The StrongARM nodes, the latch clock nets, the SR latch nets and the logic nets have local spines over their own devices, so that their tracks stay short.
+The script gives the track order of every channel as a table, bottom to top, with "-" for an empty track and "a|b" for two nets that share a track in separate spans. It stops with an error if a terminal has no track, a track reaches nothing or two spans on a shared track meet. The spine order is a second table. Most spines stand right of the rows. The StrongARM nodes, the latch clock nets, the SR latch nets, COMP and the logic nets have local spines over their own devices, so that their tracks stay short.
+
+A VSS entry in a channel is a shield track. It spans the paired tracks within two places of it and ties to the shield spines that it crosses. A VSS entry in the spine table other than the last is a shield spine, tied to every VSS rail and reaching from the lowest to the highest spine end.
 
 The ports are labelled as ports on their Metal4 spines in the top cell.
 
 | port | spine |
 |---|---|
-| VDD, VSS, ITAIL, SPEED, INP, INN, COMP | right of the rows |
+| VDD, VSS, ITAIL, SPEED, INP, INN | right of the rows |
+| COMP | over the SR latch |
 | PD, CLK, DECIDE | over the logic rows TN and TP |
 
 ## Matching
@@ -44,7 +47,7 @@ input pair:      D  A  B  B  A  D
 cross-coupled:   D  A  B  B  A' D
 ```
 
-The rest of the latch is mirror-symmetric about the axis of the cross-coupled pair. The output inverters stand either side of that pair, the resets and loads in LP either side of the same axis, and the p side's devices (invn2, loadp, rstoutp, rstxp, invp2) are mirrored. The latch clock lclk has its spine on the axis.
+The rest of the latch is mirror-symmetric about the axis of the cross-coupled pair, and the SR latch about its own axis. The q side (setn1, setn2, dumn) stands left of that axis and the qb side (bufn, rstn2, rstn1) right of it, and each qb side device is turned the other way from its q side partner (setn1, setp1, bufn, bufp, rstn2 and rstp2 are turned). setn1 and setp1 stand 3 um clear of the output inverters, as invn1 and invp1 do of the clock inverters, so that setp at invn1 and setn at invn2 face the same kind of neighbour. The output inverters stand either side of that pair, the resets and loads in LP either side of the same axis, and the p side's devices (invn2, loadp, rstoutp, rstxp, invp2) are mirrored. The latch clock lclk has its spine on the axis.
 
 The tail mirror and the bleed devices stand in plain rows in one orientation:
 
@@ -54,50 +57,171 @@ PP:  spp  fastp  bp bp bp  pd pd  bn bn bn  fastn
 R:   rslowp  rloadp | rloadn  rslown     (n side mirrored)
 ```
 
-The two sides of each pair of nets (prep/pren, xn/xp, outn/outp, setp/setn, midp/midn, INP/INN) get equal wire. Their tracks span both nets' terminals, every rise climbs to the higher of the two tracks and both spines span the same height.
+The two sides of each pair of nets (prep/pren, xn/xp, outn/outp, setp/setn, sq/sqb, midp/midn, INP/INN) get equal wire. Their tracks span both nets' terminals, every rise climbs to the higher of the two tracks and both spines span the same height.
+
+Equal wire alone does not give equal neighbours. Magic couples a wire to the nearest facing edge within 8 um, at about 148 aF/um across a 0.3 um space on Metal3 and still 44 aF/um across 0.9 um, so an empty track does not isolate a pair from a net beside only one of its sides. Every channel and the spine bundle are therefore written as mirror sequences:
+
+- Each pair's two nets sit at mirror places about one shared net (ptail, vddpre or pref) or about each other, and a VSS shield closes the group at both ends, so that both sides have the same nets beside them at the same distances. The other shared nets lie outside the shields.
+- A pair that runs in two channels takes opposite orders in them (INP low in Q1 and high in Q2, midp low in R and high in PP), which evens out the row below and the rail above.
+- The preamp spines stand between two VSS shield spines as VSS, midn, pren, INP, ptail, INN, prep, midp, VSS, each with an empty pitch between. The supplies and the other spines are right of the second shield.
+- In the latch channels q and qb lie between qd and COMP, and sq and sqb outside them, which is the mirror of the SR latch's devices.
 
 ## Results
 
-Run on 2026-12-23:
+Run on 2026-12-23 at commit 5178d67, after `make layout`:
 
-    make layout
-    signoff run signoff/kite_comparator.toml --only drc,lvs,pex --out build/hb/run
-    signoff run signoff/kite_comparator.toml --out build/hb/run
+    signoff run signoff/kite_comparator.toml -j 2 --out build/cmp
 
-The whole configuration ends SIGNOFF PASS in 7.4 s (17.3 s of CPU time).
+The configuration ends SIGNOFF PASS.
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules not run) |
-| lvs | 74 devices and 10 ports match |
-| pex | 613.3 fF of wiring capacitance |
-| comparator_noise, slow_hot | 0.257 mV at SPEED low, 0.284 mV at SPEED high (limit 0.8 mV) |
+| lvs | 87 devices and 10 ports match |
+| pex | 735.7 fF of wiring capacitance |
+| area | 15,244 um² |
+| comparator_noise, slow_hot | 0.256 mV at SPEED low, 0.283 mV at SPEED high (limit 0.8 mV) |
 
-The clamp units then took their drains from vddpre, with a vddpre track at the top of channel PN (comparator note, hold drift at the low supply). In the clean-clone CI run of 23 December 2026 the configuration again ended SIGNOFF PASS, with 620.1 fF of wiring, 13987 um² and comparator_noise at 0.258 and 0.285 mV. The converter rows of that run simulate this extracted netlist, and the README has their figures.
+The offset on the same layout, at typical, with the bench's default seed:
 
-Wiring capacitance of the sensitive nets in the extracted netlist, coupling included:
+    signoff sim signoff/kite_adc.toml offset --corner typical --samples 20 --out build/off20 -j 2
+    signoff sim signoff/kite_adc.toml offset --corner typical --at speed=0,1 --samples 0 --out build/off_nom -j 2
 
-| net | fF | net | fF |
-|---|---|---|---|
-| prep | 53.2 | pren | 52.5 |
-| xlatch_xn | 16.7 | xlatch_xp | 16.9 |
-| xlatch_outn | 28.3 | xlatch_outp | 29.0 |
-| xlatch_q | 12.5 | xlatch_qb | 14.4 |
-| xlatch_clk | 25.4 | clkl | 19.6 |
-| ITAIL | 76.6 | COMP | 12.6 |
+| figure | SPEED low | SPEED high |
+|---|---|---|
+| offset sigma, 20 samples (stretch row at most 3 mV) | 1.91 mV | 2.05 mV |
+| mean of the 20 samples | | +1.63 mV |
+| offset without mismatch | +1.78 mV | +2.06 mV |
 
-Scratch runs on the extracted netlist, without mismatch, from build/hb/scratch copies of the configuration with extra benches (none of them a sign-off):
+The SPEED low sigma comes from a run with `--at speed=0,1` and the same 20 samples. The earlier layout gave 1.53 mV sigma over the same 20 samples in CI and a systematic offset of −0.14 to +0.29 mV over the corners. The offset is discussed under Problems met.
 
-| figure | corner | extracted | schematic |
-|---|---|---|---|
-| offset (offset bench), SPEED low / high | typical | 0.19 / 0.23 mV | -0.01 / -0.00 mV |
-| | slow_hot | 0.24 / 0.27 mV | |
-| | fast_hot | -0.16 / -0.18 mV | -0.05 mV (SPEED high) |
-| decision_ns (metastable bench) | slow_cold | 5.45 ns | 1.45 ns |
-| | slow_hot | 4.35 ns | 1.17 ns |
-| preamp -3 dB with the bench's 1 kOhm, 2.2 pF source, SPEED low / high | typical | 7.4 / 40.1 MHz | 12.4 / 49.5 MHz |
+### Mirrored pairs
 
-The decision time stays well inside the metastable row's 29.25 ns, but it is 3.7 times the schematic's. The preamp's bandwidth falls by 40 % at SPEED low and 19 % at SPEED high, and at SPEED high the output time constant with the bench's source grows from 3.2 to 4.0 ns. The largest parts of prep's wiring are its coupling to pren (12 fF, partly inside the clamp units), to VSS (11 fF) and to the preamp tail (11 fF), the last mostly along the quad's drain and source columns, which lie side by side over the full 10 um finger. We have not yet tried two-finger units with a shared drain.
+The capacitance of every mirrored pair in the extracted netlist, printed by
+
+    signoff extract signoff/kite_comparator.toml kite_comparator
+    python3 -m kite.mirror_caps build/extracted/kite_comparator.spice
+
+on the layout of commit 5178d67. A row compares the n side's coupling to a net with the p side's coupling to that net's mirror (xn against xp, setp against setn, COMP against qd), so a row named pren on the INP line sets INP to pren against INN to prep. Couplings below 0.05 fF on both sides are left out, and "floating" gathers the unlabelled pieces inside the rhigh cells.
+
+| n side | p side | to | n side fF | p side fF | difference fF |
+|---|---|---|---|---|---|
+| INP | INN | VSS | 11.93 | 11.96 | -0.03 |
+| INP | INN | pren | 7.47 | 7.41 | +0.06 |
+| INP | INN | prep | 0.27 | 0.34 | -0.07 |
+| INP | INN | xpre_midn | 0.06 | 0.00 | +0.06 |
+| INP | INN | xpre_midp | 0.00 | 0.06 | -0.06 |
+| INP | INN | xpre_tail | 3.93 | 3.89 | +0.04 |
+| INP | INN | INN | 0.49 | 0.49 | +0.00 |
+| INP | INN | total | 24.19 | 24.16 | +0.03 |
+| pren | prep | INN | 0.34 | 0.27 | +0.07 |
+| pren | prep | INP | 7.47 | 7.41 | +0.06 |
+| pren | prep | ITAIL | 0.11 | 0.11 | -0.00 |
+| pren | prep | SPEED | 0.30 | 0.30 | +0.00 |
+| pren | prep | VSS | 15.22 | 14.87 | +0.35 |
+| pren | prep | floating | 0.05 | 0.05 | -0.00 |
+| pren | prep | vddpre | 6.03 | 6.31 | -0.29 |
+| pren | prep | xlatch_clkb | 0.05 | 0.05 | -0.00 |
+| pren | prep | xlatch_outn | 0.13 | 0.13 | -0.00 |
+| pren | prep | xlatch_outp | 0.13 | 0.13 | -0.00 |
+| pren | prep | xlatch_q | 0.11 | 0.11 | -0.00 |
+| pren | prep | xlatch_qb | 0.11 | 0.11 | +0.00 |
+| pren | prep | xlatch_setn | 0.05 | 0.05 | +0.00 |
+| pren | prep | xlatch_setp | 0.05 | 0.05 | -0.00 |
+| pren | prep | xlatch_tail | 0.45 | 0.37 | +0.08 |
+| pren | prep | xlatch_xn | 0.10 | 0.10 | +0.00 |
+| pren | prep | xlatch_xp | 1.13 | 1.10 | +0.03 |
+| pren | prep | xpre_midn | 8.45 | 8.09 | +0.36 |
+| pren | prep | xpre_midp | 0.08 | 0.41 | -0.33 |
+| pren | prep | xpre_pref | 5.03 | 4.85 | +0.19 |
+| pren | prep | xpre_speedb | 0.26 | 0.22 | +0.04 |
+| pren | prep | xpre_tail | 12.08 | 12.02 | +0.06 |
+| pren | prep | prep | 6.52 | 6.52 | +0.00 |
+| pren | prep | total | 64.38 | 63.76 | +0.62 |
+| xpre_midn | xpre_midp | INN | 0.06 | 0.00 | +0.06 |
+| xpre_midn | xpre_midp | INP | 0.06 | 0.00 | +0.06 |
+| xpre_midn | xpre_midp | SPEED | 0.10 | 0.10 | -0.00 |
+| xpre_midn | xpre_midp | VSS | 29.39 | 29.16 | +0.24 |
+| xpre_midn | xpre_midp | floating | 0.81 | 0.81 | -0.00 |
+| xpre_midn | xpre_midp | pren | 8.45 | 8.09 | +0.36 |
+| xpre_midn | xpre_midp | prep | 0.41 | 0.08 | +0.33 |
+| xpre_midn | xpre_midp | vddpre | 1.86 | 1.81 | +0.05 |
+| xpre_midn | xpre_midp | xpre_pref | 0.42 | 0.33 | +0.09 |
+| xpre_midn | xpre_midp | xpre_speedb | 0.36 | 0.41 | -0.05 |
+| xpre_midn | xpre_midp | xpre_tail | 0.09 | 0.00 | +0.09 |
+| xpre_midn | xpre_midp | xpre_midp | 0.47 | 0.47 | +0.00 |
+| xpre_midn | xpre_midp | total | 42.49 | 41.28 | +1.22 |
+| xlatch_xn | xlatch_xp | VSS | 3.50 | 3.30 | +0.20 |
+| xlatch_xn | xlatch_xp | pren | 0.10 | 0.10 | +0.00 |
+| xlatch_xn | xlatch_xp | prep | 1.10 | 1.13 | -0.03 |
+| xlatch_xn | xlatch_xp | vddlat | 0.34 | 0.49 | -0.16 |
+| xlatch_xn | xlatch_xp | xlatch_clk | 0.65 | 0.63 | +0.02 |
+| xlatch_xn | xlatch_xp | xlatch_clkb | 0.06 | 0.06 | -0.00 |
+| xlatch_xn | xlatch_xp | xlatch_outn | 6.16 | 6.35 | -0.19 |
+| xlatch_xn | xlatch_xp | xlatch_outp | 1.59 | 1.38 | +0.20 |
+| xlatch_xn | xlatch_xp | xlatch_setn | 0.04 | 0.07 | -0.03 |
+| xlatch_xn | xlatch_xp | xlatch_setp | 0.07 | 0.04 | +0.03 |
+| xlatch_xn | xlatch_xp | xlatch_tail | 1.90 | 2.05 | -0.15 |
+| xlatch_xn | xlatch_xp | xlatch_xp | 2.61 | 2.61 | +0.00 |
+| xlatch_xn | xlatch_xp | total | 18.14 | 18.25 | -0.11 |
+| xlatch_outn | xlatch_outp | VSS | 5.76 | 5.54 | +0.22 |
+| xlatch_outn | xlatch_outp | pren | 0.13 | 0.13 | -0.00 |
+| xlatch_outn | xlatch_outp | prep | 0.13 | 0.13 | +0.00 |
+| xlatch_outn | xlatch_outp | vddlat | 1.30 | 1.29 | +0.01 |
+| xlatch_outn | xlatch_outp | xlatch_clk | 2.13 | 1.81 | +0.31 |
+| xlatch_outn | xlatch_outp | xlatch_qb | 0.00 | 0.11 | -0.11 |
+| xlatch_outn | xlatch_outp | xlatch_setn | 0.54 | 0.40 | +0.14 |
+| xlatch_outn | xlatch_outp | xlatch_setp | 2.51 | 2.60 | -0.10 |
+| xlatch_outn | xlatch_outp | xlatch_sqb | 0.00 | 0.08 | -0.08 |
+| xlatch_outn | xlatch_outp | xlatch_xn | 6.16 | 6.35 | -0.19 |
+| xlatch_outn | xlatch_outp | xlatch_xp | 1.38 | 1.59 | -0.20 |
+| xlatch_outn | xlatch_outp | xlatch_outp | 9.96 | 9.96 | +0.00 |
+| xlatch_outn | xlatch_outp | total | 30.03 | 30.01 | +0.03 |
+| xlatch_setp | xlatch_setn | COMP | 0.33 | 0.16 | +0.17 |
+| xlatch_setp | xlatch_setn | VSS | 5.73 | 5.35 | +0.38 |
+| xlatch_setp | xlatch_setn | pren | 0.05 | 0.05 | -0.00 |
+| xlatch_setp | xlatch_setn | prep | 0.05 | 0.05 | -0.00 |
+| xlatch_setp | xlatch_setn | vddlat | 0.66 | 0.76 | -0.09 |
+| xlatch_setp | xlatch_setn | xlatch_clk | 0.86 | 0.77 | +0.09 |
+| xlatch_setp | xlatch_setn | xlatch_outn | 2.51 | 2.60 | -0.10 |
+| xlatch_setp | xlatch_setn | xlatch_outp | 0.40 | 0.54 | -0.14 |
+| xlatch_setp | xlatch_setn | xlatch_q | 0.94 | 1.06 | -0.13 |
+| xlatch_setp | xlatch_setn | xlatch_qb | 2.21 | 1.99 | +0.21 |
+| xlatch_setp | xlatch_setn | xlatch_qd | 0.08 | 0.10 | -0.02 |
+| xlatch_setp | xlatch_setn | xlatch_sq | 0.10 | 0.18 | -0.07 |
+| xlatch_setp | xlatch_setn | xlatch_sqb | 0.68 | 0.70 | -0.01 |
+| xlatch_setp | xlatch_setn | xlatch_xn | 0.07 | 0.04 | +0.03 |
+| xlatch_setp | xlatch_setn | xlatch_xp | 0.07 | 0.04 | +0.03 |
+| xlatch_setp | xlatch_setn | xlatch_setn | 13.84 | 13.84 | +0.00 |
+| xlatch_setp | xlatch_setn | total | 28.62 | 28.23 | +0.38 |
+| xlatch_qb | xlatch_q | COMP | 3.40 | 3.10 | +0.30 |
+| xlatch_qb | xlatch_q | VSS | 3.25 | 2.92 | +0.33 |
+| xlatch_qb | xlatch_q | pren | 0.11 | 0.11 | +0.00 |
+| xlatch_qb | xlatch_q | prep | 0.11 | 0.11 | +0.00 |
+| xlatch_qb | xlatch_q | vddlat | 0.54 | 0.53 | +0.00 |
+| xlatch_qb | xlatch_q | xlatch_outn | 0.00 | 0.11 | -0.11 |
+| xlatch_qb | xlatch_q | xlatch_qd | 0.13 | 0.15 | -0.02 |
+| xlatch_qb | xlatch_q | xlatch_setn | 1.06 | 0.94 | +0.13 |
+| xlatch_qb | xlatch_q | xlatch_setp | 2.21 | 1.99 | +0.21 |
+| xlatch_qb | xlatch_q | xlatch_sq | 0.23 | 0.06 | +0.18 |
+| xlatch_qb | xlatch_q | xlatch_sqb | 1.75 | 1.64 | +0.10 |
+| xlatch_qb | xlatch_q | xlatch_q | 4.21 | 4.21 | +0.00 |
+| xlatch_qb | xlatch_q | total | 16.99 | 15.86 | +1.12 |
+| xlatch_sqb | xlatch_sq | COMP | 0.24 | 0.38 | -0.14 |
+| xlatch_sqb | xlatch_sq | VSS | 1.02 | 0.84 | +0.18 |
+| xlatch_sqb | xlatch_sq | vddlat | 0.46 | 0.64 | -0.18 |
+| xlatch_sqb | xlatch_sq | xlatch_outn | 0.00 | 0.08 | -0.08 |
+| xlatch_sqb | xlatch_sq | xlatch_q | 0.06 | 0.23 | -0.18 |
+| xlatch_sqb | xlatch_sq | xlatch_qb | 1.75 | 1.64 | +0.10 |
+| xlatch_sqb | xlatch_sq | xlatch_qd | 0.01 | 0.11 | -0.10 |
+| xlatch_sqb | xlatch_sq | xlatch_setn | 0.18 | 0.10 | +0.07 |
+| xlatch_sqb | xlatch_sq | xlatch_setp | 0.68 | 0.70 | -0.01 |
+| xlatch_sqb | xlatch_sq | xlatch_sq | 0.12 | 0.12 | +0.00 |
+| xlatch_sqb | xlatch_sq | total | 4.50 | 4.83 | -0.33 |
+
+Every coupling matches within 0.38 fF (setp and setn to VSS, 5.73 against 5.35 fF). The totals differ by up to 1.22 fF (midn against midp, 42.49 against 41.28 fF), the sum of several small differences of one sign.
+
+The shields and the longer tracks raised the total on the preamp outputs from 52.2 to 64.4 fF (pren) and from 52.6 to 63.8 fF (prep), both read by the same script on the layout before this change (commit d3e3e66). The preamp bandwidth and the decision time were not run again on this layout.
 
 ## Picture
 
@@ -115,3 +239,5 @@ doc/kite_comparator_layout.png was drawn from build/layout/kite_comparator.gds b
 - **Preamp wire load.** After the latch fixes prep carried 68.8 fF and the preamp's bandwidth at typical was 7.1 and 37.9 MHz. prep and pren ran on neighbouring tracks with the tail, the mid nodes and the bleed gate, and the gate jogs of one side rose higher than the other's. Empty tracks between them in the resistor, mirror, quad and bleed channels, the tail's track midway between prep and pren, and INP and INN as a pair brought prep to 53.2 fF and the bandwidth to 7.4 and 40.1 MHz.
 - **COMP beside ITAIL.** COMP's spine and TN track ran next to ITAIL, the tail mirror's gate, with 6.5 fF between them. They are now separated, with 0.1 fF left.
 - **Noise bench on the extracted netlist.** The bench's rhigh load share named schematic instances and stopped on the extracted netlist. The bench has since been changed, and the row passes.
+- **Unequal neighbours of mirrored nets.** The extracted netlist of commit d3e3e66 gave INP 4.06 fF to vddpre against INN 0.36 fF, INN 6.24 fF to the preamp tail against INP 2.95 fF, midn 2.73 fF to SPEED against midp 0.05 fF, and qb 2.26 fF to qd against q nothing to COMP. Equal track lengths had been given to each pair, but not equal neighbours. The spine bundle read vddpre, INP, INN, ptail on neighbouring pitches, each channel had its shared nets on one side of a pair, and the SR latch stood in one orientation with COMP's spine far from qd's. Empty tracks do not cure this, since Magic's coupling falls only as the inverse of the spacing. Mirror sequences closed by VSS shields in every channel and in the spine bundle, opposite orders in the two channels of a pair, a mirrored SR latch with COMP on a local spine, and setn1 and setp1 spaced and turned like invn1 and invp1 brought every coupling within 0.38 fF.
+- **Systematic offset of the mirrored latch (open).** With every coupling matched the offset without mismatch is +1.78 mV (SPEED low) and +2.06 mV (SPEED high) at typical, against +0.19 and +0.23 mV before. Scratch runs of the same bench (`--samples 0`) split the cause. The preamp and input changes alone (commit 5533eb9) gave +0.28 and +0.33 mV. With the mirrored SR latch added, taking the shields out of the latch channel gave +1.51 and +1.75 mV, and taking out the 3 um spacing of setn1 and setp1 gave +1.28 and +1.48 mV. The SR latch rearrangement therefore moves the flip point by about 1.2 to 1.5 mV although its wiring now matches. We have not found the path. One candidate is the SR latch's state: it holds the last decision through the next one, so q and qb sit at opposite levels while the StrongARM evaluates, and equal couplings to nodes that move differently do not cancel. This is not yet mended. The stretch row still holds (2.05 mV against 3 mV), and the other corners were not run.
