@@ -18,36 +18,38 @@ array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 0.93 LP 18.04 TN 9
 # Extra space left of some devices. An input pair unit then couples to its own gate and terminals
 # only, which are the same for both sides of the pair, and the latch clock inverters stand clear
 # of the n side's output inverter.
-array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0}
+array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0 setn1 3.0 setp1 3.0}
 # Mirror images of the n side's devices across the latch's axis
-set mirrored {invn2 loadp rstoutp rstxp invp2}
+set mirrored {invn2 loadp rstoutp rstxp invp2 setn1 bufn rstn2 setp1 bufp rstp2}
 array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
 
 # CHANNEL TRACKS
-# Bottom to top, 0.6 um apart; "-" leaves a track empty. The two sides of a latch pair take
+# Bottom to top, 0.6 um apart; "-" leaves a track empty, and VSS is a shield track. The two sides
+# of a preamp pair sit at mirror places between shields, in opposite orders in the channels that they
+# share, because a coupling falls only as the inverse of the spacing. The two sides of a latch pair take
 # neighbouring tracks, low in the channel so that their rises stay short, and the groups are kept
 # several microns apart, because wiring differences of 0.2 to 0.5 fF between the latch sides
 # moved the offset by 1 to 2 mV.
 array set tracks {
-    R  {vddpre - midp - prep - - pren - midn}
-    PN {SPEED speedb ITAIL pref - prep - ptail - pren - vddpre}
-    Q1 {INP - pren - ptail - prep - INN}
-    Q2 {INP - pren - ptail - prep - INN}
-    PP {midp - prep - pref - pren - midn - SPEED speedb}
-    LN {prep - pren - - - - xn|q - xp|qb - qd|COMP - - - - - - outn - outp - - - - - - - ltail - -
+    R  {VSS midp - prep - vddpre - pren - midn VSS}
+    PN {SPEED speedb ITAIL pref vddpre VSS - prep - ptail - pren - VSS}
+    Q1 {VSS INP - pren - ptail - prep - INN VSS}
+    Q2 {VSS INN - prep - ptail - pren - INP VSS}
+    PP {SPEED speedb VSS midn - pren - pref - prep - midp VSS}
+    LN {VSS - prep - pren - VSS - - - xn|qd - xp|q - qb - COMP - - - - outn - outp - - - - - - - ltail - -
         setp setn - - - - lclk lclkb clkl}
-    LP {xp|q - xn|qb - qd|COMP - sq - sqb - - - outp - outn - - - - setn setp - - - - - - - - - -
+    LP {xp|sq - xn|qd - q - qb - COMP - sqb - outp - outn - - - - setn setp - - - - - - - - - -
         lclk lclkb clkl}
     TN {ITAIL - - PD pdb pdi CLK clkb gs gd DECIDE clklb clkl - - COMP}
     TP {PD pdb pdi clkh CLK clkb DECIDE clklb clkl vddpre vddlat}
 }
 
 # SPINES
-# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp outputs come first, then the
-# supplies, which keep them away from the logic spines. COMP keeps clear of ITAIL, whose node is
-# the tail mirror's gate.
-set spines {prep - - pren - - vddlat - - VDD - - COMP - - vddpre INP INN ptail - midp - midn - pref
-            speedb SPEED ITAIL VSS}
+# Left to right, 0.6 um apart; "-" leaves a pitch empty. The preamp pairs stand in mirror order
+# between two VSS shields, the supplies and the shared preamp nets right of them. A VSS entry other
+# than the last is a shield spine.
+set spines {VSS midn - pren - INP - ptail - INN - prep - midp VSS - - vddlat - - VDD - -
+            vddpre pref speedb SPEED ITAIL VSS}
 set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 
 # The latch and logic nets have spines of their own over their devices, so that their tracks stay
@@ -55,7 +57,7 @@ set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 set local {
     {ca1 ca2}     {xn outn - lclk - outp xp}
     {ck1n ck2n}   {clkl lclkb}
-    {setn1 bufn}  {setp setn - q - qb - qd}
+    {setn1 rstn1} {qd - q - setn setp - qb - COMP}
     {pdn complow} {PD - pdb - pdi - CLK - clkb - clklb - DECIDE}
 }
 
@@ -63,7 +65,7 @@ set local {
 # Each track of a pair spans both nets' pins and spines, each rise climbs to the higher of the two
 # tracks and each spine spans both spines' ends, so that the two sides carry equal wire.
 array set pair {prep pren pren prep xn xp xp xn outn outp outp outn midp midn midn midp
-                setp setn setn setp INP INN INN INP}
+                setp setn setn setp INP INN INN INP sq sqb sqb sq}
 
 # TERMINALS
 # A terminal on another net than its row's rail rises to the channel: {net row x y}.
@@ -201,7 +203,8 @@ set y [mosrow PP sg13_lv_pmos $y {
 # StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, then the SR latch
 # at the right end beside the spines. The two output inverters stand either side of the
 # cross-coupled pair, the right one mirrored. The last cross-coupled unit has its source on the
-# left, so that each output lies beside the other side's node as often as the other does.
+# left, so that each output lies beside the other side's node as often as the other does. The SR
+# latch is the mirror of itself, q side left, and setn1 stands clear of invn2 as invn1 does of ck2n.
 set y [mosrow LN sg13_lv_nmos $y {
     ltail 2 0.13 ltail lclk VSS
     dl1 2 0.5 VSS VSS VSS
@@ -216,9 +219,8 @@ set y [mosrow LN sg13_lv_nmos $y {
     cb2 2 0.5 outp outn xp       ca2 2 0.5 xn outp outn
     dl4 2 0.5 VSS VSS VSS
     invn2 0.5 0.13 setn outp VSS
-    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS
-    rstn1 0.5 0.13 qb setp VSS   rstn2 0.5 0.13 qb q VSS
-    dumn 0.5 0.13 qd q VSS       bufn 0.5 0.13 COMP qb VSS
+    setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS      dumn 0.5 0.13 qd q VSS
+    bufn 0.5 0.13 COMP qb VSS    rstn2 0.5 0.13 qb q VSS      rstn1 0.5 0.13 qb setp VSS
 }]
 
 # LATCH PMOS (NWell vddlat)
@@ -232,9 +234,8 @@ set y [mosrow LP sg13_lv_pmos $y {
     loadn 2 0.3 outn outp vddlat       loadp 2 0.3 outp outn vddlat
     rstoutp 0.5 0.13 outp lclk vddlat  rstxp 0.5 0.13 xp lclk vddlat
     invp2 1 0.13 setn outp vddlat
-    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq
-    rstp1 1 0.13 sqb setp vddlat       rstp2 1 0.13 qb q sqb
-    dump 1 0.13 qd q vddlat            bufp 1 0.13 COMP qb vddlat
+    setp1 1 0.13 sq setn vddlat        setp2 1 0.13 q qb sq         dump 1 0.13 qd q vddlat
+    bufp 1 0.13 COMP qb vddlat         rstp2 1 0.13 qb q sqb        rstp1 1 0.13 sqb setp vddlat
 }]
 
 # LOGIC NMOS
@@ -268,9 +269,13 @@ foreach row {PP LP TP} {
 set right 0
 foreach row $rows {set right [expr {max($right, $end($row))}]}
 set i 0
+set shields {}
 foreach net $spines {
-    if {$net ne "-"} {
-        set spx($net) [g [expr {$right + 0.5 + 0.6 * $i}]]
+    set x [g [expr {$right + 0.5 + 0.6 * $i}]]
+    if {$net eq "VSS" && $i < [llength $spines] - 1} {
+        lappend shields $x
+    } elseif {$net ne "-"} {
+        set spx($net) $x
         set spy($net) {}
     }
     incr i
@@ -293,7 +298,9 @@ foreach {group nets} $local {
 foreach row $rows {
     set i 0
     foreach entry $tracks($row) {
-        foreach net [split $entry |] {set trk($row,$net) $i}
+        if {$entry ne "VSS"} {
+            foreach net [split $entry |] {set trk($row,$net) $i}
+        }
         incr i
     }
 }
@@ -302,7 +309,7 @@ foreach row $rows {
     foreach entry $tracks($row) {
         set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
         incr i
-        if {$entry eq "-"} continue
+        if {$entry in {- VSS}} continue
         set spans {}
         foreach net [split $entry |] {
             set xs {}
@@ -339,8 +346,41 @@ foreach row $rows {
                 if {$x1 < $b + 1.0 && $x2 > $a - 1.0} {error "track $entry in channel $row: spans meet"}
             }
             lappend spans $x1 $x2
+            lappend extent($row,[expr {$i - 1}]) $x1 $x2
             rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         }
+    }
+}
+
+# SHIELD TRACKS
+# A VSS entry spans the paired tracks within two places of it and ties to the shield spines that
+# it crosses.
+set shieldy {}
+foreach row $rows {
+    set count [llength $tracks($row)]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $tracks($row) $i] ne "VSS"} continue
+        set xs {}
+        foreach j [list [expr {$i - 2}] [expr {$i - 1}] [expr {$i + 1}] [expr {$i + 2}]] {
+            set entry [lindex $tracks($row) $j]
+            if {$j >= 0 && [info exists pair($entry)] && [info exists extent($row,$j)]} {
+                lappend xs {*}$extent($row,$j)
+            }
+        }
+        if {![llength $xs]} {error "shield track $i in channel $row has no pair beside it"}
+        set y [g [expr {$chan($row) + 0.3 + 0.6 * $i}]]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        set tied 0
+        foreach xs $shields {
+            if {$xs > $x1 && $xs < $x2} {
+                via via3 $xs $y
+                incr tied
+            }
+        }
+        if {!$tied} {error "shield track $i in channel $row meets no shield spine"}
+        lappend shieldy $y
+        rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
 }
 foreach p $pins {
@@ -364,14 +404,18 @@ foreach row [lrange $rows 1 end] {
     rect $d [expr {$x1 - 0.07}] [expr {$yr - 0.15}] [expr {$x2 + 0.07}] [expr {$yr + 0.15}]
     rect $c $x1 [expr {$yr - 0.08}] $x2 [expr {$yr + 0.08}]
     rect m1 $x1 [expr {$yr - 0.13}] [expr {$spx($net) + 0.2}] [expr {$yr + 0.13}]
-    via via1 $spx($net) $yr 0.4 0.4
-    via via2 $spx($net) $yr 0 0.4
-    via via3 $spx($net) $yr 0
+    set stacks [list $spx($net)]
+    if {$net eq "VSS"} {lappend stacks {*}$shields}
+    foreach xs $stacks {
+        via via1 $xs $yr 0.4 0.4
+        via via2 $xs $yr 0 0.4
+        via via3 $xs $yr 0
+    }
     lappend spy($net) $yr
 }
 
 # SPINES AND PORT LABELS
-set spined [lsearch -all -inline -not -exact [concat $spines {*}[dict values $local]] -]
+set spined [lsort -unique [lsearch -all -inline -not -exact [concat $spines {*}[dict values $local]] -]]
 foreach net $spined {
     if {[llength $spy($net)] < 2 && $net ni $ports} {error "spine $net joins nothing"}
     set ends $spy($net)
@@ -379,6 +423,13 @@ foreach net $spined {
     set y1 [tcl::mathfunc::min {*}$ends]
     set y2 [tcl::mathfunc::max {*}$ends]
     spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
+}
+set ends $shieldy
+foreach net $spines {
+    if {$net ne "-"} {lappend ends {*}$spy($net)}
+}
+foreach xs $shields {
+    spine VSS $xs [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0
 }
 
 select top cell
