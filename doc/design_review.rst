@@ -1,9 +1,13 @@
 Design review
 =============
 
-The findings below come from the design review of the plan, made before any circuit was drawn.
-Each was fixed in the plan and the design, and each points at the bench or test that covers it. Severity is serious where a binding row would fail, moderate
-where a corner case or a later row would.
+The findings come from four readings. Findings 1 to 8 come from the review of the plan, made
+before any circuit was drawn, by reading and hand calculation. Findings 9 to 11 come from a second
+reading of the plan while the first circuits were built. Findings 12 to 21 come from the review of
+the first landing, and findings 22 to 37 from the review of the second landing (its design,
+benches, documents and the comparator's layout). Each was fixed in the plan and the design, and
+each points at the run or test that covers it, saying what that run covers. Severity is serious
+where a binding row would fail, moderate where a corner case or a later row would.
 
 .. list-table::
    :header-rows: 1
@@ -45,23 +49,26 @@ where a corner case or a later row would.
      - serious
      - Bisection for the first transition, faults aimed at short rows, the 125 kS/s supply
        averaged over two conversions, one cap_cmim instance a bit.
-     - CPU time of every bench at slow_cold and fast_hot, and of the whole CI run, in
-       :doc:`cpu_time`.
+     - The CPU time of each bench as the clean-clone CI runs time it, and of the whole run, in
+       :doc:`cpu_time`. It is a record of those runs, not a bound that CI checks.
    * - 5
      - A 1.14 µm unit capacitor is below the 1.30 µm² minimum MIM area.
      - moderate
      - Unit of 1.15 × 1.15 µm (2.17 fF, unit sigma 0.87 %).
-     - ``cdac`` bench prints each bit's capacitance (row cdac_ratio). ``make mim-unit-drc`` ran
-       the kit's DRC on one unit: every MIM rule passes, and TM1.a fails on the PCell's 1.26 µm of
-       TopMetal1, which stays open on the pending list until the array is drawn.
+     - ``make mim-unit-drc`` ran the kit's DRC on one unit once: every MIM rule passes, and
+       TM1.a fails on the PCell's 1.26 µm of TopMetal1. The drawn array joins every top plate on
+       one TopMetal1 sheet, and the kit's DRC runs on every unit of it in CI
+       (signoff/kite_cdac.toml). The ``cdac`` bench reads each bit's capacitance (row
+       cdac_ratio) and does not check the unit's area.
    * - 6
      - A COMP edge near the clock can make each DAC flop take a different decision, so trial 2
        becomes a mixture of 628 and 112.
      - moderate
      - One flop samples COMP and a multiplexer of two registered candidates drives the DAC.
-     - RTL bench drives COMP to X at the sampling edge; ``metastable`` times the comparator's
-       decision for an input 1e-5 LSB from its flip point at slow_cold (row
-       metastable_decision, finding 13).
+     - The RTL bench drives COMP to X at the sampling edge and checks that the DAC code is one of
+       the two candidates. ``metastable`` times only the comparator's decision for an input
+       1e-5 LSB from its flip point at slow_cold (row metastable_decision, finding 13). The
+       transistor conversion 1e-5 LSB from x = 322 was not run (finding 13 gives the reason).
    * - 7
      - The fitter accepts T(c) = 0.5c, whose rounded thresholds repeat, and a curve with 9.19 for
        9.2 wraps the 10-bit DAC.
@@ -169,8 +176,7 @@ that shows the fix is named beside it.
      - serious
      - The yield draws capacitor mismatch only and reports the noise beside the widths.
      - ``yield`` at four corners (row width_yield), which prints noise_mv and
-       noise_transition_lsb beside the widths, and the model test
-       test_noise_widens_a_transition_and_leaves_its_50_percent_point in tests/test_model.py.
+       noise_transition_lsb beside the widths and draws no noise into them.
    * - 17
      - The latch evaluated in every clock, also while tracking, and such an idle decision
        stopped the supply bench with "timestep too small".
