@@ -133,9 +133,21 @@ layout:
 	@if grep -q "^Error" build/layout/kite_comparator.log || [ ! -s build/layout/kite_comparator.gds ]; then \
 		grep -A5 "^Error" build/layout/kite_comparator.log; echo "layout: Magic failed, see build/layout/kite_comparator.log"; exit 1; fi
 
+# The capacitor array, one side, with its drivers. Magic writes it in a few seconds.
+.PHONY: layout-cdac
+layout: layout-cdac
+layout-cdac:
+	mkdir -p build/layout
+	rm -f build/layout/kite_cdac.gds
+	$(PYTHON_EXE) layout/kit_pcells.py mim build/layout/kite_cdac_unit.gds
+	$(MAGIC) layout/cdac.tcl < /dev/null > build/layout/kite_cdac.log 2>&1
+	@if grep -q "^Error" build/layout/kite_cdac.log || [ ! -s build/layout/kite_cdac.gds ]; then \
+		grep -A5 "^Error" build/layout/kite_cdac.log; echo "layout: Magic failed, see build/layout/kite_cdac.log"; exit 1; fi
+
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/kite_bias.gds doc/kite_bias_layout.png kite_bias 1200
 	$(PYTHON_EXE) layout/png.py build/layout/kite_comparator.gds doc/kite_comparator_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/kite_cdac.gds doc/kite_cdac_layout.png kite_cdac 1200
 
 # One kit cap_cmim of 1.15 x 1.15 um through the kit's KLayout decks, one thread. Not in CI.
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc

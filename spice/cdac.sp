@@ -1,8 +1,8 @@
 * ONE BIT
 * units: 1.15 um cap_cmim units in the bit; wsw, wp, wn: sampling switch and driver widths
-.subckt kite_cdac_bit VDD VSS VIN BOOT TOP RAILP RAILN D units=1 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+.subckt kite_cdac_bit VDD VSS VIN BOOT TOP RAILP RAILN D units=1 wsw=0.3u wp=0.5u wn=0.3u
 
-* bit capacitor, one kit instance so the cdac bench reads it as one value
+* bit capacitor, one kit instance so the cdac bench reads it as one value; LVS merges the drawn units into it
 XC TOP BOT cap_cmim w=1.15u l=1.15u m={units}
 
 * sampling switch, gate boosted to VIN + VDD while tracking
@@ -15,10 +15,6 @@ XMDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 * reference driver on the gated rails, n-well on VDD above both references
 XMP BOT DB RAILP VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMN BOT DB RAILN VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-
-* wire estimates: bottom plate route plus plate to substrate
-CwBOT BOT VSS {cbot}
-CwDB DB VSS 0.5f
 .ends kite_cdac_bit
 
 * ONE SIDE
@@ -49,21 +45,19 @@ XMENN EN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * and its bottom plate follows VIN through the sampling switch without a crowbar path.
 XMRP RAILP ENB VREFP VDD sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 150 ohm, under the 50 ohm source and bit drivers
 XMRN RAILN EN VREFN VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 150 ohm
-CwRAILP RAILP VSS 20f ; wire estimate
-CwRAILN RAILN VSS 20f ; wire estimate
 
 * bits, switch and drivers scaled with the capacitor down to bit 6
 * Bit 9 is 1.11 pF; 4 um switches and 6 um/2 um drivers keep each RC near 0.3 ns.
-X9 VDD VSS VIN BOOT TOP RAILP RAILN D9 kite_cdac_bit units=512 wsw=4u wp=6u wn=2u cbot=30f
-X8 VDD VSS VIN BOOT TOP RAILP RAILN D8 kite_cdac_bit units=256 wsw=2u wp=3u wn=1u cbot=15f
-X7 VDD VSS VIN BOOT TOP RAILP RAILN D7 kite_cdac_bit units=128 wsw=1u wp=1.5u wn=0.5u cbot=8f
-X6 VDD VSS VIN BOOT TOP RAILP RAILN D6 kite_cdac_bit units=64 wsw=0.5u wp=0.8u wn=0.3u cbot=4f
-X5 VDD VSS VIN BOOT TOP RAILP RAILN D5 kite_cdac_bit units=32 wsw=0.3u wp=0.5u wn=0.3u cbot=2f
-X4 VDD VSS VIN BOOT TOP RAILP RAILN D4 kite_cdac_bit units=16 wsw=0.3u wp=0.5u wn=0.3u cbot=1.5f
-X3 VDD VSS VIN BOOT TOP RAILP RAILN D3 kite_cdac_bit units=8 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
-X2 VDD VSS VIN BOOT TOP RAILP RAILN D2 kite_cdac_bit units=4 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
-X1 VDD VSS VIN BOOT TOP RAILP RAILN D1 kite_cdac_bit units=2 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
-X0 VDD VSS VIN BOOT TOP RAILP RAILN D0 kite_cdac_bit units=1 wsw=0.3u wp=0.5u wn=0.3u cbot=1f
+X9 VDD VSS VIN BOOT TOP RAILP RAILN D9 kite_cdac_bit units=512 wsw=4u wp=6u wn=2u
+X8 VDD VSS VIN BOOT TOP RAILP RAILN D8 kite_cdac_bit units=256 wsw=2u wp=3u wn=1u
+X7 VDD VSS VIN BOOT TOP RAILP RAILN D7 kite_cdac_bit units=128 wsw=1u wp=1.5u wn=0.5u
+X6 VDD VSS VIN BOOT TOP RAILP RAILN D6 kite_cdac_bit units=64 wsw=0.5u wp=0.8u wn=0.3u
+X5 VDD VSS VIN BOOT TOP RAILP RAILN D5 kite_cdac_bit units=32 wsw=0.3u wp=0.5u wn=0.3u
+X4 VDD VSS VIN BOOT TOP RAILP RAILN D4 kite_cdac_bit units=16 wsw=0.3u wp=0.5u wn=0.3u
+X3 VDD VSS VIN BOOT TOP RAILP RAILN D3 kite_cdac_bit units=8 wsw=0.3u wp=0.5u wn=0.3u
+X2 VDD VSS VIN BOOT TOP RAILP RAILN D2 kite_cdac_bit units=4 wsw=0.3u wp=0.5u wn=0.3u
+X1 VDD VSS VIN BOOT TOP RAILP RAILN D1 kite_cdac_bit units=2 wsw=0.3u wp=0.5u wn=0.3u
+X0 VDD VSS VIN BOOT TOP RAILP RAILN D0 kite_cdac_bit units=1 wsw=0.3u wp=0.5u wn=0.3u
 
 * dummy unit
 * It samples VIN with the bits and then holds VDUM (VREFN on the P side, VREFP on the N side),
@@ -72,12 +66,4 @@ XCD TOP BOTD cap_cmim w=1.15u l=1.15u
 XMSD BOTD BOOT VIN VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDN BOTD EN VDUM VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDP BOTD ENB VDUM VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-CwBOTD BOTD VSS 1f
-
-* wire estimates: top-plate bus over the array, boosted gate line, enable lines
-CwTOP TOP VSS 40f
-CwBOOT BOOT VSS 15f
-CwSB SB VSS 5f
-CwEN EN VSS 10f
-CwENB ENB VSS 15f
 .ends kite_cdac
