@@ -153,7 +153,7 @@ set xright [delaycap cd2 SBD $xcap [expr {$chan(N) + 6.5}] 2.4]
 set yarray [g [expr {$ptop + 2.0}]]
 set width [expr {31 * $pitch + 2 * $ring}]
 set x0 [g [expr {($xend - $width) / 2 + $ring}]]
-set y0 [g [expr {$yarray + 3.0 + 1.175 + $ring}]]
+set y0 [g [expr {$yarray + 6.0 + 1.175 + $ring}]]
 proc cx {i} {
     if {$i < 0} {return [g [expr {$::x0 - $::ring}]]}
     if {$i > 31} {return [g [expr {$::x0 + 31 * $::pitch + $::ring}]]}
@@ -165,15 +165,31 @@ proc cy {j} {
     g [expr {$::y0 + $j * $::pitch}]
 }
 
+# COLLECTORS
+# A Metal2 collector crossing the gaps between rows under the sheet coupled about 3 aF to TOP
+# in the extraction, so the collectors stand beside the sheet: bit 0 on the right, the others on
+# the left. Each rises from its PMOS driver's drain and jogs on its own Metal3 row below the array.
+set n 0
+foreach net [lsort -command {apply {{a b} {expr {[lindex $::collector($b) 0] > [lindex $::collector($a) 0] ? 1 : -1}}}} [array names collector]] {
+    if {$net eq "bot0"} {
+        set xc($net) [g [expr {[cx 31] + $edge + 1.5}]]
+    } else {
+        set xc($net) [g [expr {[cx 0] - $edge - 1.5 - 0.6 * $n}]]
+        incr n
+    }
+    set jog($net) [g [expr {$yarray + 0.6 + 0.45 * [llength [array names jog]]}]]
+}
+
 # VSS shield on Metal4 under the whole array and the bit lines' exit, open only under plates
-set plane [list [g [expr {min([cx -1], [lindex $collector(botd) 0]) - 3.5}]] $yarray \
-               [g [expr {max([cx 32], [lindex $collector(bot0) 0]) + 1.8}]] [g [expr {[cy 32] + 1.8}]]]
+set plane [list [g [expr {min([cx -1] - 3.5, [tcl::mathfunc::min {*}[lmap {k v} [array get xc] {set v}]] - 1.0)}]] $yarray \
+               [g [expr {max([cx 32], $xc(bot0)) + 1.8}]] [g [expr {[cy 32] + 1.8}]]]
 rect m4 {*}$plane
 pin VSS N [expr {[lindex $plane 0] + 0.5}] [expr {$yarray + 0.5}] m4
 
 # UNITS
 # Every unit has its tap under its own plate, at the plate's lower margin. Its Metal4 island
-# climbs to the net's track, and the shield opening around it stays inside the plate.
+# climbs to the net's track, and the shield opening around it stays inside the plate. The vias
+# follow the opening, because erasing Metal4 also erases a via4 under it.
 set units {}
 for {set j -1} {$j <= 32} {incr j} {
     for {set i -1} {$i <= 32} {incr i} {
@@ -181,8 +197,10 @@ for {set j -1} {$j <= 32} {incr j} {
         set y [cy $j]
         getcell mim_unit child 0 0 parent [g [expr {$x - 0.575}]]um [g [expr {$y - 0.575}]]um
         set tap [expr {$y - 0.86}]
-        via via4 $x $tap 0 0
-        if {$i < 0 || $i > 31 || $j < 0 || $j > 31} continue
+        if {$i < 0 || $i > 31 || $j < 0 || $j > 31} {
+            via via4 $x $tap 0 0
+            continue
+        }
         set bit [lindex $rows $j]
         if {$bit eq "s"} {set bit [lindex $shared $i]}
         set ty [g [expr {$y + $track($bit)}]]
@@ -190,6 +208,7 @@ for {set j -1} {$j <= 32} {incr j} {
         box [g [expr {$x - 0.4}]]um [g [expr {$tap - 0.315}]]um [g [expr {$x + 0.4}]]um [g [expr {$top + 0.215}]]um
         erase m4
         rect m4 [expr {$x - 0.15}] [expr {$tap - 0.1}] [expr {$x + 0.15}] $top
+        via via4 $x $tap 0 0
         via via3 $x $ty 0 0
         set net [expr {$bit eq "X" ? "botd" : "bot$bit"}]
         lappend units [list $net $x $ty]
@@ -197,23 +216,29 @@ for {set j -1} {$j <= 32} {incr j} {
 }
 
 # BIT LINES
-# One Metal3 track a row and net from its units to the net's collector, a Metal2 line that
-# rises from the net's PMOS driver drain under the shield.
+# One Metal3 track a row and net from its units to the net's collector
 foreach {net} [array names collector] {
     set spans {}
     foreach unit $units {
         lassign $unit n x y
         if {$n eq $net} {dict lappend spans $y $x}
     }
-    lassign $collector($net) xc yc
+    lassign $collector($net) xd yc
+    set yj $jog($net)
+    set xcol $xc($net)
+    rect m2 [expr {$xd - 0.1}] $yc [expr {$xd + 0.1}] [expr {$yj + 0.15}]
+    rect m3 [expr {min($xd, $xcol) - 0.15}] [expr {$yj - 0.15}] [expr {max($xd, $xcol) + 0.15}] [expr {$yj + 0.15}]
+    via via2 $xd $yj 0 0
+    via via2 $xcol $yj 0 0
+    set yc [expr {$yj - 0.15}]
     dict for {y xs} $spans {
-        lappend xs $xc
+        lappend xs $xcol
         lappend segments($y) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
-        via via2 $xc $y 0 0
+        via via2 $xcol $y 0 0
     }
     set ytop [tcl::mathfunc::max {*}[dict keys $spans]]
-    rect m2 [expr {$xc - 0.1}] $yc [expr {$xc + 0.1}] [expr {$ytop + 0.15}]
+    rect m2 [expr {$xcol - 0.1}] $yc [expr {$xcol + 0.1}] [expr {$ytop + 0.15}]
 }
 foreach y [array names segments] {
     set last -1e9
