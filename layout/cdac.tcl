@@ -153,7 +153,7 @@ set xright [delaycap cd2 SBD $xcap [expr {$chan(N) + 6.5}] 2.4]
 set yarray [g [expr {$ptop + 2.0}]]
 set width [expr {31 * $pitch + 2 * $ring}]
 set x0 [g [expr {($xend - $width) / 2 + $ring}]]
-set y0 [g [expr {$yarray + 6.0 + 1.175 + $ring}]]
+set y0 [g [expr {$yarray + 7.8 + 1.175 + $ring}]]
 proc cx {i} {
     if {$i < 0} {return [g [expr {$::x0 - $::ring}]]}
     if {$i > 31} {return [g [expr {$::x0 + 31 * $::pitch + $::ring}]]}
@@ -169,15 +169,16 @@ proc cy {j} {
 # A Metal2 collector crossing the gaps between rows under the sheet coupled about 3 aF to TOP
 # in the extraction, so the collectors stand beside the sheet: bit 0 on the right, the others on
 # the left. Each rises from its PMOS driver's drain and jogs on its own Metal3 row below the array.
+set left [expr {min([cx 0] - $edge - 1.5, [lindex $collector(botd) 0] - 0.8)}]
 set n 0
 foreach net [lsort -command {apply {{a b} {expr {[lindex $::collector($b) 0] > [lindex $::collector($a) 0] ? 1 : -1}}}} [array names collector]] {
     if {$net eq "bot0"} {
         set xc($net) [g [expr {[cx 31] + $edge + 1.5}]]
     } else {
-        set xc($net) [g [expr {[cx 0] - $edge - 1.5 - 0.6 * $n}]]
+        set xc($net) [g [expr {$left - 0.6 * $n}]]
         incr n
     }
-    set jog($net) [g [expr {$yarray + 0.6 + 0.45 * [llength [array names jog]]}]]
+    set jog($net) [g [expr {$yarray + 0.6 + 0.6 * [llength [array names jog]]}]]
 }
 
 # VSS shield on Metal4 under the whole array and the bit lines' exit, open only under plates
