@@ -74,6 +74,8 @@ Every other rule of the two decks (590 and 272 rules) found nothing either.
 
 The unit fails on TM1.a only. The PCell draws the top plate's TopMetal1 as a 1.26 um square, narrower than the rule allows. The MIM rules themselves pass at 1.15 um, so the unit is legal for the MIM layer and fails only on its TopMetal1. In a scratch run the same unit with a 1.64 um square of TopMetal1 drawn over it passed both decks with no violation, so an array of such units must give each top plate at least 1.64 um of TopMetal1 or join the plates by wider TopMetal1.
 
+The drawn array closes TM1.a. Its 1024 units are this PCell, and their top plates are joined under one TopMetal1 sheet, while the dummy ring's plates sit under a TopMetal1 strip of 1.64 um. `signoff run signoff/kite_cdac.toml -j 1 --out build/kite_cdac_run` (23 December 2026, commit a6a0e26) found no violation in the kit's KLayout deck on the whole cell. The capacitor array note gives the layout.
+
 ## Picture
 
 doc/kite_bias_layout.png was drawn from build/layout/kite_bias.gds by the bias line of `make layout-png`:
