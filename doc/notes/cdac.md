@@ -87,6 +87,8 @@ Each unit gains 0.235 fF to TOP from its Metal5 plate under the sheet, so the ex
 | 0 | 1 | 0.2362 | 0.2362 | 2.4045 | +0.042 % |
 | XCD | 1 | 0.2350 | 0.2350 | | |
 
+With the layout key in the block list, the converter bench ran once on the extracted arrays of both sides (1158 cap_cmim each, dummies included) with the comparator and bias generator extracted and the samplers on the schematic (`signoff sim signoff/kite_adc.toml convert --corner typical --out build/convert_typ`, 23 December 2026, commit a6a0e26). It converted all eight levels to the table's codes (code_error 0, offset 0.125 LSB) in 469 s of wall time on one core, against 284 to 304 s of CPU time on the schematic arrays in CI. The extracted array was not reduced to one instance a bit, and no other corner was run.
+
 The wiring columns come from `signoff extract signoff/kite_cdac.toml kite_cdac` on the same layout (build/extracted/kite_cdac.spice), and the last two from the cdac bench at typical in the run above. At slow_cold the worst bit is bit 1 at +0.084 %, which is the margin the row has left.
 
 ## Problems met
