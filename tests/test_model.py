@@ -49,8 +49,8 @@ def with_units(array, bit, units):
 def test_drawn_sides(sides):
     p, n = model.drawn_sides(ANALOG, CDAC, COMPARATOR)
     unit = model.unit_capacitance(1.15e-6, 1.15e-6)
-    assert float(p.array_total) == pytest.approx(1024 * unit)
-    assert float(p.total) == pytest.approx(1024 * unit + 50e-15)
+    assert float(p.array_total) == pytest.approx(1024 * unit, rel=1e-9, abs=1e-21)
+    assert float(p.total) == pytest.approx(1024 * unit + 10e-15, rel=1e-9, abs=1e-21)
     assert np.allclose(n.bits, sides[1].bits)
 
 

@@ -29,16 +29,16 @@ def edited_copy(source, folder, old, new, name="copy.sp"):
 # NETLIST
 def test_drawn_array_is_read(array):
     assert array.units == tuple(1 << bit for bit in range(10))
-    assert array.unit_width == pytest.approx(1.15e-6)
-    assert array.unit_length == pytest.approx(1.15e-6)
+    assert array.unit_width == pytest.approx(1.15e-6, rel=1e-9, abs=1e-21)
+    assert array.unit_length == pytest.approx(1.15e-6, rel=1e-9, abs=1e-21)
     assert array.dummy_units == 1
-    assert array.top_wire == pytest.approx(40e-15)
-    assert model.unit_capacitance(array.unit_width, array.unit_length) == pytest.approx(2.16775e-15)
+    assert array.top_wire == 0
+    assert model.unit_capacitance(array.unit_width, array.unit_length) == pytest.approx(2.16775e-15, rel=1e-9, abs=1e-21)
 
 
 def test_top_wires_are_read():
     wires = netlist.read_top_wires(ANALOG, CDAC, COMPARATOR)
-    assert (wires.p, wires.n) == (pytest.approx(10e-15), pytest.approx(10e-15))
+    assert (wires.p, wires.n) == (pytest.approx(10e-15, rel=1e-9, abs=1e-21), pytest.approx(10e-15, rel=1e-9, abs=1e-21))
 
 
 @pytest.mark.parametrize(
@@ -157,21 +157,21 @@ def write_flat(folder, text):
 def test_extracted_array_is_read(tmp_path):
     array = netlist.read_array(write_flat(tmp_path, flat_array()))
     assert array.units == tuple(1 << bit for bit in range(10))
-    assert (array.unit_width, array.unit_length) == (pytest.approx(1.15e-6), pytest.approx(1.15e-6))
+    assert (array.unit_width, array.unit_length) == (pytest.approx(1.15e-6, rel=1e-9, abs=1e-21), pytest.approx(1.15e-6, rel=1e-9, abs=1e-21))
     assert array.dummy_units == 1
-    assert array.top_wire == pytest.approx(20e-15)
-    assert array.bit_wiring[9] == pytest.approx(1.5e-15)
-    assert array.bit_wiring[0] == pytest.approx(0.25e-15)
+    assert array.top_wire == pytest.approx(20e-15, rel=1e-9, abs=1e-21)
+    assert array.bit_wiring[9] == pytest.approx(1.5e-15, rel=1e-9, abs=1e-21)
+    assert array.bit_wiring[0] == pytest.approx(0.25e-15, rel=1e-9, abs=1e-21)
     assert sum(array.bit_wiring[1:9]) == 0
-    assert array.dummy_wiring == pytest.approx(0.1e-15)
+    assert array.dummy_wiring == pytest.approx(0.1e-15, rel=1e-9, abs=1e-21)
 
 
 def test_extracted_wiring_joins_its_bit(tmp_path):
     array = netlist.read_array(write_flat(tmp_path, flat_array()))
     bits = model.nominal_side(array).bits
     unit = model.unit_capacitance(1.15e-6, 1.15e-6)
-    assert bits[9] == pytest.approx(512 * unit + 1.5e-15)
-    assert bits[8] == pytest.approx(256 * unit)
+    assert bits[9] == pytest.approx(512 * unit + 1.5e-15, rel=1e-9, abs=1e-21)
+    assert bits[8] == pytest.approx(256 * unit, rel=1e-9, abs=1e-21)
 
 
 def test_extracted_units_add_up_and_a_stray_unit_is_counted(tmp_path):
