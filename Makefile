@@ -144,6 +144,16 @@ layout-cdac:
 	@if grep -q "^Error" build/layout/kite_cdac.log || [ ! -s build/layout/kite_cdac.gds ]; then \
 		grep -A5 "^Error" build/layout/kite_cdac.log; echo "layout: Magic failed, see build/layout/kite_cdac.log"; exit 1; fi
 
+# The converter decks take the extracted array with each bit's units joined into one kit
+# instance (kite.array_merge). signoff extract runs the array's LVS match first and fails on a
+# mismatch, so the array's own configuration builds with layout-cdac alone.
+.PHONY: cdac-merged
+layout: cdac-merged
+cdac-merged: layout-cdac
+	signoff extract signoff/kite_cdac.toml kite_cdac > build/layout/kite_cdac_extract.log 2>&1 || \
+		{ tail -5 build/layout/kite_cdac_extract.log; exit 1; }
+	$(PYTHON) -m kite.array_merge build/extracted/kite_cdac.spice build/layout/kite_cdac_merged.spice
+
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/kite_bias.gds doc/kite_bias_layout.png kite_bias 1200
 	$(PYTHON_EXE) layout/png.py build/layout/kite_comparator.gds doc/kite_comparator_layout.png
