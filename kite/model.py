@@ -51,6 +51,11 @@ class Side:
         return self.array_total + self.parasitic
 
     @property
+    def parasitic_share(self):
+        """C_par / C_arr, the top plate's capacitance to still nets against the array's."""
+        return self.parasitic / self.array_total
+
+    @property
     def gain(self):
         """C_arr / C_tot, the share of a bottom-plate step that reaches the top plate."""
         return self.array_total / self.total

@@ -66,6 +66,13 @@ def main():
     print(f"noise_mv = {noise_mv:.4f}")
     print(f"noise_transition_lsb = {noise_lsb:.4f}")
     print("model: the comparator offset is common to every code and drops out of the widths")
+
+    # TOP-PLATE PARASITIC
+    # The array's own capacitance from TOP to nets that hold still, with kite_analog's wire to the
+    # comparator, against the array. The comparator's input and the sampler's switch are not in it.
+    print(f"top_parasitic_pct_p = {100 * float(p.parasitic_share):.3f}")
+    print(f"top_parasitic_pct_n = {100 * float(n.parasitic_share):.3f}")
+    print(f"top_parasitic_difference_ff = {1e15 * float(p.parasitic - n.parasitic):.3f}")
     return 0
 
 

@@ -200,6 +200,13 @@ def test_yield_bench_with_a_broken_array_fails(monkeypatch, tmp_path, capsys):
     assert "units" in capsys.readouterr().err
 
 
+# TOP-PLATE PARASITIC
+def test_parasitic_share_known_answer():
+    side = model.Side(np.array([1e-12, 2e-12]), np.array(1e-12), 0.2e-12)
+    assert float(side.parasitic_share) == pytest.approx(0.05, rel=1e-9)
+    assert float(side.gain) == pytest.approx(4 / 4.2, rel=1e-9)
+
+
 # COMPARATOR
 def test_decision_band_known_answer():
     # t = 2 ns + 0.1 ns ln(1 mV / v) reaches 29.25 ns at v = 1 mV exp(-272.5)
