@@ -43,7 +43,7 @@ run() {
     fi
   done
   args+=(--at "$current")
-  signoff sim "$config" "$bench" --schematic --corner "$corner" "${args[@]}" -j 1 \
+  signoff sim "$config" "$bench" --corner "$corner" "${args[@]}" -j 1 \
     --out "$out/$bench-$name" >"$out/$bench-$name.log" 2>&1 || echo "failed: $bench $corner $at" >>"$out/failures"
 }
 export -f run
