@@ -217,3 +217,125 @@ that shows the fix is named beside it.
        bracket and one with swapped inputs; start-up settling of known time constants in both
        orders, a core stuck at zero, a wrong final current and a missing design current.
 
+
+Review of the second landing
+----------------------------
+
+The review of the second landing ran the landed design again on a clean clone, read its
+documents against that run, converted eight more levels at slow_cold, compared the model with
+the transistors at two more transitions, drew the yield 1000 times, ran the noise deck once with
+the bias generator in place of its ideal tail source, and read the comparator's extracted layout
+(finding 37) and the plan's section on the drawn arrays and samplers (findings 32 and 33). The
+runs that show each fix are named beside it, each on the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - The start-up release figure read 0.600 µs at every corner, the instant WAKE falls, when a
+       0.16 ns kick on ITAIL left the 5 % band. With the start-up device removed, fast_hot still
+       read 0.600 µs.
+     - serious
+     - The settling figure holds ITAIL averaged over 4 ns to the band, and the WAKE-edge kick
+       is printed on its own (wake_kick_pct, wake_out_ns). The model's bias deck does the same.
+     - ``startup`` (rows startup_power_up, startup_release): 0.148 µs at typical and 0.184 µs
+       at slow_cold on the extracted bias generator, kick 11.8 % at typical (c8ca178). With the
+       start-up device removed the release reads 1.312 µs at typical, a miss, and 0.364 µs at
+       fast_hot. Stand-in tests in ``tests/test_bench_searches.py`` hold a short kick on a fast
+       and a slow settle, and a 30 ns disturbance that must count.
+   * - 23
+     - The noise, offset and model-timing decks fed the comparator tail from an ideal 5 µA
+       source.
+     - moderate
+     - All three take ITAIL from kite_bias at the same corner. The noise deck reads ITAIL at its
+       operating point and gives no figure below 0.1 µA, and its load share counts only the
+       comparator's rhigh loads.
+     - ``noise`` at slow_hot: 0.255 and 0.281 mV (SPEED low and high, c8ca178). ``offset``
+       without mismatch: +0.249 mV at typical and +0.571 mV at slow_cold, where ITAIL is
+       2.95 µA. The 200-sample runs are in the comparator note.
+   * - 24
+     - The crossings ran on the schematic and on a bias generator since retrimmed.
+     - moderate
+     - The crossings run the drawn blocks from their extracted layouts.
+     - ``make crossings``, recorded in :doc:`crossings` with its commit.
+   * - 25
+     - At slow_cold every transistor transition lay 0.375 LSB above the model, which held only
+       +0.08 LSB of comparator offset.
+     - moderate
+     - A block run of the samplers, arrays and comparator load (scratch deck, input at x = 322
+       against trial 322) left −0.009 LSB at slow_cold and −0.018 LSB at typical on the top
+       plates, so the switches and drivers do not make the shift. The comparator's flip point
+       at the bias generator's 2.95 µA is +0.571 mV (0.41 LSB) against +0.126 mV at the timing
+       deck's old 5 µA. The timing deck now takes ITAIL from kite_bias, so the model holds the
+       term. The top-plate residual is not modelled.
+     - ``model`` at four corners (row model_agreement), and the model note.
+   * - 26
+     - Documents gave figures of runs other than the one they named.
+     - moderate
+     - Every figure names its run. Figures of older runs were renewed or dated.
+     - Reading.
+   * - 27
+     - This record opened by saying every finding came from the review of the plan, and
+       findings 4, 5 and 6 claimed more than their runs cover.
+     - moderate
+     - The opening says where each group came from, and findings 4, 5, 6 and 16 say what their
+       runs cover.
+     - Reading.
+   * - 28
+     - The comparator's netlists had no reasons beside their devices, the model opened with its
+       netlist reader, and two noise helpers served only a test.
+     - moderate
+     - Reasons beside the comparator's devices. The readers moved to kite/netlist.py, and the
+       noise helpers and their test were removed.
+     - Reading, and ``tests/test_netlist.py``.
+   * - 29
+     - The README did not say what was not run.
+     - moderate
+     - A "Not run" list in the README, each item with its reason.
+     - Reading.
+   * - 30
+     - The hold row said "over trial 1" while its bench read 3 to 4.5 clocks after the trial
+       started. The bench also began in track with both bootstrap capacitors uncharged, so the
+       top-plate switch passed VCMT only partly (top plates near 0.48 V in a scratch run at
+       slow_cold).
+     - moderate
+     - The row says what the bench reads. The bench opens with 100 ns of hold, as after a
+       conversion.
+     - ``hold`` at fast_hot (rows hold_drift, hold_drift_low_supply): 0.054 and 0.017 LSB at
+       1.32 V, 0.139 and 0.051 LSB at 1.08 V (5c17244 with the drawn sampler).
+   * - 32
+     - With bits of the shared row joined in the gaps under the TopMetal1 sheet, the low bits
+       would gain up to 1 fF each and every 32-code carry a DNL near −0.8 LSB.
+     - serious
+     - Every unit is the kit's PCell with its tap under its own plate, bits run on Metal3 under
+       a grounded Metal4 plane that opens only inside plates, and the bit lines leave beside the
+       sheet under the plane.
+     - ``cdac_ratio`` on the extracted array in signoff/kite_cdac.toml (0.042 % at typical,
+       0.084 % at slow_cold, 0.038 % at fast_hot), and the yield and model rows, which read the
+       bit weights with their wiring from the extracted array (kite/netlist.py).
+   * - 33
+     - Merging a bit into one instance of the same total area would drop most of the unit's
+       perimeter term.
+     - serious
+     - The converter decks take Magic's extraction with each bit's units joined into one
+       cap_cmim of the unit's w and l with m = 2^i, and every extracted wire capacitor kept
+       (kite.array_merge). The array's own configuration signs off the unmerged extraction.
+     - ``cdac`` on the merged array: every bit within 0.06 % of its binary share, a unit of
+       2.4035 fF (wiring included); the CPU note gives the saving.
+   * - 37
+     - The drawn comparator's mirrored nodes carried unequal capacitance (INP to the preamp
+       supply 4.06 fF against 0.36 fF, among others).
+     - moderate
+     - Every channel and the spine bundle are written as mirror sequences between grounded
+       shields, and the SR latch is drawn as its own mirror.
+     - The pair table in the comparator layout note (``python3 -m kite.mirror_caps``), every
+       pair within 0.5 fF, and the offset at the first transition in the convert bench.
+
+Findings 31 and 34 to 36 concern the control's power and the loadable table, which are not built
+yet.
