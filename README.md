@@ -78,6 +78,21 @@ The drawn blocks in their own configurations:
 
 That run took 15.0 minutes on eight cores and 84 CPU-minutes, and the second 17.2 minutes and 95 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
 
+## Not run
+
+These checks are not run, in CI or elsewhere, for the reasons given:
+
+- DRC density and antenna rules. signoff runs the kit's KLayout deck without its density rules, because no block is a finished tile, and it does not check antennas. Density fill and antenna diodes belong to the chip that places the column.
+- The flow's `make lvs` on the conversion control, which fails as installed. The routed control is checked by the flow's own routing and timing only.
+- A drawn kite_analog. The four blocks are drawn and extracted one by one, and the wires between them (ITAIL, VCMT, the top plates to the comparator) are estimates in spice/analog.sp.
+- Resistance extraction. Every extracted netlist holds capacitance only.
+- The offset stretch row at slow_hot. CI runs it at typical (20 samples), and it was run outside CI at slow_cold (20 samples) and at typical and fast_hot (200 samples), as the comparator note records.
+- A loop-gain check of the beta multiplier's self-biased loop. Its start-up is shown by the startup rows at every corner and the crossings, and no oscillation was seen in any transient, but its loop gain and phase were not simulated.
+- Mismatch on transistors in the converter decks. The converter rows run without mismatch, the comparator's offset has its own mismatch row, and capacitor mismatch is drawn in the model.
+- Transient noise. ngspice's devices are silent in a transient, so comparator noise is an estimate from .noise and enters the model as a transition width.
+- A transistor conversion with the input 1e-5 LSB from a threshold. The metastable row times the comparator alone, and the RTL bench checks that an unknown COMP gives one of the two candidate codes.
+- Glitch power of the control, which the flow's power report leaves out.
+
 ## Use
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, KLayout with its Python module (`$PYTHON_EXE`), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the datasheet plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that runs the benches at the corners and holds each figure to its limit. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. Open items are listed in signoff/pending.
