@@ -87,7 +87,7 @@ These checks are not run, in CI or elsewhere, for the reasons given:
 - A drawn kite_analog. The four blocks are drawn and extracted one by one, and the wires between them (ITAIL, VCMT, the top plates to the comparator) are estimates in spice/analog.sp.
 - Resistance extraction. Every extracted netlist holds capacitance only.
 - The offset stretch row at slow_hot. CI runs it at typical (20 samples), and it was run outside CI at slow_cold (20 samples) and at typical and fast_hot (200 samples), as the comparator note records.
-- A loop-gain check of the beta multiplier's self-biased loop. Its start-up is shown by the startup rows at every corner and the crossings, and no oscillation was seen in any transient, but its loop gain and phase were not simulated.
+- A loop-gain check of the beta multiplier's self-biased loop. Its start-up is shown by the startup rows at every corner and by the crossings, but its loop gain and phase were not simulated.
 - Mismatch on transistors in the converter decks. The converter rows run without mismatch, the comparator's offset has its own mismatch row, and capacitor mismatch is drawn in the model.
 - Transient noise. ngspice's devices are silent in a transient, so comparator noise is an estimate from .noise and enters the model as a transition width.
 - A transistor conversion with the input 1e-5 LSB from a threshold. The metastable row times the comparator alone, and the RTL bench checks that an unknown COMP gives one of the two candidate codes.
