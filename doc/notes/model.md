@@ -18,21 +18,23 @@ Comparator noise widens each transition into an error function of its rms value,
 
 | parameter | value | source |
 |---|---|---|
-| bit units and dummy | 512 to 1, and 1 | the bit instances' units in kite_cdac, read from $SIGNOFF_NETLIST |
-| unit size | 1.15 × 1.15 µm | w and l of the cap_cmim in kite_cdac_bit, read from the same netlist |
+| bit units and dummy | 512 to 1, and 1 | the cap_cmim units on TOP in the extracted kite_cdac of $SIGNOFF_NETLIST, each put to its bit through its bottom plate's driver and data inverter |
+| unit size | 1.15 × 1.15 µm | w and l of those units |
 | unit capacitance | 2.168 fF | 1.5 fF/µm² and 40 aF/µm, the kit's cmim_core at cap_typ |
-| top-plate wires | 40 fF in kite_cdac, 10 fF in kite_analog, each side | CwTOP, CwTOPP and CwTOPN in the netlists |
+| bit wiring | 0.235 fF a unit | the extracted capacitance from each bit's bottom-plate net to TOP, added to that bit |
+| top-plate wires | 64.5 fF in kite_cdac, 10 fF in kite_analog, each side | the extracted capacitance from TOP to every other net of the array, and CwTOPP and CwTOPN |
 | matching coefficient | 1 % for 1 µm², 0.87 % for one unit | agauss(1, 0.01, 1) of cap_carea_mm in the kit's cap_cmim mismatch model, read at run time |
 | comparator noise | mV rms at the comparator input | the noise bench's deck, run by the yield bench at its corner |
 | comparator offset, t0 and τ | flip point and two decisions | benches/model/comparator_timing.sp, run by the model bench at its corner |
 | bias settling after release | ITAIL within 5 %, VCMT within 10 mV | benches/model/bias_wake.sp, run by the model bench at its corner |
 
-Mismatch is drawn unit by unit, so a bit of n units has an absolute sigma of √n units. Note that the netlist's one instance a bit with m= would share one draw in ngspice, which the drawn array's separate units do not. The reader fails on a missing array, a missing or repeated bit, a missing units parameter and any parameter that is not a plain number. It also checks that the dummies sit on VREFN and VREFP and that INP is on TOPN, because the threshold and the offset sign rest on that wiring.
+kite/netlist.py holds the readers. It reads the schematic (one kite_cdac_bit a bit) and the flat extracted array alike. Mismatch is drawn on the units only, unit by unit, so a bit of n units has an absolute sigma of √n units, and its wiring is left as extracted. Note that the converter decks' one instance a bit with m= would share one draw in ngspice, which the drawn array's separate units do not. The reader fails on a missing array, a missing or repeated bit, a missing units parameter and any parameter that is not a plain number. It also checks that the dummies sit on VREFN and VREFP and that INP is on TOPN, because the threshold and the offset sign rest on that wiring.
 
-The timing deck feeds ITAIL from a bench current source (5 µA at SPEED high), as the offset bench does. The deck clocks the latch at 16 MHz in both modes. Its inputs are steady from the operating point, so the preamp has settled by the falling edge, and the mode's own half clock enters only the band. It bisects the flip point in 14 decisions from ±20 mV to a bracket of 2.4 µV and then times decisions at 1 mV and 0.1 mV above it, from CLK falling through half the supply to COMP rising through it.
+The timing deck takes ITAIL from kite_bias at its corner, as the noise and offset decks do. The deck clocks the latch at 16 MHz in both modes. Its inputs are steady from the operating point, so the preamp has settled by the falling edge, and the mode's own half clock enters only the band. It bisects the flip point in 14 decisions from ±20 mV to a bracket of 2.4 µV and then times decisions at 1 mV and 0.1 mV above it, from CLK falling through half the supply to COMP rising through it.
 
 Left out of the model:
-- The comparator's input capacitance and the sampler switches on the top plates. They are common to every code, scale the offset and noise conversion by about 2 % and cancel in the widths.
+- The comparator's input capacitance and the sampler switches on the top plates. They are common to every code and cancel in the widths, but they scale the offset and noise conversion. A scratch block run of both samplers and arrays with the comparator as load (input at x = 322 and 330 against trial 322, typical, schematic arrays) read 1.364 mV a LSB across the top plates, a slope of 0.873, where the model's capacitors give 0.97, so the model's offset and noise in LSB are about 10 % low.
+- What the samplers and drivers leave on the top plates at a transition. The same run read −0.018 LSB at typical and −0.009 LSB at slow_cold.
 - The ±10 % cap_cmim density of the cap corners, which moves C_arr/C_tot by 0.2 %.
 
 ## Wake-up

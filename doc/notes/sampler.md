@@ -129,7 +129,7 @@ The command ran both hold rows, four points in all, in 70 s on two cores and 134
 | hold_drift, 1.32 V | 0.050 | 0.017 | 0.050, 0.017 |
 | hold_drift_low_supply, 1.08 V | 0.141 | 0.051 | 0.141, 0.051 |
 
-The converter benches (convert, wake, supply, powerdown, convert_slow, model) have not been run on the drawn sampler.
+The hold testbench used to start in track, with both bootstrap capacitors uncharged, so the top-plate switch passed VCMT only partly. It now opens with 100 ns of hold, as after a conversion (commit 5c17244). The same command on the drawn sampler after that change (merge commit d61ac3d) gave 0.054 and 0.017 LSB at 1.32 V and 0.139 and 0.051 LSB at 1.08 V. The converter rows on the drawn sampler are in the README, from the clean-clone CI run.
 
 ### Picture
 
@@ -160,3 +160,5 @@ The SG13G2 Process Specification (section 2.1, NMOS) rates the thin-oxide NMOS b
 - Xtin is 0.3 um wide, and the generator's Metal1 on its terminals is below the 0.09 um^2 of M1.d. The script extends that Metal1 to the device's lower edge for devices narrower than 0.5 um.
 - A Metal5 strap to a spine beyond its capacitor stopped short of the spine's via, which gave M5.c1 and M5.d errors and left both delay capacitors' bottom plates apart from vss in LVS. The strap now spans the via on both sides.
 - The stress testbench first stopped on an unknown kite_bias, because the sampler's configuration listed only the sampler. kite_bias is listed with its layout, as in the converter.
+- The hold testbench held SAMPLE high from its first instant, so neither bootstrap capacitor had been charged. A scratch copy at slow_cold showed the top plates tracking at 0.48 V in place of VCMT and BOOT at 0.72 V. The testbench now opens with 100 ns of hold.
+- With the drawn sampler BOOT falls 3.0 to 5.9 ns after SAMPLE over the corners, later than the about 3 ns after which the array's rails reconnect. The drivers then meet VIN through switches that are still on for up to about 3 ns. The top plates already float, so the sampled charge and the trial are unchanged, and only the reference and input currents see the overlap. It is not mended.
