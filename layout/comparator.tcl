@@ -20,7 +20,7 @@ array set start {R 33.24 PN 1.0 Q1 43.92 Q2 43.92 PP 15.31 LN 0.93 LP 18.04 TN 9
 # of the n side's output inverter.
 array set spaced {ia1 1.0 ib1 1.0 ib2 1.0 ia2 1.0 dl2 1.0 invn1 3.0 invp1 3.0 setn1 3.0 setp1 3.0}
 # Mirror images of the n side's devices across the latch's axis
-set mirrored {invn2 loadp rstoutp rstxp invp2 setn1 bufn rstn2 setp1 bufp rstp2}
+set mirrored {ca2 cb2 dl4 invn2 loadp rstoutp rstxp invp2 setn1 bufn rstn2 setp1 bufp rstp2}
 array set railnet {PN VSS Q1 VSS Q2 VSS PP vddpre LN VSS LP vddlat TN VSS TP VDD}
 
 # CHANNEL TRACKS
@@ -55,7 +55,7 @@ set ports {VDD VSS ITAIL SPEED PD CLK DECIDE INP INN COMP}
 # The latch and logic nets have spines of their own over their devices, so that their tracks stay
 # short: {first and last device of a group} {nets left to right, 0.6 um apart, centred on it}.
 set local {
-    {ca1 ca2}     {xn outn - lclk - outp xp}
+    {ca1 cb2}     {xn outn - lclk - outp xp}
     {ck1n ck2n}   {clkl lclkb}
     {setn1 rstn1} {qd - q - setn setp - qb - COMP}
     {pdn complow} {PD - pdb - pdi - CLK - clkb - clklb - DECIDE}
@@ -200,11 +200,13 @@ set y [mosrow PP sg13_lv_pmos $y {
 }]
 
 # LATCH NMOS
-# StrongARM input and cross-coupled pairs in 2 um units, D A B B A D each, then the SR latch
-# at the right end beside the spines. The two output inverters stand either side of the
-# cross-coupled pair, the right one mirrored. The last cross-coupled unit has its source on the
-# left, so that each output lies beside the other side's node as often as the other does. The SR
-# latch is the mirror of itself, q side left, and setn1 stands clear of invn2 as invn1 does of ck2n.
+# StrongARM input pair in 2 um units, D A B B A D, the cross-coupled pair D A B A B D with its
+# right half mirrored, then the SR latch at the right end beside the spines. The two output
+# inverters stand either side of the cross-coupled pair, the right one mirrored. The cross-coupled
+# pair gives up its common centroid so that each output is the exact mirror of the other, because
+# the interleaved A B B A left outn 0.2 fF more to the dummies and 0.2 fF less to xn and xp,
+# worth 0.9 mV of offset. The SR latch is the mirror of itself, q side left, and setn1 stands clear
+# of invn2 as invn1 does of ck2n.
 set y [mosrow LN sg13_lv_nmos $y {
     ltail 2 0.13 ltail lclk VSS
     dl1 2 0.5 VSS VSS VSS
@@ -216,7 +218,7 @@ set y [mosrow LN sg13_lv_nmos $y {
     invn1 0.5 0.13 setp outn VSS
     dl3 2 0.5 VSS VSS VSS
     ca1 2 0.5 outn outp xn       cb1 2 0.5 outp outn xp
-    cb2 2 0.5 outp outn xp       ca2 2 0.5 xn outp outn
+    ca2 2 0.5 outn outp xn       cb2 2 0.5 outp outn xp
     dl4 2 0.5 VSS VSS VSS
     invn2 0.5 0.13 setn outp VSS
     setn1 0.5 0.13 q setn VSS    setn2 0.5 0.13 q qb VSS      dumn 0.5 0.13 qd q VSS
@@ -349,6 +351,19 @@ foreach row $rows {
             lappend extent($row,[expr {$i - 1}]) $x1 $x2
             rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         }
+    }
+}
+
+# OUTPUT INVERTER SHIELDS
+# A Metal2 stripe on the row's rail stands outside the gate jog of each output inverter and reaches
+# above the outn and outp tracks. Without it outn faced the latch clock inverters and outp the SR
+# latch, and the 0.3 fF more from lclk to outn alone moved the offset by 1.4 mV.
+foreach {row left right} {LN invn1 invn2 LP invp1 invp2} {
+    set top [g [expr {$chan($row) + 0.9 + 0.6 * max($trk($row,outn), $trk($row,outp))}]]
+    foreach x [list [expr {[lindex $edges($left) 0] - 1.7}] [expr {[lindex $edges($right) 1] + 1.7}]] {
+        set x [g $x]
+        rect m2 [expr {$x - 0.1}] [expr {$rail($row) - 0.15}] [expr {$x + 0.1}] $top
+        via via1 $x $rail($row) 0.3 0
     }
 }
 
