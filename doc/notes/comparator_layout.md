@@ -40,14 +40,16 @@ Q2:  D  B  A  A  B  D
 Q1:  D  A  B  B  A  D
 ```
 
-Both StrongARM pairs are interdigitated in 2/0.5 um units between dummies. For the input pair A is XMinp (drain xn) and B is XMinn (drain xp), and each unit has 1 um of extra space on its left so that it couples only to its own terminals. For the cross-coupled pair A is XMcrossn and B is XMcrossp. The last A unit has its source on the left (A'), which gives each output the same count of neighbours on the other side's node.
+Both StrongARM pairs are drawn in 2/0.5 um units between dummies. The input pair is interdigitated, with A as XMinp (drain xn) and B as XMinn (drain xp), and each unit has 1 um of extra space on its left so that it couples only to its own terminals. In the cross-coupled pair A is XMcrossn and B is XMcrossp. Its right half is the mirror image of the left with the two sides exchanged, so it reads A B again with both units turned (A~, B~), and the right dummy is turned too. Each output is then the exact mirror of the other, terminal for terminal. The pair gives up its common centroid for this, with the centroids one unit pitch (2.2 um) apart. The kit's mismatch model has no gradient term, so no bench sees that cost.
 
 ```
 input pair:      D  A  B  B  A  D
-cross-coupled:   D  A  B  B  A' D
+cross-coupled:   D  A  B  A~ B~ D~
 ```
 
 The rest of the latch is mirror-symmetric about the axis of the cross-coupled pair, and the SR latch about its own axis. The q side (setn1, setn2, dumn) stands left of that axis and the qb side (bufn, rstn2, rstn1) right of it, and each qb side device is turned the other way from its q side partner (setn1, setp1, bufn, bufp, rstn2 and rstp2 are turned). setn1 and setp1 stand 3 um clear of the output inverters, as invn1 and invp1 do of the clock inverters, so that setp at invn1 and setn at invn2 face the same kind of neighbour. The output inverters stand either side of that pair, the resets and loads in LP either side of the same axis, and the p side's devices (invn2, loadp, rstoutp, rstxp, invp2) are mirrored. The latch clock lclk has its spine on the axis.
+
+The output inverters do not have mirrored neighbours. Left of invn1 and invp1 stand the latch clock inverters, and right of invn2 and invp2 the SR latch. A Metal2 stripe on the row's rail (VSS in LN, vddlat in LP) therefore stands 1.2 um outside the gate jog of each output inverter, from the rail to above the outn and outp tracks, so that both outputs face the same grounded wire.
 
 The tail mirror and the bleed devices stand in plain rows in one orientation:
 
@@ -68,32 +70,40 @@ Equal wire alone does not give equal neighbours. Magic couples a wire to the nea
 
 ## Results
 
-Run on 2026-12-23 at commit 5178d67, after `make layout`:
+Run on 2026-12-23 on the layout of commit 00b2e41, after `make layout`:
 
     signoff run signoff/kite_comparator.toml -j 2 --out build/cmp
 
-The configuration ends SIGNOFF PASS.
+The configuration ends SIGNOFF PASS. It lists the drawn bias generator as well, because the noise bench takes ITAIL from it, so DRC, LVS and extraction run on both cells.
 
-| check | result |
-|---|---|
-| drc | no violation in the kit's KLayout deck (density and antenna rules not run) |
-| lvs | 87 devices and 10 ports match |
-| pex | 735.7 fF of wiring capacitance |
-| area | 15,244 um² |
-| comparator_noise, slow_hot | 0.256 mV at SPEED low, 0.283 mV at SPEED high (limit 0.8 mV) |
-
-The offset on the same layout, at typical, with the bench's default seed:
-
-    signoff sim signoff/kite_adc.toml offset --corner typical --samples 20 --out build/off20 -j 2
-    signoff sim signoff/kite_adc.toml offset --corner typical --at speed=0,1 --samples 0 --out build/off_nom -j 2
-
-| figure | SPEED low | SPEED high |
+| check | kite_comparator | kite_bias |
 |---|---|---|
-| offset sigma, 20 samples (stretch row at most 3 mV) | 1.91 mV | 2.05 mV |
-| mean of the 20 samples | | +1.63 mV |
-| offset without mismatch | +1.78 mV | +2.06 mV |
+| drc | no violation in the kit's KLayout deck (density and antenna rules not run) | no violation |
+| lvs | 87 devices and 10 ports match | 66 devices and 9 ports match |
+| pex | 737.8 fF of wiring capacitance | 711.9 fF |
+| area | 15,244 um² | 13,132 um² |
+| comparator_noise, slow_hot | 0.254 mV at SPEED low, 0.280 mV at SPEED high (limit 0.8 mV) | |
 
-The SPEED low sigma comes from a run with `--at speed=0,1` and the same 20 samples. The earlier layout gave 1.53 mV sigma over the same 20 samples in CI and a systematic offset of −0.14 to +0.29 mV over the corners. The offset is discussed under Problems met.
+The offset and the decision time on the same layout, with ITAIL from the bias generator:
+
+    signoff sim signoff/kite_adc.toml offset --corner typical --at speed=0,1 --samples 0 --out build/off_nom -j 2
+    signoff sim signoff/kite_adc.toml offset --corner fast_hot,slow_cold --at speed=0,1 --samples 0 --out build/off_corners -j 2
+    signoff sim signoff/kite_adc.toml offset --corner typical --samples 20 --out build/off20 -j 2
+    signoff sim signoff/kite_adc.toml metastable --corner slow_cold --out build/meta
+
+| figure | SPEED low | SPEED high | limit |
+|---|---|---|---|
+| offset without mismatch, typical | +0.12 mV | +0.15 mV | |
+| offset without mismatch, fast_hot | +0.17 mV | +0.19 mV | |
+| offset without mismatch, slow_cold | +0.07 mV | +0.08 mV | |
+| offset sigma at typical, 20 samples | | 1.19 mV | 3 mV |
+| mean and range of the 20 samples | | -0.00 mV, -1.91 to +2.22 mV | |
+| metastable_decision at slow_cold | | 5.94 ns | 29.25 ns |
+| latch_idle at slow_cold | | 0 | 0 |
+
+The metastable bench fits a regeneration time constant of 210 ps. The layout of commit 3f4d410, run through the same bench with the same ITAIL, gave 5.89 ns and 208 ps, so the stripes and the mirrored pair cost 0.04 ns. The 20 samples on that layout gave 2.05 mV sigma and a mean of +1.63 mV, but that run was made before the offset bench took ITAIL from the bias generator, so the two sigmas are not from the same bench.
+
+The bench starts the SR latch with Q low. Scratch copies of its deck with Q started high (and QB low) gave the same flip point to within one step of the search (9.8 uV) on this layout and on the layout of commit d3e3e66, so the comparator shows no hysteresis. The figures are under Problems met.
 
 ### Mirrored pairs
 
@@ -102,7 +112,7 @@ The capacitance of every mirrored pair in the extracted netlist, printed by
     signoff extract signoff/kite_comparator.toml kite_comparator
     python3 -m kite.mirror_caps build/extracted/kite_comparator.spice
 
-on the layout of commit 5178d67. A row compares the n side's coupling to a net with the p side's coupling to that net's mirror (xn against xp, setp against setn, COMP against qd), so a row named pren on the INP line sets INP to pren against INN to prep. Couplings below 0.05 fF on both sides are left out, and "floating" gathers the unlabelled pieces inside the rhigh cells.
+on the layout of commit 00b2e41. A row compares the n side's coupling to a net with the p side's coupling to that net's mirror (xn against xp, setp against setn, COMP against qd), so a row named pren on the INP line sets INP to pren against INN to prep. Couplings below 0.05 fF on both sides are left out, and "floating" gathers the unlabelled pieces inside the rhigh cells.
 
 | n side | p side | to | n side fF | p side fF | difference fF |
 |---|---|---|---|---|---|
@@ -118,15 +128,15 @@ on the layout of commit 5178d67. A row compares the n side's coupling to a net w
 | pren | prep | INP | 7.47 | 7.41 | +0.06 |
 | pren | prep | ITAIL | 0.11 | 0.11 | -0.00 |
 | pren | prep | SPEED | 0.30 | 0.30 | +0.00 |
-| pren | prep | VSS | 15.22 | 14.87 | +0.35 |
+| pren | prep | VSS | 15.28 | 14.92 | +0.35 |
 | pren | prep | floating | 0.05 | 0.05 | -0.00 |
 | pren | prep | vddpre | 6.03 | 6.31 | -0.29 |
 | pren | prep | xlatch_clkb | 0.05 | 0.05 | -0.00 |
 | pren | prep | xlatch_outn | 0.13 | 0.13 | -0.00 |
 | pren | prep | xlatch_outp | 0.13 | 0.13 | -0.00 |
-| pren | prep | xlatch_q | 0.11 | 0.11 | -0.00 |
-| pren | prep | xlatch_qb | 0.11 | 0.11 | +0.00 |
-| pren | prep | xlatch_setn | 0.05 | 0.05 | +0.00 |
+| pren | prep | xlatch_q | 0.10 | 0.11 | -0.00 |
+| pren | prep | xlatch_qb | 0.11 | 0.10 | +0.00 |
+| pren | prep | xlatch_setn | 0.05 | 0.05 | -0.00 |
 | pren | prep | xlatch_setp | 0.05 | 0.05 | -0.00 |
 | pren | prep | xlatch_tail | 0.45 | 0.37 | +0.08 |
 | pren | prep | xlatch_xn | 0.10 | 0.10 | +0.00 |
@@ -137,7 +147,7 @@ on the layout of commit 5178d67. A row compares the n side's coupling to a net w
 | pren | prep | xpre_speedb | 0.26 | 0.22 | +0.04 |
 | pren | prep | xpre_tail | 12.08 | 12.02 | +0.06 |
 | pren | prep | prep | 6.52 | 6.52 | +0.00 |
-| pren | prep | total | 64.38 | 63.76 | +0.62 |
+| pren | prep | total | 64.43 | 63.81 | +0.62 |
 | xpre_midn | xpre_midp | INN | 0.06 | 0.00 | +0.06 |
 | xpre_midn | xpre_midp | INP | 0.06 | 0.00 | +0.06 |
 | xpre_midn | xpre_midp | SPEED | 0.10 | 0.10 | -0.00 |
@@ -151,40 +161,38 @@ on the layout of commit 5178d67. A row compares the n side's coupling to a net w
 | xpre_midn | xpre_midp | xpre_tail | 0.09 | 0.00 | +0.09 |
 | xpre_midn | xpre_midp | xpre_midp | 0.47 | 0.47 | +0.00 |
 | xpre_midn | xpre_midp | total | 42.49 | 41.28 | +1.22 |
-| xlatch_xn | xlatch_xp | VSS | 3.50 | 3.30 | +0.20 |
+| xlatch_xn | xlatch_xp | VSS | 3.60 | 3.38 | +0.21 |
 | xlatch_xn | xlatch_xp | pren | 0.10 | 0.10 | +0.00 |
 | xlatch_xn | xlatch_xp | prep | 1.10 | 1.13 | -0.03 |
 | xlatch_xn | xlatch_xp | vddlat | 0.34 | 0.49 | -0.16 |
 | xlatch_xn | xlatch_xp | xlatch_clk | 0.65 | 0.63 | +0.02 |
 | xlatch_xn | xlatch_xp | xlatch_clkb | 0.06 | 0.06 | -0.00 |
-| xlatch_xn | xlatch_xp | xlatch_outn | 6.16 | 6.35 | -0.19 |
-| xlatch_xn | xlatch_xp | xlatch_outp | 1.59 | 1.38 | +0.20 |
+| xlatch_xn | xlatch_xp | xlatch_outn | 6.16 | 6.18 | -0.02 |
+| xlatch_xn | xlatch_xp | xlatch_outp | 0.64 | 0.68 | -0.04 |
 | xlatch_xn | xlatch_xp | xlatch_setn | 0.04 | 0.07 | -0.03 |
 | xlatch_xn | xlatch_xp | xlatch_setp | 0.07 | 0.04 | +0.03 |
 | xlatch_xn | xlatch_xp | xlatch_tail | 1.90 | 2.05 | -0.15 |
-| xlatch_xn | xlatch_xp | xlatch_xp | 2.61 | 2.61 | +0.00 |
-| xlatch_xn | xlatch_xp | total | 18.14 | 18.25 | -0.11 |
-| xlatch_outn | xlatch_outp | VSS | 5.76 | 5.54 | +0.22 |
+| xlatch_xn | xlatch_xp | xlatch_xp | 2.94 | 2.94 | +0.00 |
+| xlatch_xn | xlatch_xp | total | 17.63 | 17.79 | -0.17 |
+| xlatch_outn | xlatch_outp | VSS | 5.82 | 6.01 | -0.19 |
 | xlatch_outn | xlatch_outp | pren | 0.13 | 0.13 | -0.00 |
 | xlatch_outn | xlatch_outp | prep | 0.13 | 0.13 | +0.00 |
-| xlatch_outn | xlatch_outp | vddlat | 1.30 | 1.29 | +0.01 |
-| xlatch_outn | xlatch_outp | xlatch_clk | 2.13 | 1.81 | +0.31 |
-| xlatch_outn | xlatch_outp | xlatch_qb | 0.00 | 0.11 | -0.11 |
-| xlatch_outn | xlatch_outp | xlatch_setn | 0.54 | 0.40 | +0.14 |
-| xlatch_outn | xlatch_outp | xlatch_setp | 2.51 | 2.60 | -0.10 |
-| xlatch_outn | xlatch_outp | xlatch_sqb | 0.00 | 0.08 | -0.08 |
-| xlatch_outn | xlatch_outp | xlatch_xn | 6.16 | 6.35 | -0.19 |
-| xlatch_outn | xlatch_outp | xlatch_xp | 1.38 | 1.59 | -0.20 |
-| xlatch_outn | xlatch_outp | xlatch_outp | 9.96 | 9.96 | +0.00 |
-| xlatch_outn | xlatch_outp | total | 30.03 | 30.01 | +0.03 |
+| xlatch_outn | xlatch_outp | vddlat | 1.74 | 1.73 | +0.01 |
+| xlatch_outn | xlatch_outp | xlatch_clk | 1.86 | 1.81 | +0.05 |
+| xlatch_outn | xlatch_outp | xlatch_setn | 0.57 | 0.40 | +0.17 |
+| xlatch_outn | xlatch_outp | xlatch_setp | 2.51 | 2.53 | -0.02 |
+| xlatch_outn | xlatch_outp | xlatch_xn | 6.16 | 6.18 | -0.02 |
+| xlatch_outn | xlatch_outp | xlatch_xp | 0.68 | 0.64 | +0.04 |
+| xlatch_outn | xlatch_outp | xlatch_outp | 11.20 | 11.20 | +0.00 |
+| xlatch_outn | xlatch_outp | total | 30.81 | 30.77 | +0.04 |
 | xlatch_setp | xlatch_setn | COMP | 0.33 | 0.16 | +0.17 |
-| xlatch_setp | xlatch_setn | VSS | 5.73 | 5.35 | +0.38 |
+| xlatch_setp | xlatch_setn | VSS | 5.74 | 5.37 | +0.36 |
 | xlatch_setp | xlatch_setn | pren | 0.05 | 0.05 | -0.00 |
-| xlatch_setp | xlatch_setn | prep | 0.05 | 0.05 | -0.00 |
-| xlatch_setp | xlatch_setn | vddlat | 0.66 | 0.76 | -0.09 |
-| xlatch_setp | xlatch_setn | xlatch_clk | 0.86 | 0.77 | +0.09 |
-| xlatch_setp | xlatch_setn | xlatch_outn | 2.51 | 2.60 | -0.10 |
-| xlatch_setp | xlatch_setn | xlatch_outp | 0.40 | 0.54 | -0.14 |
+| xlatch_setp | xlatch_setn | prep | 0.05 | 0.05 | +0.00 |
+| xlatch_setp | xlatch_setn | vddlat | 0.68 | 0.81 | -0.13 |
+| xlatch_setp | xlatch_setn | xlatch_clk | 0.85 | 0.77 | +0.08 |
+| xlatch_setp | xlatch_setn | xlatch_outn | 2.51 | 2.53 | -0.02 |
+| xlatch_setp | xlatch_setn | xlatch_outp | 0.40 | 0.57 | -0.17 |
 | xlatch_setp | xlatch_setn | xlatch_q | 0.94 | 1.06 | -0.13 |
 | xlatch_setp | xlatch_setn | xlatch_qb | 2.21 | 1.99 | +0.21 |
 | xlatch_setp | xlatch_setn | xlatch_qd | 0.08 | 0.10 | -0.02 |
@@ -193,35 +201,33 @@ on the layout of commit 5178d67. A row compares the n side's coupling to a net w
 | xlatch_setp | xlatch_setn | xlatch_xn | 0.07 | 0.04 | +0.03 |
 | xlatch_setp | xlatch_setn | xlatch_xp | 0.07 | 0.04 | +0.03 |
 | xlatch_setp | xlatch_setn | xlatch_setn | 13.84 | 13.84 | +0.00 |
-| xlatch_setp | xlatch_setn | total | 28.62 | 28.23 | +0.38 |
+| xlatch_setp | xlatch_setn | total | 28.63 | 28.27 | +0.36 |
 | xlatch_qb | xlatch_q | COMP | 3.40 | 3.10 | +0.30 |
-| xlatch_qb | xlatch_q | VSS | 3.25 | 2.92 | +0.33 |
-| xlatch_qb | xlatch_q | pren | 0.11 | 0.11 | +0.00 |
-| xlatch_qb | xlatch_q | prep | 0.11 | 0.11 | +0.00 |
+| xlatch_qb | xlatch_q | VSS | 3.25 | 3.03 | +0.22 |
+| xlatch_qb | xlatch_q | pren | 0.11 | 0.10 | +0.00 |
+| xlatch_qb | xlatch_q | prep | 0.11 | 0.10 | +0.00 |
 | xlatch_qb | xlatch_q | vddlat | 0.54 | 0.53 | +0.00 |
-| xlatch_qb | xlatch_q | xlatch_outn | 0.00 | 0.11 | -0.11 |
 | xlatch_qb | xlatch_q | xlatch_qd | 0.13 | 0.15 | -0.02 |
 | xlatch_qb | xlatch_q | xlatch_setn | 1.06 | 0.94 | +0.13 |
 | xlatch_qb | xlatch_q | xlatch_setp | 2.21 | 1.99 | +0.21 |
 | xlatch_qb | xlatch_q | xlatch_sq | 0.23 | 0.06 | +0.18 |
 | xlatch_qb | xlatch_q | xlatch_sqb | 1.75 | 1.64 | +0.10 |
 | xlatch_qb | xlatch_q | xlatch_q | 4.21 | 4.21 | +0.00 |
-| xlatch_qb | xlatch_q | total | 16.99 | 15.86 | +1.12 |
+| xlatch_qb | xlatch_q | total | 16.99 | 15.87 | +1.12 |
 | xlatch_sqb | xlatch_sq | COMP | 0.24 | 0.38 | -0.14 |
-| xlatch_sqb | xlatch_sq | VSS | 1.02 | 0.84 | +0.18 |
-| xlatch_sqb | xlatch_sq | vddlat | 0.46 | 0.64 | -0.18 |
-| xlatch_sqb | xlatch_sq | xlatch_outn | 0.00 | 0.08 | -0.08 |
+| xlatch_sqb | xlatch_sq | VSS | 1.02 | 0.81 | +0.21 |
+| xlatch_sqb | xlatch_sq | vddlat | 0.46 | 0.75 | -0.29 |
 | xlatch_sqb | xlatch_sq | xlatch_q | 0.06 | 0.23 | -0.18 |
 | xlatch_sqb | xlatch_sq | xlatch_qb | 1.75 | 1.64 | +0.10 |
 | xlatch_sqb | xlatch_sq | xlatch_qd | 0.01 | 0.11 | -0.10 |
 | xlatch_sqb | xlatch_sq | xlatch_setn | 0.18 | 0.10 | +0.07 |
 | xlatch_sqb | xlatch_sq | xlatch_setp | 0.68 | 0.70 | -0.01 |
 | xlatch_sqb | xlatch_sq | xlatch_sq | 0.12 | 0.12 | +0.00 |
-| xlatch_sqb | xlatch_sq | total | 4.50 | 4.83 | -0.33 |
+| xlatch_sqb | xlatch_sq | total | 4.50 | 4.84 | -0.33 |
 
-Every coupling matches within 0.38 fF (setp and setn to VSS, 5.73 against 5.35 fF). The totals differ by up to 1.22 fF (midn against midp, 42.49 against 41.28 fF), the sum of several small differences of one sign.
+Every coupling matches within 0.36 fF (prep and pren to midn and midp, and setp and setn to VSS). The totals differ by up to 1.22 fF (midn against midp, 42.49 against 41.28 fF), the sum of several small differences of one sign. Note that the 0.5 fF rule is not tight enough for the StrongARM outputs, where a difference moves the offset by 1.5 to 4.5 mV per fF. On outn and outp every coupling now matches within 0.19 fF and the totals within 0.04 fF.
 
-The shields and the longer tracks raised the total on the preamp outputs from 52.2 to 64.4 fF (pren) and from 52.6 to 63.8 fF (prep), both read by the same script on the layout before this change (commit d3e3e66). The preamp bandwidth and the decision time were not run again on this layout.
+The shields and the longer tracks raised the total on the preamp outputs from 52.2 to 64.4 fF (pren) and from 52.6 to 63.8 fF (prep), both read by the same script on the layout of commit d3e3e66. The preamp bandwidth was not run again on this layout.
 
 ## Picture
 
@@ -240,4 +246,15 @@ doc/kite_comparator_layout.png was drawn from build/layout/kite_comparator.gds b
 - **COMP beside ITAIL.** COMP's spine and TN track ran next to ITAIL, the tail mirror's gate, with 6.5 fF between them. They are now separated, with 0.1 fF left.
 - **Noise bench on the extracted netlist.** The bench's rhigh load share named schematic instances and stopped on the extracted netlist. The bench has since been changed, and the row passes.
 - **Unequal neighbours of mirrored nets.** The extracted netlist of commit d3e3e66 gave INP 4.06 fF to vddpre against INN 0.36 fF, INN 6.24 fF to the preamp tail against INP 2.95 fF, midn 2.73 fF to SPEED against midp 0.05 fF, and qb 2.26 fF to qd against q nothing to COMP. Equal track lengths had been given to each pair, but not equal neighbours. The spine bundle read vddpre, INP, INN, ptail on neighbouring pitches, each channel had its shared nets on one side of a pair, and the SR latch stood in one orientation with COMP's spine far from qd's. Empty tracks do not cure this, since Magic's coupling falls only as the inverse of the spacing. Mirror sequences closed by VSS shields in every channel and in the spine bundle, opposite orders in the two channels of a pair, a mirrored SR latch with COMP on a local spine, and setn1 and setp1 spaced and turned like invn1 and invp1 brought every coupling within 0.38 fF.
-- **Systematic offset of the mirrored latch (open).** With every coupling matched the offset without mismatch is +1.78 mV (SPEED low) and +2.06 mV (SPEED high) at typical, against +0.19 and +0.23 mV before. Scratch runs of the same bench (`--samples 0`) split the cause. The preamp and input changes alone (commit 5533eb9) gave +0.28 and +0.33 mV. With the mirrored SR latch added, taking the shields out of the latch channel gave +1.51 and +1.75 mV, and taking out the 3 um spacing of setn1 and setp1 gave +1.28 and +1.48 mV. The SR latch rearrangement therefore moves the flip point by about 1.2 to 1.5 mV although its wiring now matches. We have not found the path. One candidate is the SR latch's state: it holds the last decision through the next one, so q and qb sit at opposite levels while the StrongARM evaluates, and equal couplings to nodes that move differently do not cancel. This is not yet mended. The stretch row still holds (2.05 mV against 3 mV), and the other corners were not run.
+- **Systematic offset of the mirrored latch.** With every coupling matched within 0.38 fF (commit 3f4d410) the offset without mismatch at typical was +1.79 mV (SPEED low) and +2.06 mV (SPEED high), against +0.21 and +0.25 mV on the layout of commit d3e3e66. The preamp and input changes alone (commit 5533eb9) gave +0.28 and +0.33 mV, so the rise came with the mirrored SR latch. The SR latch holds the last decision through the next one, so we first ran the offset with the latch started in each held state. These were scratch copies of the bench's deck with `.ic` on Q at 0 or 1.2 V and on QB at the other level, run on the extracted netlist with ITAIL from the bias generator:
+
+  | layout | SPEED | Q low (mV) | Q high (mV) |
+  |---|---|---|---|
+  | commit d3e3e66 | low | +0.210 | +0.210 |
+  | commit d3e3e66 | high | +0.249 | +0.239 |
+  | commit 3f4d410 | low | +1.792 | +1.802 |
+  | commit 3f4d410 | high | +2.056 | +2.065 |
+  | commit 00b2e41 | low | +0.122 | +0.122 |
+  | commit 00b2e41 | high | +0.151 | +0.151 |
+
+  The two states differ by at most one step of the search (9.8 uV), so the held state is not the path and there is no hysteresis. Scratch copies of the extracted netlist of commit 3f4d410 then found it. Replacing every coupling and its mirror by their mean gave -0.005 mV, and doing so only for the couplings of outn and outp gave -0.02 mV. One coupling at a time, the +2.06 mV split into +1.40 mV from lclk (2.13 fF on outn against 1.81 fF on outp), +0.53 mV from xn and xp, +0.33 mV from VSS and +0.24 mV from setn, less 0.45 mV from setp, q and sq. The StrongARM outputs therefore move the flip point by 1.5 to 4.5 mV per fF of difference, and the 0.5 fF rule leaves several millivolts possible there. The lclk difference was also present on the layout of commit d3e3e66 (2.11 against 1.81 fF), where outp had 1.4 fF more to setn than outn had to setp. The two differences cancelled by chance, and mirroring the SR latch removed the second. The lclk difference came from the output inverters' neighbours. The lclk rises of the clock inverters ran 4.2 um from the outn gate rises of invn1 and invp1, while the outp gate rises faced the SR latch. The xn, xp and VSS parts came from the interleaved cross-coupled pair, which put both ends of the row (beside the dummies) on outn. A rail stripe outside each output inverter's gate jog brought the lclk difference to 0.05 fF and the offset to +1.28 mV at SPEED high. The cross-coupled pair drawn as D A B A~ B~ D~ brought the outn and outp couplings within 0.19 fF and the offset to +0.12 and +0.15 mV.
