@@ -205,7 +205,7 @@ set y [mosrow PP sg13_lv_pmos $y {
 # inverters stand either side of the cross-coupled pair, the right one mirrored. The cross-coupled
 # pair gives up its common centroid so that each output is the exact mirror of the other, because
 # the interleaved A B B A left outn 0.2 fF more to the dummies and 0.2 fF less to xn and xp,
-# worth 0.9 mV of offset. The SR latch is the mirror of itself, q side left, and setn1 stands clear
+# worth about 1 mV of offset. The SR latch is the mirror of itself, q side left, and setn1 stands clear
 # of invn2 as invn1 does of ck2n.
 set y [mosrow LN sg13_lv_nmos $y {
     ltail 2 0.13 ltail lclk VSS
