@@ -76,7 +76,7 @@ module kite_sar (
   always_ff @(posedge CLK or posedge PD) begin
     if (PD) begin
       cycle      <= 4'd0;
-      SAMPLE_T   <= 1'b1;
+      SAMPLE_T   <= 1'b0;
       DECIDE     <= 1'b0;
       DONE       <= 1'b0;
       CODE       <= 8'd0;
@@ -85,7 +85,9 @@ module kite_sar (
       pending    <= 8'd0;
       trial_high <= threshold(8'h80);
       trial_low  <= threshold(8'h80);
-    end else if (run) begin
+    end else if (!run) begin
+      SAMPLE_T <= 1'b1;
+    end else begin
       cycle    <= cycle + 4'd1;
       SAMPLE_T <= (cycle == 4'd15) || (cycle < 4'd5);
       DECIDE   <= (cycle >= 4'd6) && (cycle <= 4'd13);
@@ -113,10 +115,13 @@ module kite_sar (
   end
 
   // SAMPLE FALLS HALF A CLOCK AFTER SAMPLE_T
+  // The samplers are held in hold through power-down, where their bootstrap capacitors stay
+  // charged from VDD. Tracking starts on the first rising edge after release, so the first
+  // track phase opens with a charged bootstrap, as every later one does.
   logic sample_hold;
 
   always_ff @(negedge CLK or posedge PD) begin
-    if (PD) sample_hold <= 1'b1;
+    if (PD) sample_hold <= 1'b0;
     else    sample_hold <= SAMPLE_T;
   end
 

@@ -120,8 +120,8 @@ def test_unreset_dac_candidates_are_counted(tmp_path):
     # because at the second power-down they still hold a trial.
     design = mutate(
         tmp_path,
-        "      trial_high <= threshold(8'h80);\n      trial_low  <= threshold(8'h80);\n    end else if (run) begin",
-        "    end else if (run) begin",
+        "      trial_high <= threshold(8'h80);\n      trial_low  <= threshold(8'h80);\n    end else if (!run) begin",
+        "    end else if (!run) begin",
     )
     score, text = run_bench(tmp_path, PACKAGE, design)
     assert score.reset_unknowns == 20

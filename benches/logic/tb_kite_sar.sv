@@ -256,7 +256,7 @@ module tb_kite_sar;
     unknown_bits = unknown_outputs();
     reset_unknowns += unknown_bits;
     check(unknown_bits == 0, $sformatf("%0d output bits unknown in reset", unknown_bits));
-    check(SAMPLE && SAMPLE_T && !WAKE && !DECIDE && CODE == 0 && !DONE, "reset values");
+    check(!SAMPLE && !SAMPLE_T && !WAKE && !DECIDE && CODE == 0 && !DONE, "reset values, samplers in hold");
     check(DN == 10'd1023 - DP, "DN is 1023 - DP in reset");
 
     // Release between edges
@@ -268,7 +268,9 @@ module tb_kite_sar;
     monitor_on = 1'b1;
     #0.5 check(WAKE === 1'b1, "WAKE rises at release");
 
-    edges_to_sample = 0;
+    edges_to_sample = 1;
+    @(posedge CLK);
+    #1 check(SAMPLE_T && SAMPLE, "tracking starts on the first rising edge after release");
     while (SAMPLE_T) begin
       @(posedge CLK);
       edges_to_sample++;
@@ -309,7 +311,7 @@ module tb_kite_sar;
     #7 PD = 1'b1;
     comp_override = 1'b1;
     comp_forced = 1'bx;
-    #1 check(SAMPLE && SAMPLE_T && !WAKE && CODE == 0 && !DONE && !DECIDE && known({DP, DN}),
+    #1 check(!SAMPLE && !SAMPLE_T && !WAKE && CODE == 0 && !DONE && !DECIDE && known({DP, DN}),
              "power-down resets every output at once");
     monitor_on = 1'b0;
     clocks(4);

@@ -20,8 +20,8 @@ module kite_probe (
 
   reg        pd = 1'b1;
   reg [30:0] word = 31'd0;
-  reg        sample_t = 1'b1;
-  reg        sample_hold = 1'b1;
+  reg        sample_t = 1'b0;    // hold through power-down, as the control does
+  reg        sample_hold = 1'b0;
   reg        wake = 1'b0;
   reg        decide_reg = 1'b0;
   reg        done = 1'b0;
@@ -129,7 +129,9 @@ module kite_probe (
     pd = 1'b0;
     wake = 1'b1;
     $fwrite(log, "release %0.3f\n", $realtime);
-    repeat (6) @(posedge clk);
+    @(posedge clk);
+    sample_t = 1'b1;
+    repeat (5) @(posedge clk);
     wake = 1'b0;
     @(posedge clk);
 
