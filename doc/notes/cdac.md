@@ -87,9 +87,19 @@ Each unit gains 0.235 fF to TOP from its Metal5 plate under the sheet, so the ex
 | 0 | 1 | 0.2362 | 0.2362 | 2.4045 | +0.042 % |
 | XCD | 1 | 0.2350 | 0.2350 | | |
 
-With the layout key in the block list, the converter bench ran once on the extracted arrays of both sides (1158 cap_cmim each, dummies included) with the comparator and bias generator extracted and the samplers on the schematic (`signoff sim signoff/kite_adc.toml convert --corner typical --out build/convert_typ`, 23 December 2026, commit a6a0e26). It converted all eight levels to the table's codes (code_error 0, offset 0.125 LSB) in 469 s of wall time on one core, against 284 to 304 s of CPU time on the schematic arrays in CI. The extracted array was not reduced to one instance a bit, and no other corner was run.
+With the layout key in the block list, the converter bench ran once on the extracted arrays of both sides (1158 cap_cmim each, dummies included) with the comparator and bias generator extracted and the samplers on the schematic (`signoff sim signoff/kite_adc.toml convert --corner typical --out build/convert_typ`, 23 December 2026, commit a6a0e26). It converted all eight levels to the table's codes (code_error 0, offset 0.125 LSB) in 469 s of wall time on one core, against 284 to 304 s of CPU time on the schematic arrays in CI. The extracted array was not reduced to one instance a bit in that run, and no other corner was run.
+
+### Merged units in the converter decks
+
+Every cap_cmim of the kit is a subcircuit with a 55 mOhm series resistor and an inner node, so the extracted array brings 1158 extra nodes a side into a converter deck. The converter configuration therefore takes Magic's extraction with each bit's units joined into one instance of the unit's own w and l and m = 2^i, with every extracted wire capacitor kept (`make cdac-merged`, which runs `signoff extract signoff/kite_cdac.toml kite_cdac` and then `python3 -m kite.array_merge`). One instance of the same total area would lose the unit's perimeter term, which is 0.18 of its capacitance. The array's own configuration signs off the unmerged extraction. On the merged array the cdac bench gave the same capacitances as the helper's run above (1230.4 fF for bit 9 down to 2.4048 fF for bit 0, 0.042 % at typical), and the convert bench at typical took 440 s of CPU time against 469 s unmerged, with every block drawn (commit 8fb0c28).
+
+The merged netlist keeps one mismatch draw a bit in ngspice, which matters only to a run with mismatch. The converter rows run without it, and the model draws every unit on its own.
 
 The wiring columns come from `signoff extract signoff/kite_cdac.toml kite_cdac` on the same layout (build/extracted/kite_cdac.spice), and the last two from the cdac bench at typical in the run above. At slow_cold the worst bit is bit 1 at +0.084 %, which is the margin the row has left.
+
+### Bottom-plate capacitance and supply current
+
+The Metal4 shield plane lies under every Metal5 bottom plate, so the extracted bottom-plate nets carry much more capacitance to VSS than the schematic's estimates did. The drivers charge it from the references at every trial, and in the clean-clone CI trial run on commit 8fb0c28 the 1 MS/s supply row read 76.6 uA against 59.8 uA with the schematic array (12.6 to 14.7 uA at 125 kS/s), still well inside 200 and 40 uA. Only the gaps between plates need the plane, since each plate shields its own area from the sheet, so openings under the plates would take most of this back. That layout change was not made.
 
 ## Problems met
 
