@@ -31,7 +31,9 @@ The table is from `signoff sim signoff/kite_adc.toml startup` on the schematic w
 | slow_hot | 5.23 | 0 | 0.103 | 0.161 |
 | fast_hot | 11.28 | 0 | 0.072 | 0.084 |
 
-With the 1 us ramp the core is within 5% of its final current before the ramp ends. On the extracted netlist the release figure is 0.60 us at every corner, which is the moment WAKE falls rather than the core settling. The layout note covers it.
+With the 1 us ramp the core is within 5% of its final current before the ramp ends.
+
+When WAKE falls, 0.6 us after release, its edge couples into ITAIL for a fraction of a nanosecond through the extracted wiring, by +12 % at typical and up to +21 % at the crossings. The settling figures therefore hold ITAIL averaged over 4 ns to the 5 % band, which follows the core and leaves such a kick out, and the kick is printed on its own as wake_kick_pct with the time spent outside the band, wake_out_ns. An excursion of some nanoseconds still counts, as a stand-in test of 30 ns shows. On the extracted netlist the release figure is 0.148 us at typical and 0.184 us at slow_cold (`signoff sim signoff/kite_adc.toml startup --corner C`, commit c8ca178), where the instant of the WAKE edge gave 0.600 us before. With the start-up device removed (the planted fault, in a scratch copy of that commit) the release reads 1.312 us at typical, a miss, and 0.364 us at fast_hot.
 
 At SPEED low the forced copy gives 0.632 uA of ITAIL at typical on the schematic and on the extracted netlist, a ratio of 7.92 to the 5.01 uA at SPEED high.
 

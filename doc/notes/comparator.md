@@ -38,7 +38,7 @@ With PD high the comparator draws only leakage:
 
 ## Results
 
-The runs in this section up to the offset were made on the schematic with the estimated wire loads and the first latch sizes (3/0.3 um input pair, 1/0.13 um cross-coupled NMOS and PMOS loads). The wire loads have since been removed because the block is being drawn, and the figures under Offset and Margins after the latch resize are without them. Unless noted, ITAIL comes from a bench current source (5 uA or 0.625 uA) and each input is driven through 1 kOhm with 2.2 pF for the top plate.
+The noise, offset and model timing decks take ITAIL from kite_bias at the same corner since 23 December 2026 (commit c8ca178), as the metastable deck did before. The runs in this section up to the offset were made on the schematic with the estimated wire loads and the first latch sizes (3/0.3 um input pair, 1/0.13 um cross-coupled NMOS and PMOS loads). The wire loads have since been removed because the block is being drawn, and the figures under Offset and Margins after the latch resize are without them. Unless noted, ITAIL comes from a bench current source (5 uA or 0.625 uA) and each input is driven through 1 kOhm with 2.2 pF for the top plate.
 
 Preamp gain and time constant, from the pre scratch bench (kite_comparator in place, latch in reset, .ac at the 0.79 V common mode, referred to the comparator's own input pins):
 
