@@ -1,6 +1,6 @@
 # Layout
 
-The bias generator and the comparator are drawn by one short Magic Tcl script each, run by `make layout` into build/layout. A script places the kit's own device generators (the sg13g2 MOS and cap_cmim generators of the kit's Magic setup) and draws every wire itself from the rectangle and via procedures in layout/wires.tcl, which both scripts share. Magic's own bent rhigh extracts with both ends on one node and lacks EXTBlock and nSD, so every rhigh is instead the kit's KLayout PCell, written by `layout/kit_pcells.py rhigh SCHEMATIC OUT.gds OUT.tcl` for each rhigh of a schematic and read into Magic after `gds readonly true`. There is no router and no generator of our own. The placement lists and the wire tables are written out in each script.
+Every analog block is drawn by one short Magic Tcl script, run by `make layout` into build/layout: layout/bias.tcl, layout/comparator.tcl, layout/sampler.tcl and layout/cdac.tcl. A script places the kit's own device generators (the sg13g2 MOS and cap_cmim generators of the kit's Magic setup, and the kit's KLayout cap_cmim PCell for the array's unit) and draws every wire itself from the rectangle and via procedures in layout/wires.tcl, which the scripts share. The comparator, sampler and array have notes of their own (comparator_layout.md, sampler.md, cdac.md). Only the wires between blocks are not drawn, and kite_analog keeps their estimates. Magic's own bent rhigh extracts with both ends on one node and lacks EXTBlock and nSD, so every rhigh is instead the kit's KLayout PCell, written by `layout/kit_pcells.py rhigh SCHEMATIC OUT.gds OUT.tcl` for each rhigh of a schematic and read into Magic after `gds readonly true`. There is no router and no generator of our own. The placement lists and the wire tables are written out in each script.
 
 ## Bias generator
 
@@ -56,7 +56,7 @@ It passed as a whole in 47.0 s of user and 2.0 s of system CPU time (31 s on two
 
 The design ITAIL of the start-up bench on the extracted netlist is 5.01 uA at typical, 2.95 uA at slow_cold and 11.28 uA at fast_hot, the same as on the schematic to 0.1 %.
 
-The bias_release figure on the extracted netlist is the moment WAKE falls, 0.6 us after the release, and not the core's settling. Read from the same runs with a wider window, ITAIL is within 5 % of its final value 0.146 us (typical), 0.182 us (slow_cold) and 0.114 us (fast_hot) after the release. When WAKE falls, ITAIL into the bench's diode leaves the 5 % band for 0.16 ns, by +12 % and -4 % at typical and +17 % and -7 % at slow_cold. In scratch copies of the extracted netlist at typical, keeping only the capacitors to vss gave 0.092 us, and deleting every coupling between the core and tail nets (p, n, x, kick, src, foot, itail, itf, nrm) and any net other than the supplies gave 0.104 us. Deleting any one of the twelve largest of those couplings left the figure at 0.600 us. The edge reaches ITAIL through many small couplings, and we did not find a layout change that removes it. The single-finger layout read 0.600 us in the same way, and the schematic does not show it (0.093 us).
+Before the start-up bench averaged ITAIL over 4 ns (commit c8ca178, bias note), the bias_release figure on the extracted netlist was the moment WAKE falls, 0.6 us after the release, and not the core's settling. The paragraph below records that state. Read from the same runs with a wider window, ITAIL is within 5 % of its final value 0.146 us (typical), 0.182 us (slow_cold) and 0.114 us (fast_hot) after the release. When WAKE falls, ITAIL into the bench's diode leaves the 5 % band for 0.16 ns, by +12 % and -4 % at typical and +17 % and -7 % at slow_cold. In scratch copies of the extracted netlist at typical, keeping only the capacitors to vss gave 0.092 us, and deleting every coupling between the core and tail nets (p, n, x, kick, src, foot, itail, itf, nrm) and any net other than the supplies gave 0.104 us. Deleting any one of the twelve largest of those couplings left the figure at 0.600 us. The edge reaches ITAIL through many small couplings, and we did not find a layout change that removes it. The single-finger layout read 0.600 us in the same way, and the schematic does not show it (0.093 us).
 
 ## MIM unit
 
