@@ -16,10 +16,10 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 | block | file | contents |
 |---|---|---|
-| kite_bias | spice/bias.sp | beta multiplier with start-up, preamp tail current scaled 8:1 by SPEED, top-plate level VCMT with a stiff path while WAKE is high |
-| kite_sampler | spice/sampler.sp | bootstrapped gate for the bottom-plate switches, boosted top-plate switch to VCMT (one side) |
-| kite_cdac | spice/cdac.sp | 1024 units of 1.15 µm cap_cmim (one kit instance a bit), sampling switches, gated reference rails and drivers (one side) |
-| kite_comparator | spice/comparator.sp, preamp.sp, latch.sp | resistor-loaded NMOS preamp, StrongARM latch with SR latch, latch clock NOR(CLK, PD) while DECIDE is high |
+| kite_bias | spice/bias.sp, layout/bias.tcl | beta multiplier with start-up, preamp tail current scaled 8:1 by SPEED, top-plate level VCMT with a stiff path while WAKE is high |
+| kite_sampler | spice/sampler.sp, layout/sampler.tcl | bootstrapped gate for the bottom-plate switches, boosted top-plate switch to VCMT (one side) |
+| kite_cdac | spice/cdac.sp, layout/cdac.tcl | 1024 units of 1.15 µm cap_cmim under one TopMetal1 sheet with a dummy ring, sampling switches, gated reference rails and drivers (one side) |
+| kite_comparator | spice/comparator.sp, preamp.sp, latch.sp, layout/comparator.tcl | resistor-loaded NMOS preamp, StrongARM latch with SR latch, latch clock NOR(CLK, PD) while DECIDE is high |
 | kite_analog | spice/analog.sp | wires the blocks above |
 | kite_sar | rtl/kite_sar.sv, rtl/kite_table_pkg.sv | conversion control and the fitted table |
 
@@ -105,4 +105,4 @@ Run the tests (the pytest suite, then `signoff run` on every configuration in si
 
     make all test
 
-`make layout` draws the comparator and the bias generator into build/layout, `make table` regenerates the table package from the fitter, `make flow` runs the stock OpenROAD flow on the conversion control into build/flow, and `make datasheet-plots` simulates at typical and redraws the plots of doc/datasheet.rst. The benches are in benches/, and doc/ holds the design notes and the design review.
+`make layout` draws the four analog blocks into build/layout and writes the array's merged extraction for the converter decks, `make table` regenerates the table package from the fitter, `make flow` runs the stock OpenROAD flow on the conversion control into build/flow, and `make datasheet-plots` simulates at typical and redraws the plots of doc/datasheet.rst. The benches are in benches/, and doc/ holds the design notes and the design review.
