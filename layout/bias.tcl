@@ -146,30 +146,7 @@ foreach p $pins {
 }
 
 # TRACKS
-foreach ch {R N P} {
-    set i 0
-    foreach net $channel($ch) {
-        set y [g [expr {$chan($ch) + 0.3 + 0.6 * $i}]]
-        incr i
-        if {$net eq "-"} continue
-        set xs {}
-        foreach p $pins {
-            lassign $p pnet c px py
-            if {$pnet ne $net || $c ne $ch} continue
-            rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y
-            via via2 $px $y
-            lappend xs $px
-        }
-        if {$xs eq {}} {error "track for $net in channel $ch has no terminal"}
-        if {[info exists spx($net)]} {
-            lappend xs $spx($net)
-            via via3 $spx($net) $y
-            lappend spy($net) $y
-        }
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
-    }
-}
+tracks {R N P}
 
 # TAP RAILS
 rail psd psc $nrail 0.3 [expr {$xn - 0.8}] [expr {$spx(vss) + 0.2}]

@@ -44,3 +44,35 @@ proc spine {net x y1 y2 port} {
         port make
     }
 }
+
+# METAL3 TRACKS
+# Each channel's nets from its written table, one track a pitch above chan(ch): every terminal
+# rises on Metal2 to its track, and a net with a spine meets it by a via. Uses the calling
+# script's channel, chan, pins, spx and spy.
+proc tracks {channels} {
+    upvar #0 channel channel chan chan pins pins spx spx spy spy
+    foreach ch $channels {
+        set i 0
+        foreach net $channel($ch) {
+            set y [g [expr {$chan($ch) + 0.3 + 0.6 * $i}]]
+            incr i
+            if {$net eq "-"} continue
+            set xs {}
+            foreach p $pins {
+                lassign $p pnet c px py
+                if {$pnet ne $net || $c ne $ch} continue
+                rect m2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $y
+                via via2 $px $y
+                lappend xs $px
+            }
+            if {$xs eq {}} {error "track for $net in channel $ch has no terminal"}
+            if {[info exists spx($net)]} {
+                lappend xs $spx($net)
+                via via3 $spx($net) $y
+                lappend spy($net) $y
+            }
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+}
