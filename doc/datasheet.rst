@@ -359,15 +359,52 @@ own command in its corner. The layout plots come from ``make layout-png``.
 
 .. figure:: kite_comparator_layout.png
 
-   Comparator layout, 13987 µm².
+   Comparator layout, 15244 µm².
+
+.. figure:: kite_sampler_layout.png
+
+   Sampler layout (one side), 6208 µm². TOP leaves on TopMetal1 at the right edge, where the
+   array's sheet meets it.
+
+.. figure:: kite_cdac_layout.png
+
+   Capacitor array (one side), 14228 µm²: 1024 units under one TopMetal1 sheet with a dummy
+   ring, and the switch and driver row along the lower edge.
+
+The layout plots come from ``make layout-png``, one ``layout/png.py`` line a block, for example
+``$PYTHON_EXE layout/png.py build/layout/kite_cdac.gds doc/kite_cdac_layout.png kite_cdac 1200``.
 
 Area
 ----
 
-Area is reported only. The drawn bias generator takes 13132 µm² and the drawn comparator
-13987 µm². The routed conversion control has 15300 µm² of cells at 26 % core utilisation. The
-arrays are not drawn yet, and their estimate at a unit pitch of about 2.6 µm is 0.015 to
-0.02 mm² for both.
+Area is reported only. Every analog block is drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - count
+     - area (µm²)
+   * - kite_cdac
+     - 2
+     - 14228 each
+   * - kite_sampler
+     - 2
+     - 6208 each
+   * - kite_comparator
+     - 1
+     - 15244
+   * - kite_bias
+     - 1
+     - 13132
+   * - analog blocks in all
+     -
+     - 69248
+
+The areas are the blocks' bounding boxes from the LVS step of their own configurations. The
+routed conversion control has 15300 µm² of cells at 26 % core utilisation. The wires between
+the blocks are not drawn, so the converter's whole area is the sum above plus the control and
+that wiring: 0.085 mm² with the control's cells alone.
 
 Commands
 --------
