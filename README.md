@@ -86,7 +86,7 @@ These checks are not run, in CI or elsewhere, for the reasons given:
 - The flow's `make lvs` on the conversion control, which fails as installed. The routed control is checked by the flow's own routing and timing only.
 - A drawn kite_analog. The four blocks are drawn and extracted one by one, and the wires between them (ITAIL, VCMT, the top plates to the comparator) are estimates in spice/analog.sp.
 - Resistance extraction. Every extracted netlist holds capacitance only.
-- The offset stretch row at slow_hot. CI runs it at typical (20 samples), and it was run outside CI at slow_cold (20 samples) and at typical and fast_hot (200 samples), as the comparator note records.
+- The offset stretch row at slow_cold and slow_hot. CI runs it at typical (20 samples), and it was run outside CI at typical and fast_hot over 200 samples, as the comparator layout note records.
 - A loop-gain check of the beta multiplier's self-biased loop. Its start-up is shown by the startup rows at every corner and by the crossings, but its loop gain and phase were not simulated.
 - Mismatch on transistors in the converter decks. The converter rows run without mismatch, the comparator's offset has its own mismatch row, and capacitor mismatch is drawn in the model.
 - Transient noise. ngspice's devices are silent in a transient, so comparator noise is an estimate from .noise and enters the model as a transition width.
