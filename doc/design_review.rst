@@ -258,7 +258,7 @@ runs that show each fix are named beside it, each on the commit given.
        comparator's rhigh loads.
      - ``noise`` at slow_hot: 0.255 and 0.281 mV (SPEED low and high, c8ca178). ``offset``
        without mismatch: +0.249 mV at typical and +0.571 mV at slow_cold, where ITAIL is
-       2.95 µA. The 200-sample runs are in the comparator note.
+       2.95 µA. Over 200 samples on the mended comparator (d4f9912) the offset sigma is 1.52 mV at typical and 1.59 mV at fast_hot.
    * - 24
      - The crossings ran on the schematic and on a bias generator since retrimmed.
      - moderate

@@ -103,6 +103,8 @@ The offset and the decision time on the same layout, with ITAIL from the bias ge
 
 The metastable bench fits a regeneration time constant of 210 ps. The layout of commit 3f4d410, run through the same bench with the same ITAIL, gave 5.89 ns and 208 ps, so the stripes and the mirrored pair cost 0.04 ns. The 20 samples on that layout gave 2.05 mV sigma and a mean of +1.63 mV, but that run was made before the offset bench took ITAIL from the bias generator, so the two sigmas are not from the same bench.
 
+Over 200 fixed-seed mismatch samples at SPEED high (`signoff sim signoff/kite_adc.toml offset --corner C --samples 200 -j 3`, 23 December 2026, commit d4f9912, about 98 CPU-minutes each) the offset sigma is 1.52 mV at typical and 1.59 mV at fast_hot, with means of -0.03 and -0.02 mV and ranges of -4.62 to +3.83 and -4.43 to +3.91 mV. Both are about half of the 3 mV stretch row. slow_cold and slow_hot were not run over 200 samples.
+
 The bench starts the SR latch with Q low. Scratch copies of its deck with Q started high (and QB low) gave the same flip point to within one step of the search (9.8 uV) on this layout and on the layout of commit d3e3e66, so the comparator shows no hysteresis. The figures are under Problems met.
 
 ### Mirrored pairs
