@@ -333,7 +333,11 @@ runs that show each fix are named beside it, each on the commit given.
        supply 4.06 fF against 0.36 fF, among others).
      - moderate
      - Every channel and the spine bundle are written as mirror sequences between grounded
-       shields, and the SR latch is drawn as its own mirror.
+       shields, and the SR latch is drawn as its own mirror. The first mirrored layout moved the
+       offset to +2.06 mV, because a few tenths of a fF of unequal coupling on the StrongARM
+       outputs are worth 1.5 to 4.5 mV a fF. The cross-coupled pair now has a mirrored right
+       half and rail stripes stand outside the output inverters, which gives +0.15 mV at
+       typical and no hysteresis (comparator layout note).
      - The pair table in the comparator layout note (``python3 -m kite.mirror_caps``), every
        pair within 0.5 fF, and the offset at the first transition in the convert bench.
 
