@@ -79,11 +79,11 @@ Before that run, at typical (`signoff sim signoff/kite_adc.toml model --corner t
 
 ## Planted fault
 
-tests/faults/cdac_bit8_unit_short.patch gives bit 8 255 units in place of 256 on both arrays. By charge balance every width where bit 8 of the trial code changes then moves by 1024/1023 LSB, down at the 256 and 768 carries and up at the 512 carry, and mismatch pushes about half of each over 1 LSB. On a patched copy of the project the yield bench printed 29 % at typical and at fast_hot, and a trial `signoff run` of the configuration above with the fault entry reported it caught by spec:width_yield at both corners.
+tests/faults/cdac_shared_row_slip.patch types the first entry of the array's shared row as bit 3 in place of bit 4, in the layout script, and enters the schematic's unit counts from the drawing, so LVS matches. The row is mirrored, so bit 4 keeps 14 units and bit 3 takes 10, and every width at a carry of bit 4 moves by about two LSB. On a patched copy of the project (`make layout`, then `signoff sim signoff/kite_adc.toml yield --corner typical`) the yield bench read 0 %, with a worst width error of -4.10 LSB at code 202. The earlier fault of this slot gave bit 8 255 units in the schematic alone. With the converter and the model reading the drawn array, which keeps 256 units, it no longer reached the product, and LVS takes 255 against 256 within its 1 % size tolerance, so it was moved into the drawing.
 
 ## Tests
 
-tests/test_model.py checks the model against known answers: the table's widths with no mismatch, the carry widths with bit 8 a unit short, the offset sign and size, the balance of the top plates at a solved transition, a common-mode shift common to every code, the per-unit sigma, the 0.2 LSB carry sigma, the kit's 1 % coefficient and failures of garbled or missing netlists and kit files. The noise test draws 4000 noisy decisions at each of 241 levels around a transition with a fixed seed, and finds its 50 % point within 0.005 LSB of the charge-balance value, with 16 % and 84 % high at one sigma either side. tests/test_blocksim.py checks the figure reader, the log check and the timing fit, and runs the timing deck with ngspice on a behavioural stand-in of known offset (+3 and −5 mV) and time constant (0.5 ns).
+tests/test_model.py checks the model against known answers: the table's widths with no mismatch, the carry widths with bit 8 a unit short, the offset sign and size, the balance of the top plates at a solved transition, a common-mode shift common to every code, the per-unit sigma, the 0.2 LSB carry sigma and the top-plate parasitic share. tests/test_netlist.py checks the readers: the schematic array and wires, the kit's 1 % coefficient, a small flat extracted array with known units and wiring, units split over instances and a unit on the wrong bit, and failures of garbled or missing netlists and kit files. tests/test_array_merge.py checks the merged extraction. tests/test_blocksim.py checks the figure reader, the log check and the timing fit, and runs the timing deck with ngspice on a behavioural stand-in of known offset (+3 and −5 mV) and time constant (0.5 ns).
 
 ## Problems met
 
