@@ -58,7 +58,7 @@ Pins
      - logic levels
      - high for one clock when CODE changes
 
-The first code after PD falls comes with the first DONE, about 1.13 µs after release at 1 MS/s.
+In power-down the samplers are held in hold, so their bootstrap capacitors stay charged, and tracking starts on the first rising CLK edge after PD falls. The first code comes with the first DONE, 1.053 µs after release at 1 MS/s in the wake bench.
 An input x in 10-bit LSB is 1024 (VINP − VINN + 0.8 V) / 1.6 V, so one LSB is 1.5625 mV.
 
 Modes

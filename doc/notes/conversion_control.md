@@ -50,7 +50,7 @@ After PD falls, a two-flop synchroniser releases the sequencer at the second ris
 | CODE, DONE, SAMPLE_T, DECIDE, woken | 8, 1, 1, 1, 1 | rising | outputs and WAKE state |
 | sample_hold | 1 | falling | SAMPLE_T delayed half a clock |
 
-Every register is reset asynchronously by PD. DP is `decision ? trial_high : trial_low`, so a late COMP can only pick one of two registered words. The candidates for the next trial are computed from `prefix` and the previous decision, which gives the adder and table look-up a full clock.
+Every register is reset asynchronously by PD. SAMPLE and SAMPLE_T reset low, so the samplers sit in hold through power-down, where their bootstrap capacitors stay charged from VDD. SAMPLE_T rises on the first rising edge after release, one edge before the sequencer starts, so the first track phase opens with charged bootstraps as every later one does. With the samplers tracking through power-down, the first code after a long power-down at slow_cold and slow_hot came out 0 in place of 19, because the bottom-plate switches' gates had no charge to boost them (model note). DP is `decision ? trial_high : trial_low`, so a late COMP can only pick one of two registered words. The candidates for the next trial are computed from `prefix` and the previous decision, which gives the adder and table look-up a full clock.
 
 Points that differ from a plain reading of the plan:
 - The code LSB register also takes COMP at rising edge 15, because CODE must load on that edge and the comparator flop holds decision 8 only from that edge on. COMP therefore drives two flop inputs. A late decision there changes only the LSB.
