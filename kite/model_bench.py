@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -168,6 +169,7 @@ def main():
     probe = bench.folder / "probe"
     probe.mkdir(parents=True, exist_ok=True)
     write_plan(probe / PLAN_NAME, codes, trials, centres)
+    shutil.copyfile(SEQUENCER, probe / SEQUENCER.name)
     blocksim.run_deck(bench, "probe", blocksim.compose(DECK.read_text(), bench, 1))
     decisions = read_decisions(probe / LOG_NAME, centres)
     results = errors(centres, decisions)

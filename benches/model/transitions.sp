@@ -2,7 +2,9 @@ kite model bench: single decisions of kite_analog next to the eight test levels
 .param speed=1
 .param period={speed > 0.5 ? 62.5n : 500n}
 .include $ROOT/benches/include/kite_bench.inc
-.model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_probe.vvp"]
+* The model bench copies the sequencer into the run folder. ngspice lowercases an absolute
+* path here, which breaks in a folder whose name has capitals.
+.model kite_bench_model d_cosim simulation="ivlng" sim_args=["./bench_probe.vvp"]
 
 * The largest step is 1 ns, as in the converter decks. At 2 ns the Icarus interface reported
 * time reversals while ngspice rejected steps.
