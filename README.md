@@ -25,58 +25,62 @@ The control does not search the DAC bit by bit. It searches the output code, and
 
 ## Results
 
-The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit f69d870, `signoff run` on each configuration in signoff/). Every configuration ended SIGNOFF PASS: kite_adc, kite_bias and kite_comparator. A second clean-clone run on commit 56e313c gave the same figures and verdicts. The comparator and the bias generator are simulated from their extracted layouts (capacitance only), the samplers and arrays from the schematic. A figure marked extracted comes from a netlist in which every block it uses is drawn; mixed means the drawn blocks extracted with the samplers and arrays on the schematic; model means the Python model. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). doc/datasheet.rst gives every row with its margin, and the plots.
+The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run` on commit 93bd37a, `signoff run` on each configuration in signoff/). Every configuration ended SIGNOFF PASS: kite_adc, kite_bias, kite_cdac, kite_comparator and kite_sampler. Every analog block is drawn, and every converter row simulates all four from their extracted layouts (capacitance only), the arrays with each bit's units joined into one kit instance and every extracted wire kept. Only the wires between blocks are estimates. A figure marked extracted comes from such a netlist, and model means the Python model. The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss, 1.08 V, 0 °C), slow_hot (ss, 1.08 V, 85 °C) and fast_hot (ff, 1.32 V, 85 °C). doc/datasheet.rst gives every row with its margin, and the plots.
 
 | row | limit | result | where | netlist |
 |---|---|---|---|---|
-| codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner | mixed |
-| wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner | mixed |
-| noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.258 (SPEED low), 0.285 (SPEED high) | slow_hot | extracted |
-| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 1.53 mV | typical | extracted |
-| supply and reference current at 1 MS/s | ≤ 200 µA | 59.8 µA | typical | mixed |
-| supply and reference current at 125 kS/s | ≤ 40 µA | 12.6 µA | typical | mixed |
-| powered-down current, analog blocks and references | ≤ 1 µA | 0.229 µA | fast_hot | mixed |
-| bias within 5 % after the supply ramp | ≤ 1 µs | 0 to 0.043 µs | every corner | extracted |
-| bias within 5 % after power-down release | ≤ 1 µs | 0.600 µs | every corner | extracted |
-| width yield over 200 capacitor mismatch draws | ≥ 99 % | 100 %, worst width error 0.70 LSB | every corner | model, arrays read from the schematic |
-| model against transistors, sixteen transitions | ≤ 1 LSB | 0.125 (0.375 at slow_cold) | every corner | model against mixed |
+| codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner | extracted |
+| wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner | extracted |
+| noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.254 (SPEED low), 0.280 (SPEED high) | slow_hot | extracted |
+| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 1.19 mV | typical | extracted |
+| supply and reference current at 1 MS/s | ≤ 200 µA | 76.6 µA | typical | extracted |
+| supply and reference current at 125 kS/s | ≤ 40 µA | 14.7 µA | typical | extracted |
+| powered-down current, analog blocks and references | ≤ 1 µA | 0.282 µA | fast_hot | extracted |
+| bias within 5 % after the supply ramp | ≤ 1 µs | 0 to 0.046 µs | every corner | extracted |
+| bias within 5 % after power-down release, ITAIL averaged over 4 ns | ≤ 1 µs | 0.116 to 0.184 µs | every corner | extracted |
+| width yield over 200 capacitor mismatch draws | ≥ 99 % | 100 %, worst width error 0.66 LSB | every corner | model, arrays read from the extraction |
+| model against transistors, sixteen transitions | ≤ 1 LSB | 0.125 | every corner | model against extracted |
 | logic bench, every code in both modes | 0 failures | 0 | Icarus | RTL |
 | reset test, unknown output bits | 0 | 0 | Icarus | RTL |
 | routing violations | 0 | 0 | stock OpenROAD flow | routed |
 | setup slack, 5 % derate | ≥ 0 | 0.27 ns (slow), 1.27 ns (fast) | Liberty corners | routed |
-| hold slack, 5 % derate | ≥ 0 | 0.26 ns (slow), 0.11 ns (fast) | Liberty corners | routed |
+| hold slack, 5 % derate | ≥ 0 | 0.28 ns (slow), 0.12 ns (fast) | Liberty corners | routed |
 
-The release figure on the extracted bias generator is the instant WAKE falls, 0.6 µs after release, when its edge couples into ITAIL for a fraction of a nanosecond. The core itself settles in 0.11 to 0.18 µs (layout note).
-
-The conversion control draws 105.8 µA at 16 MHz and 13.4 µA at 2 MHz in the flow's power report, four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. With the supply rows that is 165.6 µA against 200 µA and 26.0 µA against 40 µA, which two goals of kite_adc hold.
+The supply rows rose from 59.8 and 12.6 µA on the schematic arrays, because the Metal4 shield under the bottom plates adds about 1.2 pF a side to VSS, which the references charge at every trial (array note). The conversion control draws 106.7 µA at 16 MHz and 13.5 µA at 2 MHz in the flow's power report, so the goals read 183.3 µA against 200 µA and 28.2 µA against 40 µA.
 
 Rows of the project's own, from the same run:
 
 | row | limit | result | where | netlist |
 |---|---|---|---|---|
-| cdac_ratio: bit capacitance against its binary share | ≤ 0.1 % | 0.0020 % | every corner | schematic |
-| cdac_ratio_low_supply: the same at 1.08 V | ≤ 0.1 % | 0.038 % | fast_hot | schematic |
-| hold_drift: top-plate drift over trial 1, D = 322 against x = 1019.8 | ≤ 0.25 LSB | 0.050 (SPEED low), 0.017 (SPEED high) | fast_hot | mixed |
-| hold_drift_low_supply: the same at 1.08 V | ≤ 0.25 LSB | 0.141 (SPEED low), 0.051 (SPEED high) | fast_hot | mixed |
-| metastable_decision: decision 1e-5 LSB from the flip point, extrapolated | ≤ 29.25 ns | 5.43 ns | slow_cold | extracted |
+| cdac_ratio: bit capacitance against its binary share | ≤ 0.1 % | 0.097 % | slow_hot | extracted |
+| cdac_ratio_low_supply: the same at 1.08 V | ≤ 0.1 % | 0.036 % | fast_hot | extracted |
+| hold_drift: drift while trial 1 is held, D = 322 against x = 1019.8, 3 to 4.5 clocks after the trial starts | ≤ 0.25 LSB | 0.048 (SPEED low), 0.017 (SPEED high) | fast_hot | extracted |
+| hold_drift_low_supply: the same at 1.08 V | ≤ 0.25 LSB | 0.126 (SPEED low), 0.046 (SPEED high) | fast_hot | extracted |
+| metastable_decision: decision 1e-5 LSB from the flip point, extrapolated | ≤ 29.25 ns | 5.94 ns | slow_cold | extracted |
 | latch_idle: latch decisions while DECIDE is low | 0 | 0 | slow_cold | extracted |
-| codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold | mixed |
-| sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.48 V | fast_hot | schematic |
-| logic_supply_1msps, logic_supply_125ksps: the routed control's current | ≤ 200 µA, ≤ 40 µA | 105.8 µA, 13.4 µA | typical Liberty | routed |
+| codes_slow_mode: codes 2, 9 and 40 at 125 kS/s | ≤ 1 code | 0 | fast_hot, slow_cold | extracted |
+| sampler_stress: largest gate, drain, source or n-well difference | ≤ 1.65 V | 1.494 V | fast_hot | extracted |
+| logic_supply_1msps, logic_supply_125ksps: the routed control's current | ≤ 200 µA, ≤ 40 µA | 106.7 µA, 13.5 µA | typical Liberty | routed |
 
-The planted faults (bias_no_startup, cdac_bit8_unit_short, sar_late_lsb, and bias_layout_slip in kite_bias) were each caught in the same run.
+The planted faults were each caught in the same run: bias_no_startup, cdac_shared_row_slip (width yield) and sar_late_lsb in kite_adc, bias_layout_slip in kite_bias, cdac_layout_tap_slip in kite_cdac and sampler_layout_joined_wells in kite_sampler, the last three by LVS.
 
 The drawn blocks in their own configurations:
 
 | block | DRC (kit KLayout deck) | LVS | area | row |
 |---|---|---|---|---|
-| kite_bias | 0 errors | match | 13132 µm² | bias_release, 0.600 µs at three corners |
-| kite_comparator | 0 errors | match | 13987 µm² | comparator_noise, 0.285 mV at slow_hot |
+| kite_bias | 0 errors | match | 13132 µm² | bias_release, 0.184 µs at slow_cold |
+| kite_comparator | 0 errors | match | 15244 µm² | comparator_noise, 0.280 mV at slow_hot |
+| kite_sampler | 0 errors | match | 6208 µm² | sampler_stress, 1.494 V at fast_hot |
+| kite_cdac | 0 errors | match | 14228 µm² | cdac_ratio, 0.084 % at slow_cold, unmerged extraction |
+
+The array's top plate carries 3.0 % of the array's capacitance to still nets (64.5 fF in the array and the 10 fF wire to the comparator), equal on both sides, since both use one drawn array. With the comparator's input and the sampler's switch, a block run read a slope of 0.873 across the top plates (model note). The analog blocks take 0.069 mm², and 0.085 mm² with the control's cells.
 
 ![kite_bias layout](doc/kite_bias_layout.png)
 ![kite_comparator layout](doc/kite_comparator_layout.png)
+![kite_sampler layout](doc/kite_sampler_layout.png)
+![kite_cdac layout](doc/kite_cdac_layout.png)
 
-That run took 15.0 minutes on eight cores and 84 CPU-minutes, and the second 17.2 minutes and 95 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners.
+The run took 16.7 minutes on eight cores and 103 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners, on the drawn blocks.
 
 ## Not run
 
