@@ -99,14 +99,12 @@ input reaches, with the comparator offset added to every threshold alike.
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of 23 December 2026 on commit f69d870
+Every figure below comes from the clean-clone CI run of 23 December 2026 on commit 93bd37a
 (``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every
-configuration ended SIGNOFF PASS. A second clean-clone run on commit 56e313c gave the same
-figures. The source is model for the Python model, extracted where
-every block the bench uses is drawn and extracted, mixed where the drawn comparator and bias
-generator are extracted and the samplers and arrays are on the schematic, schematic for a bench
-of undrawn blocks, RTL for Icarus, and routed for the OpenROAD flow. The margin is the distance
-to the limit, in the row's unit.
+configuration ended SIGNOFF PASS. The source is model for the Python model, extracted where
+every block the bench uses is drawn and simulated from its extracted layout (capacitance only,
+the arrays with each bit's units joined into one kit instance), RTL for Icarus, and routed for
+the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -123,72 +121,72 @@ to the limit, in the row's unit.
      - 0
      - 1 code
      - typical, and every corner
-     - mixed
+     - extracted
    * - wake-up from power-down to the first valid code
      - ≤ 2 µs
      - 1.053 µs
      - 0.947 µs
      - every corner
-     - mixed
+     - extracted
    * - wake-up, stretch
      - ≤ 1.5 µs
      - 1.053 µs
      - 0.447 µs
      - every corner
-     - mixed
+     - extracted
    * - comparator input-referred noise, estimate from .noise
      - ≤ 0.8 mV rms
-     - 0.285 mV (SPEED high), 0.258 mV (SPEED low)
-     - 0.515 mV
+     - 0.280 mV (SPEED high), 0.254 mV (SPEED low)
+     - 0.520 mV
      - slow_hot
      - extracted
    * - untrimmed comparator offset sigma, 20 samples, stretch
      - ≤ 3 mV
-     - 1.53 mV
-     - 1.47 mV
+     - 1.19 mV
+     - 1.81 mV
      - typical
      - extracted
    * - supply and reference current at 1 MS/s
      - ≤ 200 µA
-     - 59.8 µA
-     - 140.2 µA
+     - 76.6 µA
+     - 123.4 µA
      - typical
-     - mixed
+     - extracted
    * - the same with the logic's current (goal)
      - ≤ 200 µA
-     - 165.6 µA
-     - 34.4 µA
+     - 183.3 µA
+     - 16.7 µA
      - typical
-     - mixed and routed
+     - extracted and routed
    * - supply and reference current at 125 kS/s
      - ≤ 40 µA
-     - 12.6 µA
-     - 27.4 µA
+     - 14.7 µA
+     - 25.3 µA
      - typical
-     - mixed
+     - extracted
    * - the same with the logic's current (goal)
      - ≤ 40 µA
-     - 26.0 µA
-     - 14.0 µA
+     - 28.2 µA
+     - 11.8 µA
      - typical
-     - mixed and routed
+     - extracted and routed
    * - powered-down current of the analog blocks and references
      - ≤ 1 µA
-     - 0.229 µA
-     - 0.771 µA
+     - 0.282 µA
+     - 0.718 µA
      - fast_hot
-     - mixed
+     - extracted
    * - bias within 5 % after the supply ramp
      - ≤ 1 µs
-     - 0.043 µs
-     - 0.957 µs
+     - 0.046 µs
+     - 0.954 µs
      - every corner, worst slow_cold
      - extracted
-   * - bias within 5 % after power-down release
+   * - bias within 5 % after power-down release, ITAIL averaged over 4 ns
      - ≤ 1 µs
-     - 0.600 µs
-     - 0.400 µs
-     - every corner
+     - 0.184 µs
+     - 0.816 µs
+     - every corner, worst slow_cold
      - extracted
    * - width yield, 200 untrimmed capacitor mismatch draws, offset removed
      - ≥ 99 %
@@ -198,10 +196,10 @@ to the limit, in the row's unit.
      - model
    * - model against transistors, sixteen transitions next to the eight test levels
      - ≤ 1 LSB
-     - 0.375 LSB
-     - 0.625 LSB
-     - every corner, worst slow_cold
-     - model against mixed
+     - 0.125 LSB
+     - 0.875 LSB
+     - every corner
+     - model against extracted
    * - logic bench failures, every code in both modes
      - 0
      - 0
@@ -228,8 +226,8 @@ to the limit, in the row's unit.
      - routed
    * - worst hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.26 ns (slow), 0.11 ns (fast)
-     - 0.11 ns
+     - 0.28 ns (slow), 0.12 ns (fast)
+     - 0.12 ns
      - Liberty slow and fast
      - routed
 
@@ -247,32 +245,32 @@ The rows of the project's own, from the same run:
      - source
    * - bit capacitance against its binary share
      - ≤ 0.1 %
-     - 0.0020 %
-     - 0.098 %
-     - every corner
-     - schematic
+     - 0.097 %
+     - 0.003 %
+     - every corner, worst slow_hot
+     - extracted
    * - the same at 1.08 V on the fast corner
      - ≤ 0.1 %
-     - 0.038 %
-     - 0.062 %
+     - 0.036 %
+     - 0.064 %
      - fast_hot, 1.08 V
-     - schematic
-   * - top-plate drift over trial 1, D = 322 against x = 1019.8
+     - extracted
+   * - drift while trial 1 (D = 322 against x = 1019.8) is held, 3 to 4.5 clocks after it starts
      - ≤ 0.25 LSB
-     - 0.050 LSB (SPEED low), 0.017 LSB (SPEED high)
-     - 0.200 LSB
+     - 0.048 LSB (SPEED low), 0.017 LSB (SPEED high)
+     - 0.202 LSB
      - fast_hot
-     - mixed
+     - extracted
    * - the same at 1.08 V
      - ≤ 0.25 LSB
-     - 0.141 LSB (SPEED low), 0.051 LSB (SPEED high)
-     - 0.109 LSB
+     - 0.126 LSB (SPEED low), 0.046 LSB (SPEED high)
+     - 0.124 LSB
      - fast_hot, 1.08 V
-     - mixed
+     - extracted
    * - decision 1e-5 LSB from the flip point, extrapolated
      - ≤ 29.25 ns
-     - 5.43 ns
-     - 23.8 ns
+     - 5.94 ns
+     - 23.3 ns
      - slow_cold
      - extracted
    * - latch decisions while DECIDE is low
@@ -286,39 +284,48 @@ The rows of the project's own, from the same run:
      - 0
      - 1 code
      - fast_hot, slow_cold
-     - mixed
+     - extracted
    * - largest difference across any sampler device
      - ≤ 1.65 V
-     - 1.48 V
-     - 0.17 V
+     - 1.494 V
+     - 0.156 V
      - fast_hot
-     - schematic
+     - extracted
    * - supply current of the routed control at 16 MHz
      - ≤ 200 µA
-     - 105.8 µA
-     - 94.2 µA
+     - 106.7 µA
+     - 93.3 µA
      - typical Liberty
      - routed
    * - the same at 2 MHz
      - ≤ 40 µA
-     - 13.4 µA
-     - 26.6 µA
+     - 13.5 µA
+     - 26.5 µA
      - typical Liberty
      - routed
 
 Notes on these figures:
 
-- The release figure of the bias generator is the instant WAKE falls in the start-up bench, when
-  its edge couples into ITAIL for a fraction of a nanosecond. The core settles in 0.11 to
-  0.18 µs.
+- The release figure of the bias generator holds ITAIL averaged over 4 ns to the 5 % band. When
+  WAKE falls its edge couples into ITAIL for a fraction of a nanosecond, by 12 % at typical, and
+  the start-up bench prints that kick on its own.
 - The model bench resolves a transition to a 0.25 LSB bracket and reads its centre, so its
-  figures are steps of 0.125 LSB. At slow_cold every transistor transition lies 0.375 LSB above
-  the model, which matches the offset that the convert bench finds there (0.375 LSB). The model
-  holds only the comparator's own flip point (+0.08 LSB at slow_cold), so the rest of that shift
-  is outside the model. It was not split further.
-- The worst width error of the 200 draws is 0.70 LSB, at code 169, whose width spans the 512
-  carry. Comparator noise, printed beside the widths, widens each transition by 0.12 to
-  0.23 LSB rms over the corners and does not move it.
+  figures are steps of 0.125 LSB. Every transition lies within its bracket next to the model at
+  every corner. The model holds the comparator's flip point from a block run with the bias
+  generator's own ITAIL at the corner (+0.06 to +0.13 LSB at the input). The convert bench's
+  offset (0.125 LSB, 0.375 LSB at fast_hot) is another quantity, the first transition of whole
+  conversions found in 0.25 LSB steps, and is not compared with the model.
+- The top plate carries 3.0 % of the array's capacitance to still nets in the model's reading
+  of the extraction (64.5 fF in the array, 10 fF of wire to the comparator), the same on both
+  sides, because both sides are one drawn array. A block run with the comparator as load read a
+  slope of 0.873 across the top plates, so the comparator's input and the sampler's switch add
+  about 11 % more. Neither moves a threshold.
+- The worst width error of the 200 draws is 0.66 LSB, at code 169, whose width spans the 512
+  carry. Comparator noise, printed beside the widths, widens each transition by 0.14 to
+  0.18 LSB rms over the corners and does not move it.
+- The supply rows are 17 µA and 2 µA higher than on the schematic arrays, because the Metal4
+  shield under the bottom plates adds about 1.2 pF a side to VSS, which the references charge
+  at every trial.
 - The logic draws four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. The
   goals hold the sums within the specification's supply limits.
 - The model's wake-up time from the bias block deck is 1.127 µs at every corner, against
