@@ -323,9 +323,10 @@ Notes on these figures:
 - The worst width error of the 200 draws is 0.66 LSB, at code 169, whose width spans the 512
   carry. Comparator noise, printed beside the widths, widens each transition by 0.14 to
   0.18 LSB rms over the corners and does not move it.
-- The supply rows are 17 µA and 2 µA higher than on the schematic arrays, because the Metal4
-  shield under the bottom plates adds about 1.2 pF a side to VSS, which the references charge
-  at every trial.
+- The supply rows are 17 µA and 2 µA higher than on the schematic arrays. The likely cause is
+  the Metal4 shield under the bottom plates, which gives the extracted bottom plates about
+  1.3 pF a side to VSS for the references to charge at every trial. The rise was not split by a
+  run.
 - The logic draws four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. The
   goals hold the sums within the specification's supply limits.
 - The model's wake-up time from the bias block deck is 1.127 µs at every corner, against

@@ -46,7 +46,7 @@ The figures come from the clean-clone CI run of 23 December 2026 (`bash .ci/run`
 | setup slack, 5 % derate | ≥ 0 | 0.27 ns (slow), 1.27 ns (fast) | Liberty corners | routed |
 | hold slack, 5 % derate | ≥ 0 | 0.28 ns (slow), 0.12 ns (fast) | Liberty corners | routed |
 
-The supply rows rose from 59.8 and 12.6 µA on the schematic arrays, because the Metal4 shield under the bottom plates adds about 1.2 pF a side to VSS, which the references charge at every trial (array note). The conversion control draws 106.7 µA at 16 MHz and 13.5 µA at 2 MHz in the flow's power report, so the goals read 183.3 µA against 200 µA and 28.2 µA against 40 µA.
+The supply rows rose from 59.8 and 12.6 µA on the schematic arrays. The likely cause is the Metal4 shield under the bottom plates: the extracted bottom plates carry about 1.3 pF a side to VSS, against about 65 fF of estimates on the schematic, and the references charge it at every trial (array note). The rise was not split by a run. The conversion control draws 106.7 µA at 16 MHz and 13.5 µA at 2 MHz in the flow's power report, so the goals read 183.3 µA against 200 µA and 28.2 µA against 40 µA.
 
 Rows of the project's own, from the same run:
 

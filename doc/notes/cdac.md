@@ -99,7 +99,7 @@ The wiring columns come from `signoff extract signoff/kite_cdac.toml kite_cdac` 
 
 ### Bottom-plate capacitance and supply current
 
-The Metal4 shield plane lies under every Metal5 bottom plate, so the extracted bottom-plate nets carry much more capacitance to VSS than the schematic's estimates did. The drivers charge it from the references at every trial, and in the clean-clone CI trial run on commit 8fb0c28 the 1 MS/s supply row read 76.6 uA against 59.8 uA with the schematic array (12.6 to 14.7 uA at 125 kS/s), still well inside 200 and 40 uA. Only the gaps between plates need the plane, since each plate shields its own area from the sheet, so openings under the plates would take most of this back. That layout change was not made.
+The Metal4 shield plane lies under every Metal5 bottom plate, so the extracted bottom-plate nets carry much more capacitance to VSS than the schematic's estimates did. In the extraction the bottom plates carry 1.27 pF a side to VSS (587 fF on bit 9 alone), against about 65 fF of estimates on the schematic. The drivers charge it from the references at every trial, and in the clean-clone CI run on commit 93bd37a the 1 MS/s supply row read 76.6 uA against 59.8 uA with the schematic array (12.6 to 14.7 uA at 125 kS/s), still well inside 200 and 40 uA. The rise was not split between this and the other drawn blocks by a run. Only the gaps between plates need the plane, since each plate shields its own area from the sheet, so openings under the plates would take most of this back. That layout change was not made.
 
 ## Problems met
 
