@@ -2,11 +2,11 @@ CPU time of the benches
 =======================
 
 The converter transients and the model bench set the length of a CI run. The table below gives
-the time of every run in the clean-clone CI run of 23 December 2026 (commit f69d870), read from
+the time of every run in the clean-clone CI run of 23 December 2026 (commit 93bd37a), read from
 the run folders as the time from the netlist's creation to the last file written. Each run is
 one ngspice process on one thread, so this is close to its CPU time, with eight runs sharing the
-8-core machine. The comparator and the bias generator are extracted from their layouts
-(capacitance only), the samplers and arrays are on the schematic.
+8-core machine. Every analog block is simulated from its extracted layout (capacitance only), the
+arrays with each bit's units joined into one kit instance.
 
 .. list-table::
    :header-rows: 1
@@ -17,64 +17,69 @@ one ngspice process on one thread, so this is close to its CPU time, with eight 
      - runs in CI
    * - model
      - 9.5 µs, 48 single decisions and two block decks
-     - 344 to 379
+     - 406 to 430
      - four corners
    * - convert
      - 12.1 µs, stopped after its last level
-     - 284 to 304
+     - 368 to 389
      - four corners
    * - convert_slow
      - 41 µs at 2 MHz
-     - 357 (slow_cold), 458 (fast_hot)
+     - 362 (slow_cold), 356 (fast_hot)
      - two corners
    * - wake
      - 4.3 µs
-     - 102 to 110
+     - 128 to 141
      - four corners
    * - supply
      - 3.25 µs at 1 MS/s, 17.5 µs at 125 kS/s
-     - 83 and 201
+     - 98 and 180
      - typical, both modes
    * - offset
-     - 14 decisions of 62 ns a sample
-     - 14 to 15 a sample
+     - 14 decisions of 62 ns a sample, with the bias generator
+     - 25 to 37 a sample
      - 20 samples at typical
    * - flow
      - the stock OpenROAD flow on kite_sar, two threads
-     - 144 (wall)
+     - 167 (wall)
      - once
-   * - hold
-     - 0.9 µs and 5.5 µs
-     - 22 to 47
-     - fast_hot, four points
    * - metastable
      - one comparator, 15 steps and three timed decisions
-     - 76
+     - 87
      - slow_cold
    * - powerdown
      - 3.8 µs
-     - 65
+     - 78
      - fast_hot
+   * - hold
+     - 0.9 µs and 5.5 µs
+     - 27 to 59
+     - fast_hot, four points
    * - stress, startup, cdac, noise, yield, logic
      - short decks, the model and Icarus
-     - 1 to 24
+     - 1 to 29
      - every corner the rows name
 
-The whole run took 14 minutes 57 seconds on the 8-core machine and 5002 s of user and 44 s of
-system time, 84 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
-HOME and nothing else running). The spec check of kite_adc took 832 s of it, the three planted
-faults 23 s. On a 2-core machine the same work needs about 42 minutes of CPU per core, inside
-CI's 120-minute limit.
+The whole run took 16 minutes 44 seconds on the 8-core machine and 6118 s of user and 64 s of
+system time, 103 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
+HOME and nothing else running). The spec check of kite_adc took 846 s of it and its three planted
+faults 29 s. The four block configurations (kite_bias, kite_cdac, kite_comparator,
+kite_sampler) took under a minute each, DRC, LVS, their rows and their faults included. On a
+2-core machine the same work needs about 52 minutes of CPU per core, inside CI's 120-minute
+limit.
 
-A second clean-clone run after the clean-up commit 56e313c, which changed no figure, took
-17 minutes 11 seconds and 5644 s of user and 51 s of system time, 95 CPU-minutes. Every run in it
-took 15 to 25 % longer than in the first (the model bench 416 to 456 s, convert 309 to 320 s,
-convert_slow 423 and 554 s), with the same figures, so we take 95 CPU-minutes as the figure to
-plan against. On a 2-core machine that is about 48 minutes of CPU per core.
+Against the second landing's run (95 CPU-minutes, schematic samplers and arrays), the drawn core
+costs about 8 CPU-minutes. Scratch runs of the convert bench at typical, side by side on the
+loaded machine, took 440 s with every block drawn, 361 s with the arrays on the schematic and
+374 s with the samplers on the schematic, so each drawn block adds about a fifth to a converter
+transient. Joining each bit's units into one kit instance (finding 33) took about 6 % off a
+converter deck: every cap_cmim of the kit carries its own series resistor and inner node, and
+the unmerged array brings 1158 of them a side. The offset row costs about 3 CPU-minutes more,
+because each sample now carries the bias generator.
 
-The previous CI run, before the model, the flow and the bench changes below, took 21 minutes and
-92 CPU-minutes. The model bench adds about 24 CPU-minutes and the flow about 3, and the shorter
-converter decks more than make up for both.
+A trial CI run on commit 8fb0c28, before the control's power-down change, took 18 minutes
+42 seconds and 97 CPU-minutes for everything up to and including kite_adc, while other runs
+shared the machine, and missed the wake row at slow_cold and slow_hot (model note).
 
 Model bench
 -----------
