@@ -72,10 +72,10 @@ Against the second landing's run (95 CPU-minutes, schematic samplers and arrays)
 costs about 8 CPU-minutes. Scratch runs of the convert bench at typical, side by side on the
 loaded machine, took 440 s with every block drawn, 361 s with the arrays on the schematic and
 374 s with the samplers on the schematic, so each drawn block adds about a fifth to a converter
-transient. Joining each bit's units into one kit instance (finding 33) took about 6 % off a
-converter deck: every cap_cmim of the kit carries its own series resistor and inner node, and
-the unmerged array brings 1158 of them a side. The offset row costs about 3 CPU-minutes more,
-because each sample now carries the bias generator.
+transient. Joining each bit's units into one kit instance (finding 33) took the convert bench at typical
+from 469 to 440 s in one pair of runs on the loaded machine: every cap_cmim of the kit carries its own series resistor and inner node, and
+the unmerged array brings 1158 of them a side. The offset row took 586 s over its 20 samples
+against about 290 s before, because each sample now carries the bias generator.
 
 A trial CI run on commit 8fb0c28, before the control's power-down change, took 18 minutes
 42 seconds and 97 CPU-minutes for everything up to and including kite_adc, while other runs
