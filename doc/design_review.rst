@@ -274,7 +274,8 @@ runs that show each fix are named beside it, each on the commit given.
        at the bias generator's 2.95 µA is +0.571 mV (0.41 LSB) against +0.126 mV at the timing
        deck's old 5 µA. The timing deck now takes ITAIL from kite_bias, so the model holds the
        term. The top-plate residual is not modelled.
-     - ``model`` at four corners (row model_agreement), and the model note.
+     - ``model`` at four corners (row model_agreement): 0.125 LSB at every corner on the drawn
+       core (CI run on 93bd37a), every transition within its bracket.
    * - 26
      - Documents gave figures of runs other than the one they named.
      - moderate
@@ -339,7 +340,9 @@ runs that show each fix are named beside it, each on the commit given.
        half and rail stripes stand outside the output inverters, which gives +0.15 mV at
        typical and no hysteresis (comparator layout note).
      - The pair table in the comparator layout note (``python3 -m kite.mirror_caps``), every
-       pair within 0.5 fF, and the offset at the first transition in the convert bench.
+       pair within 0.5 fF. The offset at the first transition in the convert bench is
+       0.125 LSB at typical, slow_cold and slow_hot and 0.375 LSB at fast_hot (CI run on
+       93bd37a).
 
 Findings 31 and 34 to 36 concern the control's power and the loadable table, which are not built
 yet.

@@ -62,20 +62,18 @@ The fitted τ spans two orders of magnitude across the corners. At fast_hot the 
 
 kite/model_bench.py takes the transitions of the codes on either side of the convert bench's eight test levels (codes 3, 17, 47, 64, 97, 128, 191 and 254, sixteen transitions) and places each from the model at the corner, with the comparator offset of the timing deck. It then finds the same transitions on transistors, with kite_analog whole, the comparator and bias generator extracted. The sequencer benches/stim/kite_probe.v holds the DAC at the trial code D(c) and makes single decisions with the control's own edges and its 2 ns output delay: SAMPLE_T falls on a rising edge, SAMPLE on the next falling edge, DECIDE rises a clock later and the latch decides on the falling edge after that. The decision is registered on the following rising edge, where one clock of tracking starts, so a decision takes three clocks. Each transition is bisected in three steps inside ±1 LSB of the model's value, and when every step falls on one side the far end of the bracket is decided too, so a transition outside the bracket reads as more than 1 LSB off. The transient stops when the sequencer raises DONE after its last decision. The figure transition_error_lsb is the worst distance between the transistors' bracket centre and the model, and it has a resolution of 0.125 LSB.
 
-In the clean-clone CI run of 23 December 2026 (commit f69d870):
+In the clean-clone CI run of 23 December 2026 on commit 93bd37a, with every block drawn and extracted:
 
-| corner | transition_error_lsb | transistors against model | comparator flip point | bias settles | model_wake_us | CPU (s) |
+| corner | transition_error_lsb | transistors against model | comparator flip point | bias settles | model_wake_us | run (s) |
 |---|---|---|---|---|---|---|
-| typical | 0.125 | +0.125 (13 transitions), −0.125 (3) | +0.245 mV | 0.375 µs | 1.127 | 361 |
-| slow_cold | 0.375 | +0.375 (all 16) | +0.126 mV | 0.375 µs | 1.127 | 351 |
-| slow_hot | 0.125 | within ±0.125 | +0.284 mV | 0.375 µs | 1.127 | 344 |
-| fast_hot | 0.125 | within ±0.125 | −0.145 mV | 0.375 µs | 1.127 | 379 |
+| typical | 0.125 | +0.125 (14 transitions), −0.125 (2) | +0.148 mV | 0.150 µs | 1.127 | 430 |
+| slow_cold | 0.125 | +0.125 (14), −0.125 (2) | +0.087 mV | 0.185 µs | 1.127 | 413 |
+| slow_hot | 0.125 | +0.125 (15), −0.125 (1) | +0.099 mV | 0.170 µs | 1.127 | 406 |
+| fast_hot | 0.125 | +0.125 (14), −0.125 (2) | +0.194 mV | 0.117 µs | 1.127 | 422 |
 
-The shift at slow_cold is common to every code and matches the 0.375 LSB offset that the convert bench finds at that corner. The model holds only the comparator's own flip point, +0.08 LSB there, so the rest comes from the converter around it (the top-plate switches' charge, or the comparator at the bias generator's tail current in place of the timing deck's 5 µA). It was not split further. The bias settling figure of 0.375 µs is the instant WAKE falls, six clocks after release, as in the start-up bench.
+Every transition lies within its 0.25 LSB bracket next to the model. The 0.375 LSB shift of every transition at slow_cold in the second landing's run came from the comparator's flip point at the bias generator's tail current (+0.571 mV at 2.95 uA on the comparator of that time, against +0.126 mV at the timing deck's old 5 uA source). The timing deck now takes ITAIL from kite_bias, and the mended comparator's flip point is small at every corner. In the same run the yield bench printed 100 % at every corner, a worst width error of 0.66 LSB at code 169, and noise_transition_lsb of 0.144 (typical), 0.141 (slow_cold), 0.184 (slow_hot) and 0.165 (fast_hot), and the planted fault cdac_shared_row_slip was caught by the width yield.
 
-In the same run the yield bench printed 100 % at every corner, with noise_transition_lsb of 0.144 (typical), 0.119 (slow_cold), 0.186 (slow_hot) and 0.231 (fast_hot), and the planted fault cdac_bit8_unit_short gave 29 % at every corner.
-
-Before that run, at typical (`signoff sim signoff/kite_adc.toml model --corner typical`, 23 December 2026), every transistor transition lay within its 0.25 LSB bracket next to the model, 0.125 LSB above it in thirteen cases and 0.125 LSB below in three, so transition_error_lsb was 0.125. The comparator's flip point was +0.245 mV, 0.161 LSB at the input, and the bias generator settled 0.375 µs after release, which gives model_wake_us = 1.127 against 1.053 µs for the transistors' wake row. The run took 344 s of CPU, 9.5 µs of transient.
+The second landing's run (commit f69d870, schematic samplers and arrays) gave 0.125 LSB at typical, slow_hot and fast_hot and 0.375 LSB at slow_cold.
 
 ## Planted fault
 
