@@ -93,7 +93,7 @@ With the layout key in the block list, the converter bench ran once on the extra
 
 Every cap_cmim of the kit is a subcircuit with a 55 mOhm series resistor and an inner node, so the extracted array brings 1158 extra nodes a side into a converter deck. The converter configuration therefore takes Magic's extraction with each bit's units joined into one instance of the unit's own w and l and m = 2^i, with every extracted wire capacitor kept (`make cdac-merged`, which runs `signoff extract signoff/kite_cdac.toml kite_cdac` and then `python3 -m kite.array_merge`). One instance of the same total area would lose the unit's perimeter term, which is 0.18 of its capacitance. The array's own configuration signs off the unmerged extraction. On the merged array the cdac bench gave the same capacitances as the helper's run above (1230.4 fF for bit 9 down to 2.4048 fF for bit 0, 0.042 % at typical), and the convert bench at typical took 440 s of CPU time against 469 s unmerged, with every block drawn (commit 8fb0c28).
 
-The merged netlist keeps one mismatch draw a bit in ngspice, which matters only to a run with mismatch. The converter rows run without it, and the model draws every unit on its own.
+In the clean-clone CI run on commit 93bd37a the cdac_ratio row of the converter, on the merged array, read 0.042 % at typical, 0.084 % at slow_cold, 0.097 % at slow_hot and 0.038 % at fast_hot (0.036 % at fast_hot with 1.08 V). slow_hot, which the array's own configuration does not run, leaves 0.003 % of margin. The merged netlist keeps one mismatch draw a bit in ngspice, which matters only to a run with mismatch. The converter rows run without it, and the model draws every unit on its own.
 
 The wiring columns come from `signoff extract signoff/kite_cdac.toml kite_cdac` on the same layout (build/extracted/kite_cdac.spice), and the last two from the cdac bench at typical in the run above. At slow_cold the worst bit is bit 1 at +0.084 %, which is the margin the row has left.
 
