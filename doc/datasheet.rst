@@ -335,7 +335,8 @@ Notes on these figures:
 Plots
 -----
 
-Each plot was drawn on 23 December 2026 by ``make datasheet-plots``, which runs
+Each plot was drawn on 23 December 2026 by ``make datasheet-plots`` on the drawn core, with the
+code of the CI run on 93bd37a. The target runs
 ``signoff sim`` at typical for the model, yield, wake and supply benches into build/datasheet and
 then ``python3 -m kite.plots build/datasheet transfer widths wake supply``. Each plot carries its
 own command in its corner. The layout plots come from ``make layout-png``.
