@@ -90,3 +90,5 @@ tests/test_model.py checks the model against known answers: the table's widths w
 - With the comparator timing deck on kite_bias and the samplers and arrays still on the schematic, the model bench at slow_cold stopped with "timestep too small" at 3.756 us, one clock after a decision. Copies of the deck with `.option gmin=1e-12` or `maxord=2` stopped at the same instant. The same bench on the drawn samplers and arrays ran through at slow_cold, and the cause was not found.
 - On the drawn core the first transition at slow_cold read 0.5 LSB further from the model than the other fifteen, and the wake row missed at slow_cold and slow_hot (2.053 us, first code 0 in place of 19). The samplers tracked through power-down, so their bootstrap capacitors had no hold phase to charge in before the first track after release, and the bottom-plate switches did not pass the input. The control now holds the samplers in hold through power-down and starts tracking on the first edge after release, and the model bench's sequencer does the same. At slow_cold the wake row then read 1.053 us and the model bench 0.125 LSB, every transition within its bracket.
 - A CI trial run in a clone whose folder name had a capital letter hung in the model bench: ngspice lowercased the absolute path of the sequencer image in d_cosim's sim_args, Icarus could not open it, and the transient waited with no logic. The model bench now copies the image into its run folder and the deck names it by a relative path, as signoff does for the converter decks.
+- Once the noise deck took ITAIL from kite_bias, the yield bench stopped on an unknown kite_bias in a patched-copy run, because its cell list named only the array and the comparator. kite_bias is listed now. The noise deck's load share would also have counted the bias generator's rhigh resistors as loads, so it now counts only the parts under the comparator instance.
+- The reader tests compared capacitances with pytest's default absolute tolerance of 1e-12, which passes any two values in femtofarads. They compare relatively now, and one of them then showed that the schematic array no longer carries a top-plate wire estimate.
