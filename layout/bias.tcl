@@ -183,12 +183,7 @@ cap cdec 36 vcmt [expr {$ycap + 3.0}]
 # SPINES AND PORT LABELS
 # Each spine ends at its outermost connection. A logic track crossing a longer ITAIL spine
 # put its edges into the start-up bench's current.
-foreach net [concat $spines(right) $spines(left)] {
-    if {$net eq "-"} continue
-    set y1 [tcl::mathfunc::min {*}$spy($net)]
-    set y2 [tcl::mathfunc::max {*}$spy($net)]
-    spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
-}
+draw_spines [concat $spines(right) $spines(left)]
 
 select top cell
 gds write $B/kite_bias.gds

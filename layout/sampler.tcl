@@ -236,12 +236,7 @@ foreach {name net} {cd1 sdb  cd2 tdb} {
 }
 
 # SPINES AND PORT LABELS
-foreach net [concat $spines(right) $spines(left) {*}[dict values $local]] {
-    if {$net eq "-"} continue
-    set y1 [tcl::mathfunc::min {*}$spy($net)]
-    set y2 [tcl::mathfunc::max {*}$spy($net)]
-    spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
-}
+draw_spines [concat $spines(right) $spines(left) {*}[dict values $local]]
 
 select top cell
 gds write $B/kite_sampler.gds

@@ -76,3 +76,16 @@ proc tracks {channels} {
         }
     }
 }
+
+# SPINES AND PORT LABELS
+# Each spine runs between its outermost connections, which the calling script gathers in spy, and
+# a port's spine carries its label. "-" in the list is an empty place.
+proc draw_spines {nets} {
+    upvar #0 spx spx spy spy ports ports
+    foreach net $nets {
+        if {$net eq "-"} continue
+        set y1 [tcl::mathfunc::min {*}$spy($net)]
+        set y2 [tcl::mathfunc::max {*}$spy($net)]
+        spine $net $spx($net) $y1 $y2 [expr {$net in $ports}]
+    }
+}
