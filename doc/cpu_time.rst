@@ -68,6 +68,14 @@ kite_sampler) took under a minute each, DRC, LVS, their rows and their faults in
 2-core machine the same work needs about 52 minutes of CPU per core, inside CI's 120-minute
 limit.
 
+A second clean-clone run on commit 6d588eb, after a layout clean-up that left every extracted
+netlist as it was and ten commits of documents, gave the same figures in every configuration and
+took 18 minutes 10 seconds and 6641 s of user and 67 s of system time, 112 CPU-minutes. Every run
+in it took 5 to 15 % longer (the model bench 442 to 462 s, convert 383 to 405 s, convert_slow 391
+and 395 s). We take 112 CPU-minutes as the figure to plan against, which leaves 8 CPU-minutes
+under the 120-minute limit, so the next change that lengthens a converter deck must save
+elsewhere. On a 2-core machine it is about 56 minutes of CPU per core.
+
 Against the second landing's run (95 CPU-minutes, schematic samplers and arrays), the drawn core
 costs about 8 CPU-minutes. Scratch runs of the convert bench at typical, side by side on the
 loaded machine, took 440 s with every block drawn, 361 s with the arrays on the schematic and

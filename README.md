@@ -80,7 +80,7 @@ The array's top plate carries 3.0 % of the array's capacitance to still nets (64
 ![kite_sampler layout](doc/kite_sampler_layout.png)
 ![kite_cdac layout](doc/kite_cdac_layout.png)
 
-The run took 16.7 minutes on eight cores and 103 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners, on the drawn blocks.
+The run took 16.7 minutes on eight cores and 103 CPU-minutes. A second clean-clone run on commit 6d588eb, after a layout clean-up that left every extracted netlist unchanged, gave the same figures and verdicts in 18.2 minutes and 112 CPU-minutes (doc/cpu_time.rst). doc/crossings.rst has each block's bench at the crossings of the corners, on the drawn blocks.
 
 ## Not run
 
