@@ -1,7 +1,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 
-COSIM_SOURCES = rtl/kite_sar_cosim.sv rtl/kite_table_pkg.sv rtl/kite_sar.sv
+COSIM_SOURCES = rtl/kite_sar_cosim.sv rtl/kite_table_pkg.sv rtl/sg13g2_lgcp_1.sv rtl/kite_sar.sv
 
 .PHONY: all table rtl benches test signoff build/rtl/kite_table_pkg.sv
 
@@ -27,9 +27,10 @@ build/rtl/kite_sar_cosim.vvp: $(COSIM_SOURCES)
 
 # CONVERTER BENCHES
 # Each deck runs one Icarus simulation holding the control and the bench sequencer.
-BENCH_SOURCES = $(COSIM_SOURCES) benches/stim/kite_stim.v benches/stim/kite_bench_top.v build/rtl/kite_thresholds.vh
+BENCH_SOURCES = $(COSIM_SOURCES) benches/stim/kite_stim.v benches/stim/kite_bench_top.v build/rtl/kite_thresholds.vh \
+	build/rtl/kite_linear.vh
 BENCH_VVP = build/rtl/bench_convert.vvp build/rtl/bench_slow.vvp build/rtl/bench_wake.vvp \
-	build/rtl/bench_supply.vvp build/rtl/bench_powerdown.vvp build/rtl/bench_probe.vvp
+	build/rtl/bench_supply.vvp build/rtl/bench_powerdown.vvp build/rtl/bench_linear.vvp build/rtl/bench_probe.vvp
 
 benches: $(BENCH_VVP)
 
@@ -37,11 +38,18 @@ build/rtl/kite_thresholds.vh: kite/fitter.py kite/stimgen.py
 	mkdir -p build/rtl
 	$(PYTHON) -m kite.stimgen $@
 
+# The loaded-table bench converts the slope-4 line, loaded through TDI in power-down.
+LINEAR_CURVE = tests/cases/line_256.csv
+build/rtl/kite_linear.vh: kite/fitter.py kite/stimgen.py $(LINEAR_CURVE)
+	mkdir -p build/rtl
+	$(PYTHON) -m kite.stimgen --curve $(LINEAR_CURVE) $@
+
 bench_flags_convert = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=4 -DKITE_BRACKET_LSB=2.0
 bench_flags_slow = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_SLOW
 bench_flags_wake = -DKITE_RELEASE_NS=200 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_WAKE
 bench_flags_supply = -DKITE_RELEASE_NS=100 -DKITE_SUPPLY
 bench_flags_powerdown = -DKITE_RELEASE_NS=100 -DKITE_POWERDOWN -DKITE_PD_AFTER_DONE_NS=600
+bench_flags_linear = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=4 -DKITE_BRACKET_LSB=2.0 -DKITE_LINEAR
 
 build/rtl/bench_%.vvp: $(BENCH_SOURCES) Makefile
 	$(IVERILOG) -g2012 $(bench_flags_$*) -I build/rtl -s kite_bench_top -o $@ $(filter-out %.vh,$(BENCH_SOURCES))

@@ -27,9 +27,15 @@ if {$::env(KITE_REPORT) eq "slack"} {
 if {$::env(KITE_REPORT) ne "power"} {
   error "unknown report $::env(KITE_REPORT)"
 }
+report_design_area
+
 read_vcd -scope kite_sar_activity/dut $::env(KITE_VCD_16MHZ)
 report_power > $reports/power_16mhz.rpt
 report_activity_annotation >> $reports/power_16mhz.rpt
+
+read_vcd -scope kite_sar_activity/dut $::env(KITE_VCD_16MHZ_LOADED)
+report_power > $reports/power_16mhz_loaded.rpt
+report_activity_annotation >> $reports/power_16mhz_loaded.rpt
 
 # The 125 kS/s mode runs the same sixteen clocks a conversion on a 2 MHz clock. Only the clock
 # is redefined, so the port delays of the 16 MHz constraints stay as they are.

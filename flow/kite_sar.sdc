@@ -10,7 +10,7 @@ set logic_budget 2.0
 
 # DRIVERS
 # COMP comes from the comparator's output inverter (1u/0.5u), which is close to sg13g2_inv_1.
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {CLK PD}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {CLK PD TSEL TLOAD TDI}]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports COMP]
 
 # LOADS
@@ -25,11 +25,12 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports COMP]
 #             105 um of wire, 18.5 fF
 #   WAKE      one inverter 1u/0.5u (kite_bias), 2.3 fF, and 100 um of wire, 17.7 fF
 #   CODE, DONE  the column bus input, 10 fF
+#   TDO       the next column's TDI, 10 fF
 set_load 0.050 [get_ports SAMPLE]
 set_load 0.030 [get_ports SAMPLE_T]
 set_load 0.025 [get_ports {DP[*] DN[*]}]
 set_load 0.020 [get_ports {DECIDE WAKE}]
-set_load 0.010 [get_ports {CODE[*] DONE}]
+set_load 0.010 [get_ports {CODE[*] DONE TDO}]
 
 # COMPARATOR INPUT
 # The latch decides on the falling edge and may take up to half a clock less the logic budget,
@@ -61,3 +62,15 @@ set_false_path -fall_from [get_clocks CLK] -through [get_ports SAMPLE] -rise_to 
 # The bus takes CODE and DONE on the next rising edge, with 10 ns for its own wire and setup.
 set_output_delay -clock CLK -max 10.0 [get_ports {CODE[*] DONE}]
 set_output_delay -clock CLK -min 0.0 [get_ports {CODE[*] DONE}]
+
+# TABLE PINS
+# TSEL and TLOAD come from the chip's control with 10 ns of its own delay. TDI is the previous
+# column's TDO, launched by that column's falling-edge stage, so it is timed from the falling edge
+# and has half a clock of hold margin. TDO in turn leaves on the falling edge and must reach the
+# next column's TDI within 10 ns of that column's rising edge.
+set_input_delay -clock CLK -max 10.0 [get_ports {TSEL TLOAD}]
+set_input_delay -clock CLK -min 0.0 [get_ports {TSEL TLOAD}]
+set_input_delay -clock CLK -clock_fall -max 10.0 [get_ports TDI]
+set_input_delay -clock CLK -clock_fall -min 0.0 [get_ports TDI]
+set_output_delay -clock CLK -max 10.0 [get_ports TDO]
+set_output_delay -clock CLK -min 0.0 [get_ports TDO]

@@ -1,13 +1,14 @@
 """Code error and wake time from the conversion log of a kite bench run."""
 
+import argparse
 import bisect
 import os
 import sys
 from pathlib import Path
 
 LOG_NAME = "kite_conversions.txt"
-KINDS = ("release", "warmup", "bisect", "level", "wake", "powerdown", "end")
-TIME_ONLY = ("release", "powerdown", "end")
+KINDS = ("load", "release", "warmup", "bisect", "level", "wake", "powerdown", "end")
+TIME_ONLY = ("load", "release", "powerdown", "end")
 
 
 class LogError(Exception):
@@ -106,13 +107,17 @@ def report(records, thresholds):
 
 
 def main(argv=None):
-    from kite.fitter import thresholds as table_thresholds
+    from kite import fitter
 
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(prog="python3 -m kite.convert_post")
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--curve", help="curve of a loaded table, in place of the product table")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR", "."))
     try:
-        lines = report(read_log(folder / LOG_NAME), table_thresholds())
-    except LogError as error:
+        table = fitter.fit(fitter.read_curve(arguments.curve)) if arguments.curve else fitter.table()
+        lines = report(read_log(folder / LOG_NAME), table.thresholds())
+    except (LogError, fitter.FitError) as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

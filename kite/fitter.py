@@ -15,6 +15,8 @@ DAC_MAX = 1023
 FRACTION_BITS = 6  # offsets and steps in 1/64 LSB
 TIE_LSB = 1e-9  # chord errors closer than this are equal
 TABLE_WORD_MAX = (1 << 16) - 1  # width of the offset and step words in the package
+LOAD_OFFSET_BITS = 16  # offset field of a load image word
+LOAD_STEP_BITS = 13  # step field of a load image word
 
 
 class FitError(ValueError):
@@ -271,6 +273,65 @@ def render_sv(table, command):
     return "\n".join(lines)
 
 
+def check_loadable(table):
+    """A table that the control's storage can hold: 16 segments of 16 codes, steps in 13 bits."""
+    if table.code_count != CODE_COUNT or table.segment_count != MAX_SEGMENTS:
+        raise FitError(
+            f"a load image needs {MAX_SEGMENTS} segments over {CODE_COUNT} codes, "
+            f"the table has {table.segment_count} over {table.code_count}"
+        )
+    for index, (start, offset, step) in enumerate(zip(table.starts, table.offsets, table.steps)):
+        if start != index * MAX_SEGMENT_LENGTH:
+            raise FitError(f"segment {index} starts at code {start}, the control needs {index * MAX_SEGMENT_LENGTH}")
+        if offset >= 1 << LOAD_OFFSET_BITS:
+            raise FitError(f"segment {index} offset does not fit {LOAD_OFFSET_BITS} bits")
+        if step >= 1 << LOAD_STEP_BITS:
+            raise FitError(f"segment {index} step does not fit {LOAD_STEP_BITS} bits")
+
+
+def load_words(table):
+    """Image words in shift order: segment 0 first, offset above step."""
+    check_loadable(table)
+    return [(offset << LOAD_STEP_BITS) | step for offset, step in zip(table.offsets, table.steps)]
+
+
+def render_load(table, command):
+    lines = [
+        f"// {command}",
+        f"// segment 0 first, offset[{LOAD_OFFSET_BITS - 1}:0] then step[{LOAD_STEP_BITS - 1}:0] in 1/64 LSB, "
+        "first character shifted first",
+    ]
+    for word in load_words(table):
+        bits = format(word, f"0{LOAD_OFFSET_BITS + LOAD_STEP_BITS}b")
+        lines.append(f"{bits[:LOAD_OFFSET_BITS]}_{bits[LOAD_OFFSET_BITS:]}")
+    return "\n".join(lines) + "\n"
+
+
+def read_load(path):
+    """Offsets and steps of a load image; a missing or garbled image raises FitError."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read ({error.strerror})") from error
+    width = LOAD_OFFSET_BITS + LOAD_STEP_BITS
+    offsets, steps = [], []
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or text.startswith("//"):
+            continue
+        bits = text.replace("_", "")
+        if len(bits) != width or set(bits) - {"0", "1"}:
+            raise FitError(f"{path}:{number}: not a {width}-bit binary word: {text!r}")
+        word = int(bits, 2)
+        offsets.append(word >> LOAD_STEP_BITS)
+        steps.append(word & ((1 << LOAD_STEP_BITS) - 1))
+    if len(offsets) != MAX_SEGMENTS:
+        raise FitError(f"{path}: {len(offsets)} words, expected {MAX_SEGMENTS}")
+    starts = tuple(index * MAX_SEGMENT_LENGTH for index in range(MAX_SEGMENTS))
+    return Table(starts, tuple(offsets), tuple(steps), CODE_COUNT)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m kite.fitter",
@@ -282,6 +343,7 @@ def main(argv=None):
     parser.add_argument("--max-length", type=int, default=MAX_SEGMENT_LENGTH)
     parser.add_argument("--tolerance", type=float, default=TOLERANCE_LSB)
     parser.add_argument("--sv", help="write the SystemVerilog package here")
+    parser.add_argument("--load", help="write the load image of the loaded-table mode here")
     arguments = parser.parse_args(argv)
 
     try:
@@ -296,6 +358,8 @@ def main(argv=None):
             arguments.max_length,
             arguments.tolerance,
         )
+        if arguments.load:
+            check_loadable(fitted)
     except FitError as error:
         print(f"kite.fitter: {error}", file=sys.stderr)
         return 1
@@ -309,7 +373,14 @@ def main(argv=None):
     elif arguments.sv:
         Path(arguments.sv).write_text(render_sv(fitted, command))
 
-    report = sys.stderr if arguments.sv == "-" else sys.stdout
+    if arguments.load:
+        image = render_load(fitted, command)
+        if arguments.load == "-":
+            sys.stdout.write(image)
+        else:
+            Path(arguments.load).write_text(image)
+
+    report = sys.stderr if "-" in (arguments.sv, arguments.load) else sys.stdout
     print(f"segments = {fitted.segment_count}", file=report)
     print(f"worst_error_lsb = {rounded_errors(curve, fitted).max():.3f}", file=report)
     return 0

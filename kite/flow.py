@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kite import flow_report
+from kite import fitter, flow_report
 from kite.flow_report import FlowReportError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +18,15 @@ LIBERTY = {
     "typ": "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 CLOCKS_NS = {"16mhz": 62.5, "2mhz": 500.0}
+# Activity runs: clock, TSEL and the table loaded before the dump starts. The figures of the
+# converter are those of the product table; the loaded linear table is reported beside them.
+ACTIVITY = {
+    "16mhz": ("16mhz", 0, "product"),
+    "2mhz": ("2mhz", 0, "product"),
+    "16mhz_loaded": ("16mhz", 1, "linear"),
+}
+LINEAR_CURVE = ROOT / "tests" / "cases" / "line_256.csv"
+POWER_GROUPS = ("Sequential", "Combinational", "Clock")
 MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 
@@ -60,20 +69,28 @@ def figures(work, flow_home):
     route_log = read(orfs / "logs" / "ihp-sg13g2" / "kite_sar" / "base" / "5_2_route.log")
 
     # ACTIVITY
+    images = {
+        "product": fitter.table(),
+        "linear": fitter.fit(fitter.read_curve(LINEAR_CURVE)),
+    }
+    for name, table in images.items():
+        (work / f"{name}.img").write_text(fitter.render_load(table, f"load image of the {name} table"))
     simulation = work / "activity.vvp"
     run(["iverilog", "-g2012", "-o", str(simulation), str(FLOW / "kite_sar_activity.sv"),
          str(existing(results / "6_final.v")), str(platform / "verilog" / "sg13g2_stdcell.v")],
         work / "activity_compile.log", cwd=work)
-    for clock, period in CLOCKS_NS.items():
-        run(["vvp", "-n", str(simulation), f"+period_ns={period}", f"+vcd={work / f'activity_{clock}.vcd'}"],
-            work / f"activity_{clock}.log", cwd=work)
+    for run_name, (clock, tsel, image) in ACTIVITY.items():
+        run(["vvp", "-n", str(simulation), f"+period_ns={CLOCKS_NS[clock]}", f"+vcd={work / f'activity_{run_name}.vcd'}",
+             f"+image={work / f'{image}.img'}", f"+tsel={tsel}"],
+            work / f"activity_{run_name}.log", cwd=work)
 
     # SLACK AND POWER
     for corner, report in (("slow", "slack"), ("fast", "slack"), ("typ", "power")):
         env = dict(os.environ, KITE_RESULTS=str(results), KITE_REPORTS=str(reports), KITE_CORNER=corner,
                    KITE_REPORT=report, KITE_LIBERTY=str(platform / "lib" / LIBERTY[corner]),
                    KITE_SDC=str(FLOW / "kite_sar.sdc"),
-                   KITE_VCD_16MHZ=str(work / "activity_16mhz.vcd"), KITE_VCD_2MHZ=str(work / "activity_2mhz.vcd"))
+                   KITE_VCD_16MHZ=str(work / "activity_16mhz.vcd"), KITE_VCD_2MHZ=str(work / "activity_2mhz.vcd"),
+                   KITE_VCD_16MHZ_LOADED=str(work / "activity_16mhz_loaded.vcd"))
         log = work / f"figures_{corner}.log"
         run(["openroad", "-no_init", "-exit", "-threads", "1", str(FLOW / "figures.tcl")], log, cwd=work, env=env)
         errors = [line for line in read(log).splitlines() if line.startswith("[ERROR") or line.startswith("Error")]
@@ -85,11 +102,15 @@ def figures(work, flow_home):
     for corner in ("slow", "fast"):
         for check in ("setup", "hold"):
             values[f"{check}_slack_{corner}_ns"] = flow_report.worst_slack(read(reports / f"{corner}_{check}.rpt"), check)
-    for clock in CLOCKS_NS:
-        power = read(reports / f"power_{clock}.rpt")
+    for run_name in ACTIVITY:
+        power = read(reports / f"power_{run_name}.rpt")
         if flow_report.unannotated_pins(power):
-            raise FlowError(f"power_{clock}.rpt: pins without activity from the VCD")
-        values[f"logic_ua_{clock}"] = flow_report.supply_current_ua(power, vdd)
+            raise FlowError(f"power_{run_name}.rpt: pins without activity from the VCD")
+        values[f"logic_ua_{run_name}"] = flow_report.supply_current_ua(power, vdd)
+    groups = flow_report.power_groups_w(read(reports / "power_16mhz.rpt"))
+    for group in POWER_GROUPS:
+        values[f"power_16mhz_{group.lower()}_uw"] = groups[group] * 1e6
+    values["cell_area_um2"], values["utilisation_pct"] = flow_report.design_area(read(work / "figures_typ.log"))
     return values
 
 

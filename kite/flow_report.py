@@ -14,6 +14,7 @@ POWER_HEADER = re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$")
 POWER_ROW = re.compile(r"^(?P<group>Sequential|Combinational|Clock|Macro|Pad|Total)"
                        r"((?:\s+\S+){4})\s+(?P<share>\d+\.\d)%$")
 ANNOTATION = re.compile(r"^(vcd|unannotated)\s+(\d+)$", re.MULTILINE)
+DESIGN_AREA = re.compile(r"^Design area (\d+(?:\.\d+)?) um\^2 (\d+(?:\.\d+)?)% utilization\.$", re.MULTILINE)
 NOMINAL_VOLTAGE = re.compile(r"^\s*nom_voltage\s*:\s*([0-9.eE+-]+)\s*;", re.MULTILINE)
 
 # OpenSTA prints two decimals, so a row's slack may differ from its own difference by one digit.
@@ -82,6 +83,11 @@ def antenna_violations(log_text):
 
 def total_power_w(text):
     """Total power in W of a report_power table for one corner."""
+    return power_groups_w(text)["Total"]
+
+
+def power_groups_w(text):
+    """Total power in W of each group of a report_power table, and of the whole as Total."""
     lines = [line.rstrip() for line in text.splitlines()]
     headers = [number for number, line in enumerate(lines) if POWER_HEADER.match(line)]
     if len(headers) != 1:
@@ -104,12 +110,13 @@ def total_power_w(text):
         groups[row.group("group")] = total
     if "Total" not in groups:
         raise FlowReportError("the power table has no total row")
-    total = groups.pop("Total")
+    total = groups["Total"]
     if total <= 0:
         raise FlowReportError(f"total power is {total} W")
-    if len(groups) != 5 or abs(sum(groups.values()) - total) > POWER_ROUNDING * total:
+    parts = [value for group, value in groups.items() if group != "Total"]
+    if len(parts) != 5 or abs(sum(parts) - total) > POWER_ROUNDING * total:
         raise FlowReportError("the power groups do not add up to the total")
-    return total
+    return groups
 
 
 def supply_current_ua(text, vdd):
@@ -131,6 +138,17 @@ def unannotated_pins(text):
     if counts["vcd"] == 0:
         raise FlowReportError("no pin took its activity from the VCD")
     return counts["unannotated"]
+
+
+def design_area(text):
+    """Cell area in um2 and core utilisation in % from report_design_area."""
+    rows = DESIGN_AREA.findall(text)
+    if len(rows) != 1:
+        raise FlowReportError(f"{len(rows)} design area lines in the report, expected 1")
+    area, utilisation = (float(value) for value in rows[0])
+    if not area > 0 or not 0 < utilisation <= 100:
+        raise FlowReportError(f"design area {area} um2 at {utilisation} % utilisation")
+    return area, utilisation
 
 
 def liberty_voltage(text):

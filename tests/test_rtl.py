@@ -9,6 +9,7 @@ from kite import fitter, logic_bench
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "kite_table_pkg.sv"
+CLOCK_GATE = RTL / "sg13g2_lgcp_1.sv"
 
 
 def tool(name):
@@ -18,14 +19,17 @@ def tool(name):
     return path
 
 
-def run_bench(work, package, design, *plusargs, levels=True, mode="fast"):
+def run_bench(work, package, design, *plusargs, table="product", levels=True, mode="fast"):
     tool("iverilog")
-    image = logic_bench.compile_bench(work, [package, design])
-    if levels:
-        levels_path = logic_bench.write_levels(work)
-    else:
-        levels_path = work / "levels.txt"
-    return logic_bench.simulate(image, work, mode, levels_path, plusargs)
+    image = logic_bench.compile_bench(work, [package, CLOCK_GATE, design])
+    arguments = logic_bench.table_plusargs(work, table)
+    if not levels:
+        arguments = [argument for argument in arguments if not argument.startswith("+levels=")]
+        arguments.append(f"+levels={work / 'missing_levels.txt'}")
+    # vvp takes the first of two equal plusargs, so a given one replaces the table's
+    names = {argument.split("=")[0] for argument in plusargs}
+    arguments = [argument for argument in arguments if argument.split("=")[0] not in names]
+    return logic_bench.simulate(image, work, mode, [*plusargs, *arguments])
 
 
 def mutate(work, old, new):
@@ -45,14 +49,14 @@ def over_range_package(work):
     return path
 
 
-SATURATION = "    if (scaled[20:6] > 15'(DAC_MAX)) return DAC_MAX;\n"
+SATURATION = ("  assign DP   = trial[16] ? DAC_MAX : trial[15:6];", "  assign DP   = trial[15:6];")
 
 
 # BENCH ON THE DESIGN
-def test_bench_passes_in_both_modes(tmp_path):
+def test_bench_passes_on_every_table_in_both_modes(tmp_path):
     tool("iverilog")
     results = logic_bench.run(tmp_path)
-    assert set(results) == {"fast", "slow"}
+    assert set(results) == {(name, mode) for name in logic_bench.TABLES for mode in ("fast", "slow")}
     for score, text in results.values():
         assert score.failed == 0, text[-3000:]
         assert score.reset_unknowns == 0
@@ -69,14 +73,18 @@ def test_over_range_table_saturates(tmp_path):
 # BENCH CATCHES FAULTS
 def test_wrapping_adder_is_caught(tmp_path):
     package = over_range_package(tmp_path)
-    design = mutate(tmp_path, SATURATION, "")
+    design = mutate(tmp_path, *SATURATION)
     score, text = run_bench(tmp_path, package, design, "+full_scale_only")
     assert score.failed > 0
     assert "below trial" in text
 
 
 def test_rounding_slip_is_caught(tmp_path):
-    design = mutate(tmp_path, "+ 21'd32;", "+ 21'd31;")
+    design = mutate(
+        tmp_path,
+        "assign base_high = TRIAL_BITS'(word_high[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(32);",
+        "assign base_high = TRIAL_BITS'(word_high[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(31);",
+    )
     score, text = run_bench(tmp_path, PACKAGE, design)
     assert score.failed > 0
     assert "expected" in text
@@ -85,12 +93,12 @@ def test_rounding_slip_is_caught(tmp_path):
 def test_comparator_into_dac_mux_is_caught(tmp_path):
     design = mutate(
         tmp_path,
-        "assign DP   = decision ? trial_high : trial_low;",
-        "assign DP   = COMP ? trial_high : trial_low;",
+        "assign trial        = decision ? trial_high : trial_low;",
+        "assign trial        = COMP ? trial_high : trial_low;",
     )
     score, text = run_bench(tmp_path, PACKAGE, design)
     assert score.failed > 0
-    assert "resolved to 0 gives the low candidate" in text
+    assert "expected" in text
 
 
 def test_long_done_is_caught(tmp_path):
@@ -115,25 +123,25 @@ def test_early_decide_is_caught(tmp_path):
     assert "DECIDE in cycle 6" in text
 
 
-def test_unreset_dac_candidates_are_counted(tmp_path):
-    # Both candidates unreset leave DP and DN, 20 bits, unknown after the power-on reset only,
-    # because at the second power-down they still hold a trial.
+def test_unknown_dac_candidates_are_counted(tmp_path):
+    # Candidates reset to X leave DP and DN, 20 bits, unknown in every power-down check: after
+    # the power-on reset, after the load, and at the power-down in the middle of a conversion.
     design = mutate(
         tmp_path,
-        "      trial_high <= threshold(8'h80);\n      trial_low  <= threshold(8'h80);\n    end else if (!run) begin",
-        "    end else if (!run) begin",
+        "TRIAL_RESET = TRIAL_BITS'(segment_offset(4'd8)) + TRIAL_BITS'(32);",
+        "TRIAL_RESET = 'x;",
     )
     score, text = run_bench(tmp_path, PACKAGE, design)
-    assert score.reset_unknowns == 20
+    assert score.reset_unknowns == 60
     assert score.failed > 0
     assert "20 output bits unknown in reset" in text
 
 
 def test_unknown_done_after_release_is_caught(tmp_path):
-    design = mutate(tmp_path, "      DONE       <= 1'b0;\n", "")
+    design = mutate(tmp_path, "      DONE     <= 1'b0;\n", "")
     score, text = run_bench(tmp_path, PACKAGE, design)
-    assert score.reset_unknowns == 1
-    assert "control outputs known" in text
+    assert score.reset_unknowns == 2
+    assert "1 output bits unknown in reset" in text
 
 
 def test_missing_levels_file_fails(tmp_path):
@@ -143,23 +151,74 @@ def test_missing_levels_file_fails(tmp_path):
 
 
 def test_levels_file_without_header_fails(tmp_path):
+    plusargs = logic_bench.table_plusargs(tmp_path, "product")
     levels_path = logic_bench.write_levels(tmp_path)
     levels_path.write_text("".join(levels_path.read_text().splitlines(keepends=True)[1:]))
-    image = logic_bench.compile_bench(tmp_path, [PACKAGE, RTL / "kite_sar.sv"])
-    score, text = logic_bench.simulate(image, tmp_path, "fast", levels_path)
+    image = logic_bench.compile_bench(tmp_path, [PACKAGE, CLOCK_GATE, RTL / "kite_sar.sv"])
+    score, text = logic_bench.simulate(image, tmp_path, "fast", plusargs)
     assert score.failed > 0
     assert "no header line" in text
 
 
 def test_garbled_levels_file_fails(tmp_path):
+    plusargs = logic_bench.table_plusargs(tmp_path, "product")
     levels_path = logic_bench.write_levels(tmp_path)
     lines = levels_path.read_text().splitlines()
     lines[101] = "400 code"
     levels_path.write_text("\n".join(lines) + "\n")
-    image = logic_bench.compile_bench(tmp_path, [PACKAGE, RTL / "kite_sar.sv"])
-    score, text = logic_bench.simulate(image, tmp_path, "fast", levels_path)
+    image = logic_bench.compile_bench(tmp_path, [PACKAGE, CLOCK_GATE, RTL / "kite_sar.sv"])
+    score, text = logic_bench.simulate(image, tmp_path, "fast", plusargs)
     assert score.failed > 0
     assert "unreadable line after 100 levels" in text
+
+
+# LOADED TABLE
+def test_table_clocked_while_converting_is_caught(tmp_path):
+    design = mutate(tmp_path, "assign table_enable    = PD && TLOAD;", "assign table_enable    = TLOAD;")
+    score, text = run_bench(tmp_path, PACKAGE, design, table="linear")
+    assert score.failed > 0
+    assert "after a load while converting" in text
+
+
+def test_tdo_without_tload_is_counted(tmp_path):
+    design = mutate(tmp_path, "assign TDO = TLOAD & tdo_stage;", "assign TDO = tdo_stage;")
+    score, text = run_bench(tmp_path, PACKAGE, design)
+    assert score.reset_unknowns == 1
+    assert "1 output bits unknown in reset" in text
+
+
+def test_table_change_ignored_until_power_down_is_caught(tmp_path):
+    design = mutate(tmp_path, "assign reselect        = cycle == 4'd0 && TSEL != loaded;", "assign reselect        = 1'b0;")
+    score, text = run_bench(tmp_path, PACKAGE, design, table="read_noise_2lsb")
+    assert score.failed > 0
+    assert "after TSEL moved" in text
+
+
+def test_loaded_trial_five_read_from_the_wrong_segment_is_caught(tmp_path):
+    design = mutate(
+        tmp_path,
+        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment - 4'd1 : 4'd7;",
+        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment : 4'd7;",
+    )
+    score, text = run_bench(tmp_path, PACKAGE, design, table="read_noise_2lsb")
+    assert score.failed > 0
+    assert "expected" in text
+
+
+def test_missing_image_fails(tmp_path):
+    score, text = run_bench(tmp_path, PACKAGE, RTL / "kite_sar.sv", "+image=" + str(tmp_path / "none.img"), table="linear")
+    assert score.failed > 0
+    assert "cannot open image file" in text
+
+
+def test_garbled_image_fails(tmp_path):
+    garbled = tmp_path / "garbled.img"
+    lines = logic_bench.write_image(tmp_path, "linear").read_text().splitlines()
+    lines[5] = lines[5].replace("1", "2", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    score, text = run_bench(tmp_path, PACKAGE, RTL / "kite_sar.sv", f"+image={garbled}", table="linear")
+    assert score.failed > 0
+    assert "readable" in text
 
 
 # CO-SIMULATION WRAPPER
@@ -172,6 +231,7 @@ def test_cosim_wrapper_compiles(tmp_path):
             "-o",
             str(image),
             str(RTL / "kite_table_pkg.sv"),
+            str(CLOCK_GATE),
             str(RTL / "kite_sar.sv"),
             str(RTL / "kite_sar_cosim.sv"),
         ],

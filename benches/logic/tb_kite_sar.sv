@@ -5,13 +5,21 @@ module tb_kite_sar;
   real period = 62.5;  // ns, 16 MHz unless +period_ns is given
 
   logic       CLK = 1'b0;
-  logic       PD = 1'b1;
+  logic       PD;
   logic       COMP;
+  logic       TSEL = 1'b0;
+  logic       TLOAD = 1'b0;
+  logic       TDI = 1'b0;
+  logic       TDO;
   logic [7:0] CODE;
   logic       DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE;
   logic [9:0] DP, DN;
 
   kite_sar dut (.*);
+
+  // Power-on with PD high. Icarus gives no edge to a reset that is already high when the
+  // registers start waiting, so PD rises one picosecond in.
+  initial #0.001 PD = 1'b1;
 
   initial begin
     if (!$value$plusargs("period_ns=%f", period)) period = 62.5;
@@ -38,10 +46,10 @@ module tb_kite_sar;
   endfunction
 
   function automatic int unknown_outputs();
-    logic [34:0] outputs;
+    logic [35:0] outputs;
     int count = 0;
-    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN};
-    for (int i = 0; i < 35; i++) count += !known(outputs[i]);
+    outputs = {CODE, DONE, SAMPLE, SAMPLE_T, WAKE, DECIDE, DP, DN, TDO};
+    for (int i = 0; i < 36; i++) count += !known(outputs[i]);
     return count;
   endfunction
 
@@ -81,7 +89,8 @@ module tb_kite_sar;
   int         track_clocks = 0;
   int         trial_count = 0;
   logic [9:0] trials [1:8];
-  int         first_trial = 322;
+  int         first_trial = 322;    // of the table in use
+  bit         table_moved = 1'b0;   // TSEL changed before this conversion's trial 1 was loaded
 
   always @(posedge CLK) begin
     #1;
@@ -113,7 +122,10 @@ module tb_kite_sar;
         check(DONE == (phase == 15), $sformatf("DONE in cycle %0d", phase));
         check(DECIDE == (phase >= 7 && phase <= 14), $sformatf("DECIDE in cycle %0d", phase));
         if (phase != 15) check(CODE === code_before, $sformatf("CODE steady in cycle %0d", phase));
-        if (phase <= 7) check(DP === dp_before, $sformatf("DP steady in cycle %0d", phase));
+        // A conversion that finds TSEL moved loads its trial 1 at rising edge 1.
+        if (phase == 2) table_moved = 1'b0;
+        if (phase <= 7 && !(phase == 1 && table_moved))
+          check(DP === dp_before, $sformatf("DP steady in cycle %0d", phase));
         if (phase >= 8 && phase <= 14) begin
           trials[phase - 6] = DP;
           trial_count++;
@@ -196,6 +208,10 @@ module tb_kite_sar;
   // X ON THE COMPARATOR
   // COMP is X at rising edge 8. Only the comparator flop may take it, and each way it resolves
   // must leave DP on one of the two registered candidates.
+  function automatic logic [9:0] dac_code(input logic [16:0] candidate);
+    return candidate[16] ? 10'd1023 : candidate[15:6];
+  endfunction
+
   task automatic x_decision(input bit resolved, input logic [7:0] expected);
     logic [7:0] code;
     logic [9:0] high, low, known_mask;
@@ -210,11 +226,11 @@ module tb_kite_sar;
     x_window = 1'b1;
     @(posedge CLK);                         // rising edge 8
     #2;
-    high = dut.trial_high;
-    low = dut.trial_low;
+    high = dac_code(dut.trial_high);
+    low = dac_code(dut.trial_low);
     known_mask = ~(high ^ low);
     check(!known(dut.decision), "comparator flop holds X");
-    check(known({dut.prefix, dut.pending, high, low, dut.cycle, CODE}), "no other state takes X");
+    check(known({dut.prefix, dut.trial_high, dut.trial_low, dut.cycle, CODE}), "no other state takes X");
     check(known(DP & known_mask) && ((DP & known_mask) == (high & known_mask)),
           "DP bits shared by both candidates are known");
     check(high != low, "candidates differ");
@@ -234,23 +250,85 @@ module tb_kite_sar;
     check(code === expected, $sformatf("X resolved to %0d gives code %0d, expected %0d", resolved, code, expected));
   endtask
 
+  // TABLE LOAD
+  // One word a segment, segment 0 first, offset above step, first character shifted first.
+  // TDI moves on the falling edge, half a clock from the rising edge that takes it.
+  localparam int WORD_BITS  = 29;
+  localparam int TABLE_BITS = 16 * WORD_BITS;
+  logic [WORD_BITS-1:0] image [16];
+
+  function automatic logic image_bit(input int n);
+    return image[n / WORD_BITS][WORD_BITS - 1 - n % WORD_BITS];
+  endfunction
+
+  task automatic read_image(input string path);
+    int file;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("FAIL: cannot open image file %s", path);
+      failed++;
+      return;
+    end
+    $fclose(file);
+    for (int s = 0; s < 16; s++) image[s] = 'x;
+    $readmemb(path, image);
+    for (int s = 0; s < 16; s++)
+      check(known(64'(image[s])), $sformatf("image word %0d of %s readable", s, path));
+  endtask
+
+  // With read_back set, TDO must give every bit of the previous load back, one per rising edge.
+  task automatic load_table(input bit read_back);
+    @(negedge CLK);
+    TLOAD = 1'b1;
+    for (int n = 0; n < TABLE_BITS; n++) begin
+      if (n > 0) @(negedge CLK);
+      TDI = image_bit(n);
+      #1;
+      if (read_back) check(TDO === image_bit(n), $sformatf("TDO gives back image bit %0d", n));
+    end
+    @(negedge CLK);
+    TLOAD = 1'b0;
+    TDI = 1'b0;
+    #1 check(TDO === 1'b0, "TDO low once the load ends");
+  endtask
+
   // SEQUENCE
-  string levels_path;
+  string levels_path, image_path;
   bit full_scale_only;  // for a table whose last code rounds past 1023
+  bit table_mode;       // TSEL of the table under test
+  int table_trial;      // its trial 1
+  int last_trial;       // its threshold of code 255
+  int other_trial;      // trial 1 of the table with the other TSEL
+  int switch_quarter;   // a level in 1/4 LSB converted across the TSEL changes
+  int switch_code;      // its code in the other table
   realtime release_time, wake_fall_time, sample_t_fall_time;
   int edges_to_sample;
   int unknown_bits;
 
   initial begin
     logic [7:0] code;
+    real switch_level;
 
     if (!$value$plusargs("levels=%s", levels_path)) levels_path = "levels.txt";
-    if (!$value$plusargs("first_trial=%d", first_trial)) first_trial = 322;
+    if (!$value$plusargs("image=%s", image_path)) image_path = "table.img";
+    if (!$value$plusargs("tsel=%d", table_mode)) table_mode = 1'b0;
+    if (!$value$plusargs("first_trial=%d", table_trial)) table_trial = 322;
+    if (!$value$plusargs("last_trial=%d", last_trial)) last_trial = 1023;
+    if (!$value$plusargs("other_trial=%d", other_trial)) other_trial = -1;
+    if (!$value$plusargs("switch_level=%d", switch_quarter)) switch_quarter = -1;
+    if (!$value$plusargs("switch_code=%d", switch_code)) switch_code = -1;
     full_scale_only = $test$plusargs("full_scale_only");
+    switch_level = switch_quarter / 4.0;
+    first_trial = table_trial;
     read_levels(levels_path);
-    if (!$value$plusargs("max_clocks=%d", clock_limit)) clock_limit = 16 * (levels_quarter.size() + 40) + 256;
+    read_image(image_path);
+    if (other_trial < 0 || switch_quarter < 0 || switch_code < 0) begin
+      $display("FAIL: no other table given for the TSEL changes");
+      failed++;
+    end
+    if (!$value$plusargs("max_clocks=%d", clock_limit)) clock_limit = 16 * (levels_quarter.size() + 60) + 2 * TABLE_BITS + 256;
 
-    // Reset with the comparator unknown
+    // Reset with the comparator and the table storage unknown, TSEL low
     COMP = 1'bx;
     #(3.3 * period);
     unknown_bits = unknown_outputs();
@@ -259,9 +337,22 @@ module tb_kite_sar;
     check(!SAMPLE && !SAMPLE_T && !WAKE && !DECIDE && CODE == 0 && !DONE, "reset values, samplers in hold");
     check(DN == 10'd1023 - DP, "DN is 1023 - DP in reset");
 
+    // Load in power-down, then load again and read the first load back through TDO
+    load_table(1'b0);
+    load_table(1'b1);
+
+    // Reset with the run's TSEL, after the load
+    TSEL = table_mode;
+    clocks(2);
+    #1;
+    unknown_bits = unknown_outputs();
+    reset_unknowns += unknown_bits;
+    check(unknown_bits == 0, $sformatf("%0d output bits unknown in reset with TSEL = %0d after a load", unknown_bits, TSEL));
+
     // Release between edges
     comp_override = 1'b0;
     level = 500.0;
+    @(posedge CLK);
     #(0.17 * period);
     PD = 1'b0;
     release_time = $realtime;
@@ -298,12 +389,47 @@ module tb_kite_sar;
     check(code === 8'd255, $sformatf("level 1023.5 gives %0d", code));
     for (int t = 2; t <= 8; t++)
       check(trials[t] >= trials[t - 1], $sformatf("trial %0d (%0d) below trial %0d (%0d)", t, trials[t], t - 1, trials[t - 1]));
-    check(trials[8] == 10'd1023, $sformatf("last trial %0d", trials[8]));
+    check(trials[8] == 10'(last_trial), $sformatf("last trial %0d, expected %0d", trials[8], last_trial));
 
     // Late decision
     if (!full_scale_only) begin
       x_decision(1'b1, 8'd128);
       x_decision(1'b0, 8'd127);
+    end
+
+    // A load while converting is ignored; the storage serves the TSEL changes below
+    @(posedge DONE);
+    #1 level = switch_level;
+    @(negedge CLK);
+    TLOAD = 1'b1;
+    repeat (40) begin
+      @(negedge CLK);
+      TDI = !TDI;
+      #1 check(known(TDO), "TDO known during a load while converting");
+    end
+    TLOAD = 1'b0;
+    TDI = 1'b0;
+    convert(switch_level, code);
+    check(code === 8'(count_below(switch_level)), $sformatf("level %0.2f gives %0d after a load while converting", switch_level, code));
+
+    // TSEL moved between conversions: the next conversion runs on the other table
+    if (!full_scale_only) begin
+      TSEL = !table_mode;
+      first_trial = other_trial;
+      table_moved = 1'b1;
+      convert(switch_level, code);
+      check(code === 8'(switch_code), $sformatf("level %0.2f gives %0d after TSEL moved to %0d, expected %0d",
+                                                switch_level, code, TSEL, switch_code));
+
+      // TSEL moved back in the middle of a conversion, which finishes on the table it started with
+      wait (phase == 10);
+      TSEL = table_mode;
+      @(posedge DONE);
+      #1 check(CODE === 8'(switch_code), $sformatf("conversion in progress at the TSEL change gives %0d", CODE));
+      first_trial = table_trial;
+      table_moved = 1'b1;
+      convert(switch_level, code);
+      check(code === 8'(count_below(switch_level)), $sformatf("level %0.2f gives %0d after TSEL moved back", switch_level, code));
     end
 
     // Power-down in the middle of a conversion with the comparator unknown, then a second wake

@@ -10,17 +10,20 @@ module kite_bench_top (
   output        decide
 );
 
-  wire pd;
+  wire       pd, tdo;
+  wire [2:0] table_pins;  // TDI, TLOAD, TSEL
 
   kite_sar_cosim conversion (
-    .in  ({in[1], pd, in[0]}),
+    .in  ({table_pins, in[1], pd, in[0]}),
     .out (control),
-    .decide_out (decide)
+    .decide_out (decide),
+    .tdo_out (tdo)
   );
 
   kite_stim stimulus (
-    .in  ({control[23], control[31:24]}),
-    .out (sequencer)
+    .in  ({in[0], control[23], control[31:24]}),
+    .out (sequencer),
+    .table_pins (table_pins)
   );
 
   assign pd = sequencer[31];

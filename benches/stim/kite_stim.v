@@ -2,11 +2,16 @@
 `timescale 1ns/1ps
 
 module kite_stim (
-  input  [8:0]  in,   // DONE, CODE[7:0]
-  output [31:0] out   // PD, level word
+  input  [9:0]  in,         // CLK, DONE, CODE[7:0]
+  output [31:0] out,        // PD, level word
+  output [2:0]  table_pins  // TDI, TLOAD, TSEL
 );
 
+`ifdef KITE_LINEAR
+`include "kite_linear.vh"
+`else
 `include "kite_thresholds.vh"
+`endif
 
   // LEVEL WORD
   // x + 64 LSB in units of 2^-20 LSB, read back by the bench's level source
@@ -17,8 +22,14 @@ module kite_stim (
   reg  [30:0] word = 31'd0;
   assign out = {pd, word};
 
+  wire       clk  = in[9];
   wire       done = in[8];
   wire [7:0] code = in[7:0];
+
+  reg tsel = 1'b0;
+  reg tload = 1'b0;
+  reg tdi = 1'b0;
+  assign table_pins = {tdi, tload, tsel};
 
   integer log;
   integer result;
@@ -80,6 +91,30 @@ module kite_stim (
     end
   endtask
 
+`ifdef KITE_LINEAR
+  // loads the image in power-down, TDI moving on the falling edge; the first character goes first
+  task load_table;
+    integer segment, position;
+    reg [28:0] image_word;
+    begin
+      @(negedge clk);
+      tload = 1'b1;
+      for (segment = 0; segment < 16; segment = segment + 1) begin
+        image_word = kite_image_word(segment);
+        for (position = 28; position >= 0; position = position - 1) begin
+          if (segment > 0 || position < 28) @(negedge clk);
+          tdi = image_word[position];
+        end
+      end
+      @(negedge clk);
+      tload = 1'b0;
+      tdi = 1'b0;
+      tsel = 1'b1;
+      $fwrite(log, "load %0.3f\n", $realtime);
+    end
+  endtask
+`endif
+
   function real mid_code(input integer c);
     mid_code = 0.5 * (kite_threshold(c) + kite_threshold(c + 1));
   endfunction
@@ -108,6 +143,9 @@ module kite_stim (
 `else
     // The first conversion after release is the first bisection step, because the wake bench
     // shows that its code is already valid.
+`ifdef KITE_LINEAR
+    load_table();
+`endif
     release_power_down();
     bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
 `ifdef KITE_SLOW
