@@ -38,7 +38,8 @@ build/rtl/kite_thresholds.vh: kite/fitter.py kite/stimgen.py
 	mkdir -p build/rtl
 	$(PYTHON) -m kite.stimgen $@
 
-# The loaded-table bench converts the slope-4 line, loaded through TDI in power-down.
+# The loaded-table bench converts the slope-4 line. Its codes are 4 LSB wide, so two bisection
+# steps (a 1 LSB bracket) place the first transition closely enough.
 LINEAR_CURVE = tests/cases/line_256.csv
 build/rtl/kite_linear.vh: kite/fitter.py kite/stimgen.py $(LINEAR_CURVE)
 	mkdir -p build/rtl
@@ -49,7 +50,7 @@ bench_flags_slow = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LS
 bench_flags_wake = -DKITE_RELEASE_NS=200 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_WAKE
 bench_flags_supply = -DKITE_RELEASE_NS=100 -DKITE_SUPPLY
 bench_flags_powerdown = -DKITE_RELEASE_NS=100 -DKITE_POWERDOWN -DKITE_PD_AFTER_DONE_NS=600
-bench_flags_linear = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=4 -DKITE_BRACKET_LSB=2.0 -DKITE_LINEAR
+bench_flags_linear = -DKITE_RELEASE_NS=100 -DKITE_BISECT_STEPS=2 -DKITE_BRACKET_LSB=2.0 -DKITE_LINEAR
 
 build/rtl/bench_%.vvp: $(BENCH_SOURCES) Makefile
 	$(IVERILOG) -g2012 $(bench_flags_$*) -I build/rtl -s kite_bench_top -o $@ $(filter-out %.vh,$(BENCH_SOURCES))

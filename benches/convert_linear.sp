@@ -1,4 +1,4 @@
-kite convert_linear: the slope-4 line loaded through TDI, first transition by bisection, then eight mid-code levels at 1 MS/s
+kite convert_linear: the slope-4 line as the loaded table, first transition by bisection, then eight mid-code levels at 1 MS/s
 .param speed=1 period={speed > 0.5 ? 62.5n : 500n}
 .include $ROOT/benches/include/kite_bench.inc
 .model kite_bench_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_linear.vvp"]
@@ -7,12 +7,13 @@ kite convert_linear: the slope-4 line loaded through TDI, first transition by bi
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* the load, 464 clocks in power-down, then as the convert deck
-.tran {tmax} 42.4u 0 {tmax} uic
+* release 100 ns, two bisection steps from the first DONE at 1.13 us, room for a conversion at
+* the end of the bracket, then eight levels
+.tran {tmax} 12.25u 0 {tmax} uic
 .save v(done) v(pd)
 .control
 * The sequencer parks the converter in power-down after its last record, which ends the run.
-stop when time > 30u when v(pd) > 0.6
+stop when time > 1u when v(pd) > 0.6
 run
 .endc
 .end

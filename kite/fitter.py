@@ -311,9 +311,14 @@ def read_load(path):
     """Offsets and steps of a load image; a missing or garbled image raises FitError."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise FitError(f"{path}: cannot read ({error.strerror})") from error
+    return read_load_text(text, path)
+
+
+def read_load_text(text, path):
+    lines = text.splitlines()
     width = LOAD_OFFSET_BITS + LOAD_STEP_BITS
     offsets, steps = [], []
     for number, line in enumerate(lines, start=1):

@@ -23,7 +23,7 @@ module kite_sar (
   localparam int STEP_BITS   = 13;
   localparam int WORD_BITS   = OFFSET_BITS + STEP_BITS;
   localparam int TABLE_BITS  = 16 * WORD_BITS;
-  localparam int TRIAL_BITS  = 17;  // threshold in 1/64 LSB with the rounding half added, and a carry
+  localparam int TRIAL_BITS  = 16;  // threshold in 1/64 LSB with the rounding half added
 
   // TABLE CHECK
   // The search takes the code's upper nibble as the segment, so the table must be 16 x 16.
@@ -162,61 +162,71 @@ module kite_sar (
   // are formed. Trials 2 to 4 are segment offsets read at the segment on the DAC plus and minus
   // half the remaining span. Trial 5 is offset plus eight steps of the segment on the DAC and of
   // the one below it. Trials 6 to 8 add and subtract a shifted step from the trial on the DAC.
-  logic                  park, table_select;
+  logic                  park, table_select, entry, stepping;
   logic [7:0]            tested, decided, applied;
-  logic [3:0]            segment, half, index_high, index_low;
+  logic [3:0]            segment, half, index_high, index_low, shift;
   logic [WORD_BITS-1:0]  word_high, word_low;
-  logic [TRIAL_BITS-1:0] trial, base_high, base_low, step_high, step_low, next_high, next_low;
+  logic [TRIAL_BITS-1:0] trial, base_high, base_low;
+  logic [TRIAL_BITS:0]   sum_high, sum_low;
+  logic [TRIAL_BITS-1:0] next_high, next_low;
 
   assign park         = !run || cycle == 4'd14 || cycle == 4'd0;
   assign table_select = (!run || cycle == 4'd0) ? TSEL : loaded;
   assign trial        = decision ? trial_high : trial_low;
+  assign entry        = cycle == 4'd10;                   // forms trial 5
+  assign stepping     = cycle >= 4'd11 && cycle <= 4'd13;  // forms trials 6 to 8
 
   assign tested     = (cycle >= 4'd7) ? 8'h80 >> (cycle - 4'd7) : 8'h00;
   assign decided    = {prefix, 1'b0} | ((cycle >= 4'd8 && decision) ? tested << 1 : 8'h00);
   assign applied    = decided | tested;
   assign segment    = applied[7:4];
   assign half       = 4'd1 << (4'd9 - cycle);
+  assign shift      = entry ? 4'd3 : 4'd13 - cycle;
   assign index_high = (cycle >= 4'd7 && cycle <= 4'd9)  ? segment + half
                     : (cycle >= 4'd10 && cycle <= 4'd13) ? segment : 4'd8;
   assign index_low  = (cycle >= 4'd7 && cycle <= 4'd9)  ? segment - half
-                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment - 4'd1 : 4'd7;
+                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment - 4'd1 : 4'd8;
 
-  // The table not in use sees a still index, so its read multiplexers do not toggle.
-  assign word_high = table_select ? stored[index_high & {4{table_select}}]
-                                  : product_word(index_high & {4{!table_select}});
-  assign word_low  = table_select ? stored[index_low & {4{table_select}}]
-                                  : product_word(index_low & {4{!table_select}});
-  assign base_high = TRIAL_BITS'(word_high[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(32);
-  assign base_low  = TRIAL_BITS'(word_low[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(32);
-  assign step_high = TRIAL_BITS'(word_high[STEP_BITS-1:0]);
-  assign step_low  = TRIAL_BITS'(word_low[STEP_BITS-1:0]);
+  // OPERAND ISOLATION
+  // The kept nets hold still whatever they do not serve: the read index of the table not in
+  // use, the trial outside trials 6 to 8 and the step outside trials 5 to 8. Without the keep,
+  // synthesis removes the gating as redundant logic and the idle paths toggle on every edge.
+  (* keep *) logic [3:0]            stored_high, stored_low, product_high, product_low;
+  (* keep *) logic [TRIAL_BITS-1:0] trial_used, add_high, add_low;
 
-  always_comb begin
-    next_high = base_high;
-    next_low  = base_low;
-    if (park) begin
-      next_low = base_high;
-    end else if (cycle == 4'd10) begin
-      next_high = base_high + (step_high << 3);
-      next_low  = base_low + (step_low << 3);
-    end else if (cycle >= 4'd11) begin
-      next_high = trial + (step_high << (4'd13 - cycle));
-      next_low  = trial - (step_high << (4'd13 - cycle));
-    end
-  end
+  assign stored_high  = index_high & {4{table_select}};
+  assign stored_low   = index_low & {4{table_select}};
+  assign product_high = index_high & {4{!table_select}};
+  assign product_low  = index_low & {4{!table_select}};
+  assign word_high    = table_select ? stored[stored_high] : product_word(product_high);
+  assign word_low     = table_select ? stored[stored_low]  : product_word(product_low);
+
+  assign trial_used = stepping ? trial : '0;
+  assign add_high   = (entry || stepping) ? TRIAL_BITS'(word_high[STEP_BITS-1:0]) << shift : '0;
+  assign add_low    = entry ? TRIAL_BITS'(word_low[STEP_BITS-1:0]) << 3
+                    : stepping ? TRIAL_BITS'(word_high[STEP_BITS-1:0]) << shift : '0;
+
+  // CANDIDATE ADDERS
+  // A carry out of the top bit saturates the candidate, because the last code can round past
+  // full scale.
+  assign base_high = stepping ? trial_used : word_high[WORD_BITS-1:STEP_BITS] + TRIAL_BITS'(32);
+  assign base_low  = stepping ? trial_used : word_low[WORD_BITS-1:STEP_BITS] + TRIAL_BITS'(32);
+  assign sum_high  = {1'b0, base_high} + {1'b0, add_high};
+  assign sum_low   = stepping ? {1'b0, base_low} - {1'b0, add_low} : {1'b0, base_low} + {1'b0, add_low};
+  assign next_high = sum_high[TRIAL_BITS] ? '1 : sum_high[TRIAL_BITS-1:0];
+  assign next_low  = (sum_low[TRIAL_BITS] && !stepping) ? '1 : sum_low[TRIAL_BITS-1:0];
 
   // CANDIDATES
   // The upper bits launch DP and DN, so they sit on three gates of at most eight flops. The
   // fraction bits are needed only from trial 5 on.
   always_ff @(posedge trial_clock[0] or posedge PD) begin
-    if (PD) trial_high[16:9] <= TRIAL_RESET[16:9];
-    else    trial_high[16:9] <= next_high[16:9];
+    if (PD) trial_high[15:9] <= TRIAL_RESET[15:9];
+    else    trial_high[15:9] <= next_high[15:9];
   end
 
   always_ff @(posedge trial_clock[1] or posedge PD) begin
-    if (PD) {trial_high[8:6], trial_low[16:12]} <= {TRIAL_RESET[8:6], TRIAL_RESET[16:12]};
-    else    {trial_high[8:6], trial_low[16:12]} <= {next_high[8:6], next_low[16:12]};
+    if (PD) {trial_high[8:6], trial_low[15:12]} <= {TRIAL_RESET[8:6], TRIAL_RESET[15:12]};
+    else    {trial_high[8:6], trial_low[15:12]} <= {next_high[8:6], next_low[15:12]};
   end
 
   always_ff @(posedge trial_clock[2] or posedge PD) begin
@@ -243,9 +253,8 @@ module kite_sar (
   end
 
   // OUTPUTS
-  // A carry into bit 16 saturates DP at 1023, because the last code can round past full scale.
   assign WAKE = !PD && !woken;
-  assign DP   = trial[16] ? DAC_MAX : trial[15:6];
+  assign DP   = trial[15:6];
   assign DN   = DAC_MAX - DP;
 
 endmodule

@@ -190,3 +190,88 @@ def test_committed_package_is_fresh():
     assert result.returncode == 0, result.stderr
     committed = (ROOT / "rtl" / "kite_table_pkg.sv").read_text()
     assert committed == result.stdout
+
+
+# LOAD IMAGE
+def test_linear_image_words():
+    table = fitter.fit(fitter.read_curve(CASES / "line_256.csv"))
+    words = fitter.load_words(table)
+    assert len(words) == 16
+    # segment s starts at 64 s LSB, 4096 s in 1/64 LSB, with a step of 4 LSB, 256 in 1/64 LSB
+    assert words[0] == 256
+    assert words[1] == (4096 << 13) | 256
+    assert words[15] == ((15 * 4096) << 13) | 256
+
+
+def test_image_text_puts_the_offset_first():
+    table = fitter.fit(fitter.read_curve(CASES / "line_256.csv"))
+    lines = fitter.render_load(table, "test").splitlines()
+    assert lines[0] == "// test"
+    words = [line for line in lines if not line.startswith("//")]
+    assert words[1] == "0001000000000000_0000100000000"
+
+
+def test_image_reads_back_as_the_table():
+    for curve in ("line_256.csv", "sqrt_read_noise_2lsb.csv", "specification.csv"):
+        table = fitter.fit(fitter.read_curve(CASES / curve))
+        image = fitter.render_load(table, curve)
+        read = fitter.read_load_text(image, curve)
+        assert read.thresholds() == table.thresholds()
+
+
+def test_read_noise_curve_has_wider_dark_codes():
+    table = fitter.fit(fitter.read_curve(CASES / "sqrt_read_noise_2lsb.csv"))
+    assert table.threshold(1) == 2
+    assert table.threshold(128) > fitter.table().threshold(128)
+
+
+def test_short_table_is_not_loadable():
+    table = fitter.fit(fitter.read_curve(CASES / "line_16.csv", 16), code_count=16)
+    with pytest.raises(FitError, match="16 segments over 256 codes"):
+        fitter.load_words(table)
+
+
+def test_steep_step_is_not_loadable():
+    table = fitter.table()
+    steep = fitter.Table(table.starts, table.offsets, table.steps[:-1] + (1 << 13,), table.code_count)
+    with pytest.raises(FitError, match="step does not fit 13 bits"):
+        fitter.load_words(steep)
+
+
+def test_missing_image_is_refused(tmp_path):
+    with pytest.raises(FitError, match="cannot read"):
+        fitter.read_load(tmp_path / "none.img")
+
+
+@pytest.mark.parametrize("word", ["0001000000000000_000010000000", "0001000000000000_000010000002", "x"])
+def test_garbled_image_word_is_refused(tmp_path, word):
+    lines = fitter.render_load(fitter.table(), "test").splitlines()
+    lines[3] = word
+    path = tmp_path / "garbled.img"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FitError, match="garbled.img:4"):
+        fitter.read_load(path)
+
+
+def test_image_with_a_word_missing_is_refused(tmp_path):
+    lines = fitter.render_load(fitter.table(), "test").splitlines()
+    path = tmp_path / "short.img"
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(FitError, match="15 words"):
+        fitter.read_load(path)
+
+
+def test_cli_writes_load_image(tmp_path):
+    target = tmp_path / "linear.img"
+    result = run_fitter("--curve", "tests/cases/line_256.csv", "--load", str(target))
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    assert lines[0] == f"// python3 -m kite.fitter --curve tests/cases/line_256.csv --load {target}"
+    assert fitter.read_load(target).threshold(128) == 512
+
+
+def test_cli_refuses_image_of_a_short_table(tmp_path):
+    result = run_fitter("--curve", "tests/cases/line_16.csv", "--codes", "16", "--load", str(tmp_path / "x.img"))
+    assert result.returncode != 0
+    assert "16 segments over 256 codes" in result.stderr
+    assert not (tmp_path / "x.img").exists()

@@ -49,7 +49,10 @@ def over_range_package(work):
     return path
 
 
-SATURATION = ("  assign DP   = trial[16] ? DAC_MAX : trial[15:6];", "  assign DP   = trial[15:6];")
+SATURATION = (
+    "  assign next_high = sum_high[TRIAL_BITS] ? '1 : sum_high[TRIAL_BITS-1:0];",
+    "  assign next_high = sum_high[TRIAL_BITS-1:0];",
+)
 
 
 # BENCH ON THE DESIGN
@@ -82,8 +85,8 @@ def test_wrapping_adder_is_caught(tmp_path):
 def test_rounding_slip_is_caught(tmp_path):
     design = mutate(
         tmp_path,
-        "assign base_high = TRIAL_BITS'(word_high[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(32);",
-        "assign base_high = TRIAL_BITS'(word_high[WORD_BITS-1:STEP_BITS]) + TRIAL_BITS'(31);",
+        "assign base_high = stepping ? trial_used : word_high[WORD_BITS-1:STEP_BITS] + TRIAL_BITS'(32);",
+        "assign base_high = stepping ? trial_used : word_high[WORD_BITS-1:STEP_BITS] + TRIAL_BITS'(31);",
     )
     score, text = run_bench(tmp_path, PACKAGE, design)
     assert score.failed > 0
@@ -197,8 +200,8 @@ def test_table_change_ignored_until_power_down_is_caught(tmp_path):
 def test_loaded_trial_five_read_from_the_wrong_segment_is_caught(tmp_path):
     design = mutate(
         tmp_path,
-        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment - 4'd1 : 4'd7;",
-        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment : 4'd7;",
+        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment - 4'd1 : 4'd8;",
+        "                    : (cycle >= 4'd10 && cycle <= 4'd13) ? segment : 4'd8;",
     )
     score, text = run_bench(tmp_path, PACKAGE, design, table="read_noise_2lsb")
     assert score.failed > 0

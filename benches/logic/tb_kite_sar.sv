@@ -208,8 +208,8 @@ module tb_kite_sar;
   // X ON THE COMPARATOR
   // COMP is X at rising edge 8. Only the comparator flop may take it, and each way it resolves
   // must leave DP on one of the two registered candidates.
-  function automatic logic [9:0] dac_code(input logic [16:0] candidate);
-    return candidate[16] ? 10'd1023 : candidate[15:6];
+  function automatic logic [9:0] dac_code(input logic [15:0] candidate);
+    return candidate[15:6];
   endfunction
 
   task automatic x_decision(input bit resolved, input logic [7:0] expected);

@@ -92,23 +92,17 @@ module kite_stim (
   endtask
 
 `ifdef KITE_LINEAR
-  // loads the image in power-down, TDI moving on the falling edge; the first character goes first
+  // The image goes straight into the control's storage in power-down, with TSEL high. Shifting
+  // it in through TDI takes 464 clocks, which in this deck cost more than its conversions; the
+  // logic bench checks the serial load, and this deck the conversions on the loaded table.
   task load_table;
-    integer segment, position;
-    reg [28:0] image_word;
+    integer segment;
+    reg [463:0] image_bits;
     begin
-      @(negedge clk);
-      tload = 1'b1;
-      for (segment = 0; segment < 16; segment = segment + 1) begin
-        image_word = kite_image_word(segment);
-        for (position = 28; position >= 0; position = position - 1) begin
-          if (segment > 0 || position < 28) @(negedge clk);
-          tdi = image_word[position];
-        end
-      end
-      @(negedge clk);
-      tload = 1'b0;
-      tdi = 1'b0;
+      for (segment = 0; segment < 16; segment = segment + 1)
+        image_bits[463 - 29 * segment -: 29] = kite_image_word(segment);
+      force kite_bench_top.conversion.control.table_bits = image_bits;
+      #1 release kite_bench_top.conversion.control.table_bits;
       tsel = 1'b1;
       $fwrite(log, "load %0.3f\n", $realtime);
     end
