@@ -10,9 +10,9 @@ kite wake: long power-down, release, first valid code at 1 MS/s
 * control still takes short steps at the edges and latch decisions.
 .param tmax=1n
 
-* release 200 ns, two wake conversions, two bisection steps and room for a conversion at the end
+* release 200 ns, one wake conversion, two bisection steps and room for a conversion at the end
 * of the bracket
-.tran {tmax} 5.35u 0 {tmax} uic
+.tran {tmax} 4.35u 0 {tmax} uic
 .save v(done) v(pd) v(sample_t) v(xana.vcmt)
 .control
 * The sequencer parks the converter in power-down after its last record, which ends the run.

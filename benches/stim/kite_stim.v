@@ -129,9 +129,9 @@ module kite_stim (
     release_power_down();
     repeat (4) convert("warmup", mid_code(128), 0.0);
 `elsif KITE_WAKE
-    // WAKE: long power-down, release, the same level twice, then the offset
+    // WAKE: long power-down, release, one conversion, then the offset. A second conversion of
+    // the level would end after 2 us, past the row, so it is not made.
     release_power_down();
-    convert("wake", mid_code(20), 0.0);
     convert("wake", mid_code(20), 0.0);
     bisect(`KITE_BISECT_STEPS, `KITE_BRACKET_LSB);
 `else

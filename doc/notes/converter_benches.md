@@ -1,6 +1,6 @@
 # Converter benches
 
-The converter benches (convert, convert_slow, wake, supply, powerdown) share one harness, benches/include/kite_bench.inc. It holds kite_analog, the supplies, the references through 50 Ω, the clock through 100 Ω with 100 ps edges, and a level source that drives VINP and VINN through 1 kΩ each. One Icarus run through d_cosim holds both the conversion control (rtl/kite_sar.sv behind its co-simulation wrapper) and the bench sequencer (benches/stim/kite_stim.v). The control's outputs reach the analog blocks through bridges with 100 ps edges and drive transistor inverters inside the blocks.
+The converter benches (convert, convert_linear, convert_slow, wake, supply, powerdown) share one harness, benches/include/kite_bench.inc. It holds kite_analog, the supplies, the references through 50 Ω, the clock through 100 Ω with 100 ps edges, and a level source that drives VINP and VINN through 1 kΩ each. One Icarus run through d_cosim holds both the conversion control (rtl/kite_sar.sv behind its co-simulation wrapper) and the bench sequencer (benches/stim/kite_stim.v). The control's outputs reach the analog blocks through bridges with 100 ps edges and drive transistor inverters inside the blocks.
 
 The sequencer sets PD and a 31-bit level word, which the level source turns into x + 64 LSB in steps of 2^-20 LSB. It writes every conversion to kite_conversions.txt in the run folder, and kite/convert_post.py reads that log against the fitter's table:
 
@@ -11,14 +11,17 @@ The sequencer sets PD and a 31-bit level word, which the level source turns into
 | bench | sequence | figures |
 |---|---|---|
 | convert | release at 100 ns, four bisection steps from ±2 LSB starting with the first conversion, codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code | code_error, offset_lsb |
+| convert_linear | TSEL high with the slope-4 line as the loaded table, release at 100 ns, two bisection steps from ±2 LSB around its code 1 (4 LSB), codes 3, 17, 47, 64, 97, 128, 191 and 254 at mid-code of that table | code_error, offset_lsb |
 | convert_slow | SPEED low, 2 MHz, two bisection steps from ±2 LSB starting with the first conversion, codes 2, 9 and 40 | code_error |
-| wake | long power-down from 0 V, release at 200 ns, two wake conversions of code 20, then two bisection steps from ±2 LSB | wake_us, vcmt_first_sample |
+| wake | long power-down from 0 V, release at 200 ns, one wake conversion of code 20, then two bisection steps from ±2 LSB | wake_us, vcmt_first_sample |
 | supply | release, back-to-back conversions, average from the warm-up DONE over two periods at 1 MS/s and one at 125 kS/s | supply_ua |
 | powerdown | one conversion, PD 600 ns after its DONE in the middle of the next, average over 1 µs from 1 µs after PD | supply_ua, pd_us |
 
 Every deck sets its largest step with `.param tmax` (1 ns), which the `.tran` line takes as TSTEP and TMAX. Each deck leaves room for a conversion at the far end of its bracket, and convert, convert_slow and wake stop once the sequencer parks the converter in power-down after its last record (`stop when time > 1u when v(pd) > 0.6`), so that unused room costs nothing. The first conversion after release is the first bisection step, because the wake row shows that its code is already valid. The brackets of ±2 LSB hold the systematic offsets met at the corners (0.375 to 0.5 LSB), and a transition outside a bracket fails the row, because the log then stays one-sided. The metastability of the first trial is judged by benches/metastable.sp, a comparator alone, and no longer by a converter deck.
 
 The control delays every output by 2 ns in co-simulation, the clock-to-output budget of the placed logic.
+
+convert_linear puts the load image of the slope-4 line (tests/cases/line_256.csv, written into build/rtl/kite_linear.vh by `python3 -m kite.stimgen --curve`) straight into the control's storage at the start of power-down, through a force and release in Icarus, and raises TSEL. Shifting the 464 bits in through TDI would take 29 µs of power-down at 16 MHz, and at a 1 ns largest step those cost more than the deck's conversions. The serial load, TDO and the load timing are checked by the logic bench. kite/convert_post.py takes `--curve` to judge the codes against that table.
 
 ## Problems met
 
