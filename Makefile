@@ -212,3 +212,11 @@ datasheet-plots: benches
 FLOW_OUT ?= build/flow
 flow:
 	$(PYTHON) -B -m kite.flow $(FLOW_OUT)
+
+# GLITCH POWER
+# Not run in CI. The routed control of the flow run in FLOW_OUT, simulated with its typical SDF
+# delays and at zero delay on the same bench, and both through the power report.
+.PHONY: glitch-power
+GLITCH_OUT ?= build/glitch
+glitch-power:
+	$(PYTHON) -B -m kite.glitch_power $(FLOW_OUT) $(GLITCH_OUT)

@@ -12,6 +12,7 @@ from kite.flow import ACTIVITY, CLOCKS_NS, FLOW, LIBERTY, FlowError, existing, i
 from kite.flow_report import FlowReportError
 
 RUN = "16mhz"
+RUNS = ("zero_delay", "timed")
 RESULTS = Path("orfs") / "results" / "ihp-sg13g2" / "kite_sar" / "base"
 CELL_TIMESCALE = "`timescale 1ns/10ps"
 FINE_TIMESCALE = "`timescale 1ns/1ps"
@@ -29,6 +30,7 @@ IGNORED_WARNINGS = {"TIMINGCHECK not supported."}
 PROBE = re.compile(r"^CLK to SAMPLE_T (\S+) ns$", re.MULTILINE)
 # Below a flop's clock-to-output delay the cell delays cannot have been applied.
 PROBE_MIN_NS = 0.1
+CODE = re.compile(r"^code (\d+)$", re.MULTILINE)
 
 
 class GlitchPowerError(RuntimeError):
@@ -59,6 +61,9 @@ def icarus_sdf(text):
     """The SDF without what Icarus cannot read: conditional delays and the operating point of the header."""
     if not text.lstrip().startswith("(DELAYFILE"):
         raise GlitchPowerError("the SDF does not start with DELAYFILE")
+    bare = text.replace("\\(", "").replace("\\)", "")
+    if bare.count("(") != bare.count(")"):
+        raise GlitchPowerError("unbalanced parentheses in the SDF")
     header, *cells = CELL_SPLIT.split(text)
     if not cells:
         raise GlitchPowerError("no cell in the SDF")
@@ -83,8 +88,8 @@ def icarus_sdf(text):
         kept.append(cell[position:])
         kept = "".join(kept)
 
-        # Icarus would put a conditional delay on every path between the same pins, so each is
-        # dropped; the unconditional delay of the same arc stays.
+        # Icarus applies no SDF condition and cannot parse the kit's single &, so conditional
+        # delays go and each arc keeps its unconditional delay on all of its paths.
         unconditional = set(IOPATH.findall(kept))
         missing = conditional - unconditional
         if missing:
@@ -128,6 +133,16 @@ def annotation(log):
     return warnings, delay
 
 
+def same_codes(timed_log, zero_delay_log):
+    """Conversions of the timed run, once its codes are known to match the zero-delay run's."""
+    timed, zero_delay = CODE.findall(timed_log), CODE.findall(zero_delay_log)
+    if not zero_delay:
+        raise GlitchPowerError("no code in the zero-delay run")
+    if timed != zero_delay:
+        raise GlitchPowerError(f"the timed run converted {len(timed)} codes that differ from the {len(zero_delay)} at zero delay")
+    return len(timed)
+
+
 def figures(timed_report, zero_delay_report, vdd):
     """Supply current of the timed and the zero-delay run in uA, and their difference, the glitch current."""
     values = {}
@@ -159,6 +174,11 @@ def measure(flow_folder, work, flow_home):
     image_file = existing(flow_folder / f"{image}.img")
     liberty = existing(platform / "lib" / LIBERTY["typ"])
     models = existing(platform / "verilog" / "sg13g2_stdcell.v")
+
+    outputs = [work / "kite_sar.sdf", work / "kite_sar_icarus.sdf"]
+    outputs += [work / f"{kind}_{RUN}_{name}.{suffix}" for name in RUNS for kind, suffix in (("activity", "vcd"), ("power", "rpt"))]
+    for path in outputs:
+        path.unlink(missing_ok=True)
     env = dict(os.environ, KITE_RESULTS=str(results), KITE_LIBERTY=str(liberty), KITE_SDC=str(FLOW / "kite_sar.sdc"))
 
     # DELAYS
@@ -172,11 +192,10 @@ def measure(flow_folder, work, flow_home):
     # takes a copy of the cell models at 1 ps.
     fine = work / "sg13g2_stdcell_1ps.v"
     fine.write_text(fine_models(read(models)))
-    bench = FLOW / "kite_sar_activity.sv"
+    benches = [str(FLOW / "kite_sar_activity.sv"), str(FLOW / "kite_sar_activity_timed.sv"), str(netlist)]
     builds = {
-        "zero_delay": ["iverilog", "-g2012", str(bench), str(netlist), str(models)],
-        "timed": ["iverilog", "-g2012", "-gspecify", "-ginterconnect", str(bench),
-                  str(FLOW / "kite_sar_activity_timed.sv"), str(netlist), str(fine)],
+        "zero_delay": ["iverilog", "-g2012", *benches, str(models)],
+        "timed": ["iverilog", "-g2012", "-gspecify", "-ginterconnect", *benches, str(fine)],
     }
     plusargs = [f"+period_ns={CLOCKS_NS[clock]}", f"+image={image_file}", f"+tsel={tsel}"]
     for name, command in builds.items():
@@ -186,14 +205,16 @@ def measure(flow_folder, work, flow_home):
         run(["vvp", "-n", str(simulation), *extra, *plusargs, f"+vcd={work / f'activity_{RUN}_{name}.vcd'}"],
             work / f"activity_{name}.log", cwd=work)
     warnings, probe = annotation(read(work / "activity_timed.log"))
+    conversions = same_codes(read(work / "activity_timed.log"), read(work / "activity_zero_delay.log"))
 
     # POWER
-    for name in builds:
+    for name in RUNS:
         openroad(dict(env, KITE_STEP="power", KITE_VCD=str(work / f"activity_{RUN}_{name}.vcd"),
                       KITE_POWER_REPORT=str(work / f"power_{RUN}_{name}.rpt")), work / f"power_{name}.log", work)
     vdd = flow_report.liberty_voltage(read(liberty))
     values = figures(read(work / f"power_{RUN}_timed.rpt"), read(work / f"power_{RUN}_zero_delay.rpt"), vdd)
     values["clock_to_sample_t_ns"] = probe
+    values["conversions"] = conversions
     values["sdf_warnings"] = sum(warnings.values())
     return values, warnings
 

@@ -123,7 +123,10 @@ def test_command_prints_zero_figures(tmp_path, capsys):
     assert logic_bench.main([str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values == {"failures": 0, "reset_unknowns": 0}
-    assert {path.name for path in tmp_path.iterdir()} >= {"fast.log", "slow.log", "levels.txt"}
+    names = {path.name for path in tmp_path.iterdir()}
+    for table in logic_bench.TABLES:
+        assert names >= {f"{table}_fast.log", f"{table}_slow.log", f"levels_{table}.txt"}
+    assert names >= {"linear.img", "read_noise_2lsb.img"}
 
 
 def test_command_uses_signoff_dir(tmp_path, monkeypatch, capsys):
@@ -168,7 +171,7 @@ def test_clock_limit_fails(tmp_path, capsys):
     assert logic_bench.main([str(tmp_path), "--max-clocks", "200"]) == 1
     captured = capsys.readouterr()
     assert "exited with 1" in captured.err
-    assert "timeout after 200 clocks" in (tmp_path / "fast.log").read_text()
+    assert "timeout after 200 clocks" in (tmp_path / "product_fast.log").read_text()
     assert "failures" not in captured.out
 
 
