@@ -344,5 +344,61 @@ runs that show each fix are named beside it, each on the commit given.
        0.125 LSB at typical, slow_cold and slow_hot and 0.375 LSB at fast_hot (CI run on
        93bd37a).
 
-Findings 31 and 34 to 36 concern the control's power and the loadable table, which are not built
-yet.
+Control power and the loadable table
+------------------------------------
+
+Findings 31 and 34 to 36 came from the review of the plan's sections on the control's power and
+the loadable table, by reading and hand calculation. They were built with the control of the
+fourth landing, and each run below is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - The routed control drew 105.8 µA at 16 MHz, two thirds of the converter, because all
+       56 flops saw every clock edge and the trial code went through a table multiplexer, a
+       multiplier and two adders in every cycle.
+     - serious for the product, not for a row
+     - Eight kit clock gates, one adder per candidate with the trial built from the last one,
+       operand isolation held by keep attributes, the area script, small clock buffers with no
+       latency balancing, 40 % utilisation. Three recorded attempts (flow note, section Control
+       power) took the control to 80.3 µA at 16 MHz and 10.6 µA at 2 MHz, against goals of 40
+       and 5 µA, which stay in signoff/pending with these figures.
+     - The flow bench and the goals logic_16mhz_ua and logic_2mhz_ua (CI_FLOW).
+   * - 34
+     - The table storage has no reset, so TDO and, with TSEL high, DP, DN and CODE would be
+       unknown after power-up; with candidates reset to the product's 322, the first conversion
+       on a loaded table would start at the wrong trial 1.
+     - serious
+     - TDO is TLOAD AND a falling-edge copy of the last stage; TSEL high needs a load first; the
+       candidates reset to a constant, and trial 1 of the selected table is loaded on the edges
+       before the first conversion and at rising edge 1 after a TSEL change.
+     - The logic bench (reset with TSEL low, and with TSEL high after a load; the first
+       conversion after a release and after a TSEL change in both modes, for three tables), and
+       codes_linear, the slope-4 line on transistors at typical (CI_LINEAR).
+   * - 35
+     - Gating only the registers that change a few times a conversion leaves at least 41 flops
+       on the free clock, and gates in DP's launch path add 0.35 to 0.65 ns against 0.27 ns of
+       slack.
+     - moderate
+     - Only the cycle counter and the comparator flop stay on the free clock; the gates in the
+       launch paths of DP, DN, SAMPLE and the other analog outputs drive at most eight flops
+       each; the comparator flop is not gated. CTS had balanced the free branch against the gated
+       ones with delay buffers, which left DP 0.76 ns late at the slow corner in the first flow
+       run; -no_insertion_delay removed them.
+     - setup_slow with the gates in place: CI_SLACK.
+   * - 36
+     - TDO from a rising-edge flop gives the link to the next column's TDI about 0.1 ns of hold
+       margin, and nothing times TDI and TDO.
+     - moderate
+     - TDO leaves through a falling-edge stage; TDI is constrained from the falling edge and
+       TDO to the next column's rising edge.
+     - The flow's hold and setup rows with those constraints (CI_SLACK), and the logic bench's
+       read-back of every image bit on TDO.
+

@@ -1,8 +1,17 @@
+import atexit
 import collections
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
+
+# The kit's PyCell library writes each preprocessed module under a fixed name in the temporary
+# folder and deletes it after loading, so two runs at once (the planted faults' builds) raced on
+# the same file. Each run takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="kite_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [PYTHON, os.path.join(PYTHON, "pycell4klayout-api/source/python")]

@@ -13,23 +13,25 @@ The script exits non-zero when make, Icarus or OpenROAD fails, when a report is 
 
 ## Flow settings
 
-Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). Synthesis gives 1311 cells, 56 of them flip-flops, and the routed block is 15300 µm² of cells at 26 % core utilisation.
+Yosys reads the RTL with read_slang (SYNTH_HDL_FRONTEND = slang). The eight clock gates are instances of the kit's sg13g2_lgcp_1, which synthesis keeps as Liberty cells; rtl/sg13g2_lgcp_1.sv, the behavioural model for Icarus, is not in the flow's file list.
 
 | setting | value | reason |
 |---|---|---|
+| ABC_AREA | 1 | the speed script's duplicated logic toggled about a third more in a synthesis-only power run |
 | CORNERS | slow fast | the stock flow otherwise repairs only one corner |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | margin for the 5 % derate that the figures carry and the flow does not |
-| CTS_CLUSTER_SIZE | 8 | the Liberty fanout limit of 8 binds the clock tree too |
-| CTS_BUF_DISTANCE | 100 µm | a root buffer distance, needed for the same limit |
+| CTS_ARGS | see below | small clock buffers, no latency balancing, gated nets of eight flops left unbuffered |
 | MAKE_TRACKS | flow/make_tracks.tcl | tracks on the cell grid, 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 |
 | FASTROUTE_TCL | flow/fastroute.tcl | global routing layer adjustment of 0.3 |
-| CORE_UTILIZATION, PLACE_DENSITY | 25 %, 0.50 | |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.55 | short wires for DP's 2 ns budget; 50 % gave the same figures for a fifth more CPU time |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2 sites | pin access room on Metal2 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells after detailed routing |
 
-Without the padding (25 % utilisation, density 0.45, one thread) the detailed router spent 205 s of CPU on Metal2 shorts and spacing errors before it reached zero violations. With two sites and density 0.50 it took 104 s on one thread and takes 95 s on two.
+CTS_ARGS replaces the stock clock-tree arguments with `-sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 16 -no_insertion_delay -clk_nets {CLK table_clock} -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_4`. With the stock arguments CTS chose sg13g2_buf_16 for every clock buffer (2.3 µW each at 16 MHz) and balanced the free-running branch (the cycle counter and the comparator flop) against the gated ones with 16 delay buffers, which put 1.37 ns of clock latency in front of the comparator flop and left DP 0.76 ns late at the slow corner. `-delay_buffer_derate 0` did not stop the balancing (18 delay buffers); `-no_insertion_delay` did. `-clk_nets` names the free clock and the table's gated clock, which has 465 sinks; every other gate drives at most eight flops directly, where CTS had added two levels of buffers for 0.3 ns.
 
-The flow's `make lvs` fails as installed and is not run. SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sources the constraints again are not needed, because our port budgets count from the CLK pin rather than from the mean clock arrival at the registers, so the constraints do not change once the tree is built.
+Without the padding (25 % utilisation, density 0.45, one thread) the detailed router of the old control spent 205 s of CPU on Metal2 shorts and spacing errors before it reached zero violations; the padding stays.
+
+The flow's `make lvs` fails as installed and is not run.
 
 ## Constraints
 
@@ -42,8 +44,11 @@ CLK is 62.5 ns (16 MHz). The co-simulated control (rtl/kite_sar_cosim.sv) delays
 | COMP | input delay of 29.25 ns after the falling edge (half a clock less 2 ns), which leaves 2 ns to the next rising edge |
 | PD | false path, because it is an asynchronous reset and WAKE = !PD && !woken is asynchronous from it |
 | CODE[7:0], DONE | output delay of 10 ns for the column bus, which leaves most of a clock |
+| TSEL, TLOAD | input delay of 10 ns from the rising edge, from the chip's control |
+| TDI | input delay of 10 ns from the falling edge, because the previous column's TDO leaves on its falling edge; hold then has half a clock |
+| TDO | output delay of 10 ns, for the next column's TDI; launched on the falling edge, so setup has half a clock less 10 ns and hold half a clock |
 
-CLK and PD are driven by sg13g2_buf_2. COMP is driven by sg13g2_inv_1, the nearest cell to the comparator's 1 µm/0.5 µm output inverter.
+CLK, PD, TSEL, TLOAD and TDI are driven by sg13g2_buf_2. COMP is driven by sg13g2_inv_1, the nearest cell to the comparator's 1 µm/0.5 µm output inverter.
 
 The loads are the gates that each pin drives in spice/*.sp, plus a wire from the control to the arrays. We use 11.9 fF per µm² of drawn gate at L = 0.13 µm, which is the typical Liberty input capacitance of sg13g2_inv_1 (2.87 fF) over its gate area in the kit's CDL (0.74 µm plus 1.12 µm, by 0.13 µm). For comparison, the gate oxide of the SG13G2 Process Specification (Layer Thickness Values, 2.45 nm for NMOS) gives 14.1 fF/µm² before overlap. The wire is at 0.173 fF/µm, the platform's signal wire capacitance.
 
@@ -55,6 +60,7 @@ The loads are the gates that each pin drives in spice/*.sp, plus a wire from the
 | DECIDE | one input 0.5u/0.5u of the latch clock NAND (kite_comparator) | 1.5 fF | 105 µm, 18.5 fF | 20 fF |
 | WAKE | one inverter 1u/0.5u (kite_bias) | 2.3 fF | 100 µm, 17.7 fF | 20 fF |
 | CODE, DONE | column bus | | | 10 fF |
+| TDO | the next column's TDI | | | 10 fF |
 
 ## Slack, violations and power
 
