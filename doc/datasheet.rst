@@ -12,8 +12,10 @@ each, through bootstrapped switches. A resistor-loaded preamplifier drives a Str
 a beta-multiplier bias generator with start-up feeds the preamplifier and the top-plate level
 VCMT. The conversion control searches the output code in eight decisions, four for the segment
 and four within it, and for each trial code it sets the DAC to that code's threshold from a
-16-segment piecewise-linear table. A Python fitter writes the table into the SystemVerilog
-control. A conversion takes 16 clocks.
+16-segment piecewise-linear table. A Python fitter writes the product table into the
+SystemVerilog control. A second table, for another sensor or display curve, can be loaded through
+a serial chain while the converter is powered down, and TSEL chooses between the two. A
+conversion takes 16 clocks.
 
 Pins
 ----
@@ -57,6 +59,22 @@ Pins
      - output
      - logic levels
      - high for one clock when CODE changes
+   * - TSEL
+     - input, static
+     - logic levels
+     - 0: product table, 1: loaded table
+   * - TLOAD
+     - input
+     - logic levels
+     - with PD high, each rising CLK edge shifts TDI into the loaded table
+   * - TDI
+     - input
+     - logic levels
+     - serial table data, from the chip or the previous column's TDO
+   * - TDO
+     - output
+     - logic levels
+     - TLOAD AND the table's last bit, changing on the falling CLK edge
 
 In power-down the samplers are held in hold, so their bootstrap capacitors stay charged, and tracking starts on the first rising CLK edge after PD falls. The first code comes with the first DONE, 1.053 µs after release at 1 MS/s in the wake bench.
 An input x in 10-bit LSB is 1024 (VINP − VINN + 0.8 V) / 1.6 V, so one LSB is 1.5625 mV.
@@ -88,6 +106,64 @@ Modes
      - may run
      - none
 
+Tables
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - TSEL
+     - table
+     - note
+   * - 0
+     - the product table, compiled into the control
+     - ready after every release
+   * - 1
+     - the loaded table
+     - needs a load after power-up, because the storage has no reset
+
+A TSEL change takes effect at the next conversion: its trial 1 is loaded from the newly selected
+table at rising edge 1, and the conversion in progress finishes on the table it started with.
+The control does not check a loaded table. The fitter refuses a curve whose table the control
+cannot use, so a loaded image must come from it:
+
+    python3 -m kite.fitter --curve FILE --load IMAGE
+
+FILE holds one header line and the curve's threshold in 10-bit LSB for codes 0 to 256, one a
+line. The image is 16 words of 29 bits, segment 0 first, each word the segment's offset[15:0]
+followed by its step[12:0], both in 1/64 LSB and most significant bit first. Segment s holds
+codes 16 s to 16 s + 15, and the threshold of code 16 s + m is round(offset + m · step) / 64,
+rounded half up. The image file has one word a line, in the order the bits are shifted, the
+first character first.
+
+Load timing: with PD high, raise TLOAD, then give 464 rising CLK edges with TDI valid at each,
+then lower TLOAD. CLK may run at up to 16 MHz during a load, the clock of the flow's
+constraints. TLOAD and TSEL are timed with 10 ns from the rising edge, TDI with 10 ns from the
+falling edge. TDO follows the last stage on the falling edge, so the first bit shifted into a
+column leaves its TDO 464 edges later and the next column's TDI takes it half a clock after it
+changes; a chain of N columns loads in 464 N edges, with the image of the column farthest from
+the chain's input first. TDO is low while TLOAD is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - trial 1
+     - first threshold
+     - curve
+   * - product
+     - 322
+     - 1 LSB
+     - (c/9.2 + 4.6)² − 21.16
+   * - slope-4 line (a test case)
+     - 512
+     - 4 LSB
+     - 4 c, a linear 8-bit converter over the 10-bit range
+   * - read noise 2 LSB (a test case)
+     - 384
+     - 2 LSB
+     - (c/11.3 + 11.3)² − 11.3², dark codes 2 LSB wide for a sensor with twice the read noise
+
 Transfer function
 -----------------
 
@@ -99,9 +175,10 @@ input reaches, with the comparator offset added to every threshold alike.
 Performance
 -----------
 
-Every figure below comes from the clean-clone CI run of 23 December 2026 on commit 93bd37a
-(``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every
-configuration ended SIGNOFF PASS. The source is model for the Python model, extracted where
+Every figure below comes from the clean-clone CI run of 24 December 2026 on commit 91bd334
+(``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every row
+passed. kite_adc ends SIGNOFF OPEN, because the four goals of the frugal control below stand
+in signoff/pending; the block configurations end SIGNOFF PASS. The source is model for the Python model, extracted where
 every block the bench uses is drawn and simulated from its extracted layout (capacitance only,
 the arrays with each bit's units joined into one kit instance), RTL for Icarus, and routed for
 the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
@@ -154,8 +231,8 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - extracted
    * - the same with the logic's current (goal)
      - ≤ 200 µA
-     - 183.3 µA
-     - 16.7 µA
+     - 156.9 µA
+     - 43.1 µA
      - typical
      - extracted and routed
    * - supply and reference current at 125 kS/s
@@ -166,8 +243,8 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - extracted
    * - the same with the logic's current (goal)
      - ≤ 40 µA
-     - 28.2 µA
-     - 11.8 µA
+     - 25.3 µA
+     - 14.7 µA
      - typical
      - extracted and routed
    * - powered-down current of the analog blocks and references
@@ -200,7 +277,7 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - 0.875 LSB
      - every corner
      - model against extracted
-   * - logic bench failures, every code in both modes
+   * - logic bench failures, every code of the product table and two loaded curves in both modes
      - 0
      - 0
      - none
@@ -220,14 +297,14 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - routed
    * - worst setup slack, 5 % derate
      - ≥ 0 ns
-     - 0.27 ns (slow), 1.27 ns (fast)
-     - 0.27 ns
+     - 0.21 ns (slow), 1.26 ns (fast)
+     - 0.21 ns
      - Liberty slow and fast
      - routed
    * - worst hold slack, 5 % derate
      - ≥ 0 ns
-     - 0.28 ns (slow), 0.12 ns (fast)
-     - 0.12 ns
+     - 0.19 ns (slow), 0.08 ns (fast)
+     - 0.08 ns
      - Liberty slow and fast
      - routed
 
@@ -293,16 +370,45 @@ The rows of the project's own, from the same run:
      - extracted
    * - supply current of the routed control at 16 MHz
      - ≤ 200 µA
-     - 106.7 µA
-     - 93.3 µA
+     - 80.3 µA
+     - 119.7 µA
      - typical Liberty
      - routed
    * - the same at 2 MHz
      - ≤ 40 µA
-     - 13.5 µA
-     - 26.5 µA
+     - 10.6 µA
+     - 29.4 µA
      - typical Liberty
      - routed
+   * - the slope-4 line as the loaded table (TSEL high): eight mid-code levels through 1 kΩ at
+       1 MS/s, offset removed
+     - ≤ 1 code
+     - 0
+     - 1 code
+     - typical
+     - extracted
+
+Goals of the frugal control, from the same run. They are not met and stand in signoff/pending
+with these figures, after three recorded attempts on the control (the flow note gives them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - goal
+     - bound
+     - figure
+   * - the routed control at 16 MHz
+     - ≤ 40 µA
+     - 80.3 µA
+   * - the routed control at 2 MHz
+     - ≤ 5 µA
+     - 10.6 µA
+   * - the converter at 1 MS/s, analog core, references and control
+     - ≤ 100 µA
+     - 156.9 µA
+   * - the converter at 125 kS/s
+     - ≤ 18 µA
+     - 25.3 µA
 
 Notes on these figures:
 
@@ -327,10 +433,37 @@ Notes on these figures:
   the Metal4 shield under the bottom plates, which gives the extracted bottom plates about
   1.3 pF a side to VSS for the references to charge at every trial. The rise was not split by a
   run.
-- The logic draws four times the 25 µA of the plan, mostly clock power of its 56 flip-flops. The
-  goals hold the sums within the specification's supply limits.
+- The control's figures are the flow's power report with activity from a zero-delay simulation
+  of the routed netlist, with TSEL low. With the slope-4 line loaded and TSEL high it draws
+  81.8 µA at 16 MHz. A timed simulation of the same routed netlist with its typical SDF delays
+  (``make glitch-power``, run once on a scratch flow run whose figures equal this run's) read
+  116.7 µA at 16 MHz: glitches add about 36 µA, 45 %, which no figure here includes.
 - The model's wake-up time from the bias block deck is 1.127 µs at every corner, against
   1.053 µs on transistors, because the model takes the latest release phase.
+
+Energy and power
+----------------
+
+At 1.2 V, counting every current of the supply rows at the supply voltage, the same run gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rate
+     - analog core and references
+     - with the control
+   * - 1 MS/s
+     - 91.9 pJ a conversion
+     - 188.3 pJ a conversion
+   * - 125 kS/s
+     - 141.2 pJ a conversion
+     - 242.7 pJ a conversion
+
+The control's power at 16 MHz splits in the flow's report into 28.0 µW of flip-flops (of which
+the cycle counter and the comparator flop, on the free clock, and the 32 candidate flops, each
+loaded eight or four times a conversion, take most), 10.4 µW of clock tree and clock gates, and
+58.0 µW of other cells, 96.4 µW in all. The 464 flops of the table storage see no clock while
+converting and add leakage only; the whole control leaks 0.70 µW at the typical corner.
 
 Plots
 -----
@@ -411,9 +544,11 @@ Area is reported only. Every analog block is drawn:
      - 69248
 
 The areas are the blocks' bounding boxes from the LVS step of their own configurations. The
-routed conversion control has 15300 µm² of cells at 26 % core utilisation. The wires between
-the blocks are not drawn, so the converter's whole area is the sum above plus the control and
-that wiring: 0.085 mm² with the control's cells alone.
+routed conversion control has 56950 µm² of cells in a core of 127574 µm² (40 % utilisation set,
+45 % after the flow's buffers), of which the 464 flops of the table storage are 22731 µm²; its
+cells were 15300 µm² before the table was added. The wires between the blocks are not drawn, so
+the converter's whole area is the sum above plus the control and that wiring: 0.126 mm² with
+the control's cells alone.
 
 Commands
 --------
@@ -430,6 +565,10 @@ Commands
      - one bench at one corner, for example convert, model or yield
    * - ``make flow``
      - the stock OpenROAD flow on the conversion control into build/flow
+   * - ``make glitch-power``
+     - the routed control of build/flow simulated with its typical SDF delays, against zero delay
+   * - ``python3 -m kite.fitter --curve FILE --load IMAGE``
+     - the load image of another curve, refused where the control cannot use its table
    * - ``make datasheet-plots``
      - the plots above
    * - ``make crossings``

@@ -5,7 +5,8 @@ The findings come from four readings. Findings 1 to 8 come from the review of th
 before any circuit was drawn, by reading and hand calculation. Findings 9 to 11 come from a second
 reading of the plan while the first circuits were built. Findings 12 to 21 come from the review of
 the first landing, and findings 22 to 37 from the review of the second landing (its design,
-benches, documents and the comparator's layout). Each was fixed in the plan and the design, and
+benches, documents and the comparator's layout); findings 31 and 34 to 36 came from its reading
+of the plan's sections on the control's power and the loadable table. Each was fixed in the plan and the design, and
 each points at the run or test that covers it, saying what that run covers. Severity is serious
 where a binding row would fail, moderate where a corner case or a later row would.
 
@@ -370,7 +371,7 @@ fourth landing, and each run below is named.
        latency balancing, 40 % utilisation. Three recorded attempts (flow note, section Control
        power) took the control to 80.3 µA at 16 MHz and 10.6 µA at 2 MHz, against goals of 40
        and 5 µA, which stay in signoff/pending with these figures.
-     - The flow bench and the goals logic_16mhz_ua and logic_2mhz_ua (CI_FLOW).
+     - The flow bench and the goals logic_16mhz_ua and logic_2mhz_ua (80.3 and 10.6 µA in the CI run on 91bd334).
    * - 34
      - The table storage has no reset, so TDO and, with TSEL high, DP, DN and CODE would be
        unknown after power-up; with candidates reset to the product's 322, the first conversion
@@ -381,7 +382,7 @@ fourth landing, and each run below is named.
        before the first conversion and at rising edge 1 after a TSEL change.
      - The logic bench (reset with TSEL low, and with TSEL high after a load; the first
        conversion after a release and after a TSEL change in both modes, for three tables), and
-       codes_linear, the slope-4 line on transistors at typical (CI_LINEAR).
+       codes_linear, the slope-4 line on transistors at typical (0 codes of error in the CI run on 91bd334).
    * - 35
      - Gating only the registers that change a few times a conversion leaves at least 41 flops
        on the free clock, and gates in DP's launch path add 0.35 to 0.65 ns against 0.27 ns of
@@ -392,13 +393,13 @@ fourth landing, and each run below is named.
        each; the comparator flop is not gated. CTS had balanced the free branch against the gated
        ones with delay buffers, which left DP 0.76 ns late at the slow corner in the first flow
        run; -no_insertion_delay removed them.
-     - setup_slow with the gates in place: CI_SLACK.
+     - setup_slow with the gates in place: 0.21 ns, DP at 1.79 ns against 2 ns (CI run on 91bd334).
    * - 36
      - TDO from a rising-edge flop gives the link to the next column's TDI about 0.1 ns of hold
        margin, and nothing times TDI and TDO.
      - moderate
      - TDO leaves through a falling-edge stage; TDI is constrained from the falling edge and
        TDO to the next column's rising edge.
-     - The flow's hold and setup rows with those constraints (CI_SLACK), and the logic bench's
+     - The flow's hold and setup rows with those constraints (hold 0.19 ns slow, 0.08 ns fast, in the CI run on 91bd334), and the logic bench's
        read-back of every image bit on TDO.
 

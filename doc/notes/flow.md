@@ -35,7 +35,7 @@ The flow's `make lvs` fails as installed and is not run.
 
 ## Constraints
 
-CLK is 62.5 ns (16 MHz). The co-simulated control (rtl/kite_sar_cosim.sv) delays every output by 2 ns, so every output that drives the analog blocks must settle within 2 ns of the CLK pin edge that launches it, at the slow corner, into its real load. The clock tree latency (0.54 ns at slow, derated) is inside that 2 ns.
+CLK is 62.5 ns (16 MHz). The co-simulated control (rtl/kite_sar_cosim.sv) delays every output by 2 ns, so every output that drives the analog blocks must settle within 2 ns of the CLK pin edge that launches it, at the slow corner, into its real load. The clock tree latency (0.40 ns to the comparator flop at slow, derated) is inside that 2 ns.
 
 | port | constraint |
 |---|---|
@@ -64,34 +64,56 @@ The loads are the gates that each pin drives in spice/*.sp, plus a wire from the
 
 ## Slack, violations and power
 
-Slack is timed in one OpenROAD session for each Liberty corner, on 6_final.odb with the SPEF that the flow's OpenRCX wrote from the routed design (the platform's single, nominal rule set), with propagated clocks and a derate of 0.95 early and 1.05 late on cell and net delays. Each figure is the least slack over the endpoint tables of `report_checks -format end`, and the worst paths are kept beside them in reports/.
+Slack is timed in one OpenROAD session for each Liberty corner, on 6_final.odb with the SPEF that the flow's OpenRCX wrote from the routed design (the platform's single, nominal rule set), with propagated clocks and a derate of 0.95 early and 1.05 late on cell and net delays. Each figure is the least slack over the endpoint tables of `report_checks -format end`, and the worst paths are kept beside them in reports/. Every path through a clock gate is timed with the gate in place, so the 2 ns clock-to-output budget of DP, DN, SAMPLE and the other analog outputs is checked at the slow corner with the gates' delay.
 
 The violation count comes from the detailed router's log, 5_2_route.log.
 
-The power is OpenSTA's report_power at the typical Liberty corner (1.2 V, 25 °C), with the same SPEF and the port loads of the constraints, divided by the library's nominal 1.2 V. The activity comes from a zero-delay Icarus simulation of the routed netlist (6_final.v with the platform's cell models, flow/kite_sar_activity.sv). It runs 64 conversions after a PD release, with pseudo-random comparator decisions after each falling edge while DECIDE is high, which spreads the codes as a varied image would. Every pin takes its activity from the VCD. The 2 MHz figure uses its own simulation with a 500 ns clock. Glitch power is not counted, because the simulation has no delays.
+The power is OpenSTA's report_power at the typical Liberty corner (1.2 V, 25 °C), with the same SPEF and the port loads of the constraints, divided by the library's nominal 1.2 V. The activity comes from a zero-delay Icarus simulation of the routed netlist (6_final.v with the platform's cell models, flow/kite_sar_activity.sv). The bench first loads a table image in power-down, before its dump starts, then runs 64 conversions after a PD release, with pseudo-random comparator decisions after each falling edge while DECIDE is high, which spreads the codes as a varied image would. Every pin takes its activity from the VCD. The converter's figures run the product table with TSEL low; a third run at 16 MHz loads the slope-4 line and converts on it with TSEL high. The 2 MHz figure uses its own simulation with a 500 ns clock. The script also prints the report's split into flip-flops, clock network and other cells at 16 MHz, and the cell area and utilisation that report_design_area gives.
+
+Glitch power is not in these figures, because the simulation has no delays. `make glitch-power` (kite/glitch_power.py, not run in CI) estimates it: it writes the routed design's SDF at the typical corner with the SPEF, simulates the same bench at 16 MHz with those delays in Icarus, and puts both the timed and a zero-delay VCD through the same power report. Icarus takes each arc's unconditional delay (it does not apply SDF conditions or timing checks, and swallows pulses narrower than a cell's delay), so every glitch that survives counts as a full transition. Run once on a scratch flow run of commit 91bd334's RTL and flow settings, whose figures equal the CI run's, it printed:
+
+| figure | zero delay | timed |
+|---|---|---|
+| control at 16 MHz | 80.33 µA | 116.7 µA |
+| flip-flops | 28.0 µW | 31.4 µW |
+| clock tree and gates | 10.4 µW | 11.3 µW |
+| other cells | 58.0 µW | 97.2 µW |
+
+Glitches thus add about 36 µA, 45 %, almost all in the combinational cells (the candidate adders and the table's read path). Both runs gave the same 64 codes, and SAMPLE_T trailed the CLK pin by 0.82 ns in the timed run. The slow and fast corners and other stimuli were not run.
 
 ## Results
 
-From `signoff sim` on a trial configuration with the five flow rows, and from `python3 -m kite.flow` run directly, with the same figures:
+From the clean-clone CI run of 24 December 2026 on commit 91bd334 (the flow bench inside `signoff run signoff/kite_adc.toml`):
 
 | figure | result | limit |
 |---|---|---|
 | violations | 0 | 0 |
-| setup_slack_slow_ns | 0.27 | ≥ 0 |
-| hold_slack_slow_ns | 0.26 | ≥ 0 |
-| setup_slack_fast_ns | 1.27 | ≥ 0 |
-| hold_slack_fast_ns | 0.11 | ≥ 0 |
-| logic_ua_16mhz | 105.8 µA | with the supply row, 200 µA |
-| logic_ua_2mhz | 13.42 µA | with the supply row, 40 µA |
+| setup_slack_slow_ns | 0.21 | ≥ 0 |
+| hold_slack_slow_ns | 0.19 | ≥ 0 |
+| setup_slack_fast_ns | 1.26 | ≥ 0 |
+| hold_slack_fast_ns | 0.08 | ≥ 0 |
+| logic_ua_16mhz | 80.33 µA | goal 40 µA |
+| logic_ua_2mhz | 10.58 µA | goal 5 µA |
+| logic_ua_16mhz_loaded | 81.83 µA | reported |
+| power_16mhz_sequential_uw, _clock_uw, _combinational_uw | 28.0, 10.4, 58.0 µW | reported |
+| cell_area_um2, utilisation_pct | 56950 µm², 45 % | reported |
 
-The worst setup path at slow runs from the comparator flop through its fanout buffer and the DP multiplexer to DP[6], 1.73 ns against 2 ns. The worst hold path at fast is the synchroniser, 0.11 ns.
+The worst setup path at slow runs from the comparator flop (0.40 ns of clock latency) through two fanout buffers and the DP multiplexer to DP[6], 1.79 ns against 2 ns. The paths from the candidate registers, whose clocks pass a gate, are shorter. The worst hold paths at fast are stages of the table's shift chain, 0.08 ns.
 
-The logic draws four times the plan's estimate of 25 µA. At 16 MHz the flops take 56.7 µW, because every flop is clocked every cycle and the library gives each about 0.85 µW of clock-pin power even when its data holds. The clock tree takes 31.2 µW and the gates 39.5 µW. With the schematic supply rows of 59.8 and 12.6 µA the sums are 166 µA against 200 µA and 26 µA against 40 µA. A clock tree built of sg13g2_buf_4 alone (CTS_BUF_LIST) drew 95.8 µA, but it lowered the slow setup slack to 0.16 ns, so the stock buffer choice is kept. Clock gating of the trial, prefix and code registers would save more, and is an RTL change.
+## Control power
+
+The control without clock gates drew 105.8 µA at 16 MHz. Three attempts at the goal of 40 µA were run as scratch flow runs (`python3 -m kite.flow` on the working tree, 23 December 2026):
+
+| attempt | change | 16 MHz | 2 MHz | slack at slow |
+|---|---|---|---|---|
+| 1 | eight clock gates, the incremental trial with two adders a candidate, stock clock-tree settings | 207 µA | 26.6 µA | −0.76 ns |
+| 2 | the table not in use held still by plain logic, clock buffers of sg13g2_buf_2 and _4, `-delay_buffer_derate 0` | 140 µA | 18.1 µA | −0.96 ns |
+| 3 | one adder a candidate with isolated operands held by keep, 16-bit saturating candidates, the area script, `-no_insertion_delay` and `-clk_nets`, 40 % utilisation | 80.3 µA | 10.6 µA | +0.21 ns |
+
+In attempt 1 CTS chose sg13g2_buf_16 for every clock buffer and added 16 delay buffers to balance the free branch against the gated ones; the clock network alone took 92.6 µW and the read multiplexers of the table storage, toggling with every index change while TSEL was low, 38.6 µW. Attempt 2 still had 18 delay buffers, and synthesis had removed the isolation as redundant logic. Synthesis-only power runs of attempt 3 (no wires) put the candidate adders and their shifters at about 21 µW of 40 µW of combinational power and the product table's logic at about 6 µW.
+
+The goal is not met. Before any gate switches, the flops that still clock take 28.0 µW (23 µA): the cycle counter and the comparator flop on the free clock, the 32 candidate flops loaded eight (upper ten bits) or four (fraction) times a conversion, and the prefix, code and phase registers. The plan counted 0.85 µW for each flop clocked every cycle, while the flops here take 60 to 80 fJ a clock edge with their data. The clock tree and gates add 10.4 µW (8.7 µA), which leaves less than a tenth of the goal for the 58 µW of other cells. Reaching 40 µA needs a control with far fewer flop edges a conversion and less arithmetic in each decision, for example a precomputed trial tree for the product table; that was not tried. The four goals stand in signoff/pending with the figures above.
 
 ## CPU time
 
-The whole script, from the RTL to the figures, took 169 to 187 s of CPU (user plus system, read with /usr/bin/time) and 113 to 125 s of wall time on two cores, over two direct runs and three runs under `signoff sim`. Detailed routing takes 94 s of it and global routing with its repairs 18 s. The three OpenROAD sessions for the figures take about 1 s each, and the two Icarus runs less than 1 s.
-
-The clean-clone CI run of 23 December 2026 (commit f69d870) gave the same figures, with the flow bench taking 144 s of wall time on two threads. The goals of kite_adc read 165.6 µA (limit 200) and 26.0 µA (limit 40) for the supply rows plus the logic.
-
-The logic current is four times the plan's 25 µA. The 56 flip-flops take about 57 µW of the 127 µW at 16 MHz, mostly clock power while their data holds, the clock tree 31 µW and the gates 40 µW. A clock tree of sg13g2_buf_4 only gave 95.8 µA but cut the slow setup slack to 0.16 ns, so the default buffers stay. Clock gating the trial, prefix and code registers would save more and has not been tried.
+The flow bench took 308 s of wall time on two threads in the CI run on 91bd334, and 405 s of CPU (user) in a direct run of the same design. Detailed routing takes 292 s of CPU of it, against 94 s before the table storage tripled the cell count. The three OpenROAD sessions for the figures take about 1 s each, and the three Icarus runs about 2 s each, the table load included.
