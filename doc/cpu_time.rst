@@ -2,7 +2,7 @@ CPU time of the benches
 =======================
 
 The converter transients and the model bench set the length of a CI run. The table below gives
-the time of every run in the clean-clone CI run of 23 December 2026 (commit 93bd37a), read from
+the time of every run in the clean-clone CI run of 24 December 2026 (commit 91bd334), read from
 the run folders as the time from the netlist's creation to the last file written. Each run is
 one ngspice process on one thread, so this is close to its CPU time, with eight runs sharing the
 8-core machine. Every analog block is simulated from its extracted layout (capacitance only), the
@@ -17,31 +17,35 @@ arrays with each bit's units joined into one kit instance.
      - runs in CI
    * - model
      - 9.5 µs, 48 single decisions and two block decks
-     - 406 to 430
+     - 378 to 404
      - four corners
    * - convert
      - 12.1 µs, stopped after its last level
-     - 368 to 389
+     - 318 to 327
      - four corners
    * - convert_slow
      - 41 µs at 2 MHz
-     - 362 (slow_cold), 356 (fast_hot)
+     - 349 and 370
      - two corners
+   * - convert_linear
+     - 11 µs, the loaded slope-4 line, two bisection steps and eight levels
+     - 283
+     - typical
    * - wake
-     - 4.3 µs
-     - 128 to 141
+     - 3.3 µs
+     - 89 to 105
      - four corners
    * - supply
      - 3.25 µs at 1 MS/s, 17.5 µs at 125 kS/s
-     - 98 and 180
+     - 88 and 153
      - typical, both modes
    * - offset
      - 14 decisions of 62 ns a sample, with the bias generator
-     - 25 to 37 a sample
+     - 22 to 29 a sample
      - 20 samples at typical
    * - flow
      - the stock OpenROAD flow on kite_sar, two threads
-     - 167 (wall)
+     - 279 (wall)
      - once
    * - metastable
      - one comparator, 15 steps and three timed decisions
@@ -49,45 +53,41 @@ arrays with each bit's units joined into one kit instance.
      - slow_cold
    * - powerdown
      - 3.8 µs
-     - 78
+     - 68
      - fast_hot
    * - hold
      - 0.9 µs and 5.5 µs
-     - 27 to 59
+     - 23 to 49
      - fast_hot, four points
    * - stress, startup, cdac, noise, yield, logic
      - short decks, the model and Icarus
-     - 1 to 29
+     - 1 to 33
      - every corner the rows name
 
-The whole run took 16 minutes 44 seconds on the 8-core machine and 6118 s of user and 64 s of
-system time, 103 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
-HOME and nothing else running). The spec check of kite_adc took 846 s of it and its three planted
-faults 29 s. The four block configurations (kite_bias, kite_cdac, kite_comparator,
-kite_sampler) took under a minute each, DRC, LVS, their rows and their faults included. On a
-2-core machine the same work needs about 52 minutes of CPU per core, inside CI's 120-minute
-limit.
+The whole run took 15 minutes 51 seconds on the 8-core machine and 5876 s of user and 61 s of
+system time, 99 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
+HOME and nothing else running). The spec check of kite_adc took 786 s of it and its four planted
+faults 29 s. The four block configurations took under a minute each. On a 2-core machine the
+same work needs about 50 minutes of CPU per core, inside CI's 120-minute limit. The run before
+it, on 4fa8c87, took 101 CPU-minutes up to kite_adc, where it stopped on a race between two
+fault builds (layout note), with every figure equal to this run's.
 
-A second clean-clone run on commit 6d588eb, after a layout clean-up that left every extracted
-netlist as it was and ten commits of documents, gave the same figures in every configuration and
-took 18 minutes 10 seconds and 6641 s of user and 67 s of system time, 112 CPU-minutes. Every run
-in it took 5 to 15 % longer (the model bench 442 to 462 s, convert 383 to 405 s, convert_slow 391
-and 395 s). We take 112 CPU-minutes as the figure to plan against, which leaves 8 CPU-minutes
-under the 120-minute limit, so the next change that lengthens a converter deck must save
-elsewhere. On a 2-core machine it is about 56 minutes of CPU per core.
+This landing added two costs and one saving against the 112 CPU-minutes of the run on 6d588eb:
 
-Against the second landing's run (95 CPU-minutes, schematic samplers and arrays), the drawn core
-costs about 8 CPU-minutes. Scratch runs of the convert bench at typical, side by side on the
-loaded machine, took 440 s with every block drawn, 361 s with the arrays on the schematic and
-374 s with the samplers on the schematic, so each drawn block adds about a fifth to a converter
-transient. Joining each bit's units into one kit instance (finding 33) took the convert bench at typical
-from 469 to 440 s in one pair of runs on the loaded machine: every cap_cmim of the kit carries its own series resistor and inner node, and
-the unmerged array brings 1158 of them a side. The offset row took 586 s over its 20 samples
-against about 290 s before, because each sample now carries the bias generator.
+- convert_linear, the loaded table on transistors at typical, 283 s. Its image goes straight into
+  the control's storage in Icarus; shifting it in through TDI would add 29 µs of power-down at
+  16 MHz, and a first run that did so had used 6.5 CPU-minutes before its load ended.
+- The flow, whose control now holds 3457 cells in place of 1311: 405 s of CPU in a direct run on
+  two threads, 292 s of it in detailed routing, against 169 to 187 s before. 50 % utilisation
+  took 497 s, so 40 % is kept.
+- The wake deck ends after its first conversion (4.3 to 3.3 µs), since a second conversion of
+  the level would come after 2 µs and could not change the row: 89 to 105 s a corner against
+  128 to 141 s.
 
-A trial CI run on commit 8fb0c28, before the control's power-down change, took 18 minutes
-42 seconds and 97 CPU-minutes for everything up to and including kite_adc, while other runs
-shared the machine, and missed the wake row at slow_cold and slow_hot (model note).
+The run also came in below the last one for the benches it shares with it (convert 318 to 327 s
+against 383 to 405 s, the model 378 to 404 s against 442 to 462 s), which is the spread between
+runs on this machine rather than a change of the decks; 112 CPU-minutes remains the figure to
+plan against for the next change.
 
 Model bench
 -----------
