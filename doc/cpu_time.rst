@@ -86,8 +86,8 @@ This landing added two costs and one saving against the 112 CPU-minutes of the r
 
 The run also came in below the last one for the benches it shares with it (convert 318 to 327 s
 against 383 to 405 s, the model 378 to 404 s against 442 to 462 s), which is the spread between
-runs on this machine rather than a change of the decks; 112 CPU-minutes remains the figure to
-plan against for the next change.
+runs on this machine rather than a change of the decks. Runs have differed by up to 15 %, so
+about 114 CPU-minutes is the figure to plan against, 6 under the limit.
 
 Model bench
 -----------
