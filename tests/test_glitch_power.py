@@ -52,15 +52,15 @@ SDF = r"""(DELAYFILE
 """
 
 # RUN LOGS
-LOG = """SDF WARNING: /work/kite_sar_icarus.sdf:8629: TIMINGCHECK not supported.
-SDF WARNING: /work/kite_sar_icarus.sdf:8650: TIMINGCHECK not supported.
-VCD info: dumpfile /work/activity_16mhz_timed.vcd opened for output.
+LOG = """SDF WARNING: run/kite_sar_icarus.sdf:8629: TIMINGCHECK not supported.
+SDF WARNING: run/kite_sar_icarus.sdf:8650: TIMINGCHECK not supported.
+VCD info: dumpfile run/activity_16mhz_timed.vcd opened for output.
 code 43
 code 176
 flow/kite_sar_activity.sv:67: $finish called at 93250000 (1ps)
 CLK to SAMPLE_T 0.822 ns
 """
-ZERO_DELAY_LOG = """VCD info: dumpfile /work/activity_16mhz_zero_delay.vcd opened for output.
+ZERO_DELAY_LOG = """VCD info: dumpfile run/activity_16mhz_zero_delay.vcd opened for output.
 code 43
 code 176
 flow/kite_sar_activity.sv:67: $finish called at 93250000 (1ps)
@@ -144,10 +144,10 @@ def test_annotation_of_a_timed_run():
 
 
 @pytest.mark.parametrize("line", [
-    "SDF ERROR: /work/kite_sar_icarus.sdf:8912: Invalid/malformed COND",
-    "SDF WARNING: /work/kite_sar_icarus.sdf:900: loaded from flow/kite_sar_activity_timed.sv:11: "
+    "SDF ERROR: run/kite_sar_icarus.sdf:8912: Invalid/malformed COND",
+    "SDF WARNING: run/kite_sar_icarus.sdf:900: loaded from flow/kite_sar_activity_timed.sv:11: "
     "Unable to match ModPath A -> Y in kite_sar_activity.dut._2816_",
-    'SDF WARNING: flow/kite_sar_activity_timed.sv:11: Unable to open SDF file "/work/none.sdf". Skipping this annotation.',
+    'SDF WARNING: flow/kite_sar_activity_timed.sv:11: Unable to open SDF file "run/none.sdf". Skipping this annotation.',
 ])
 def test_sdf_not_applied_fails(line):
     with pytest.raises(GlitchPowerError):

@@ -89,4 +89,4 @@ doc/kite_bias_layout.png was drawn from build/layout/kite_bias.gds by the bias l
 - Track and spine positions were first chosen by procedures that ranked the nets, which amounted to a router. They were replaced by the written tables, and the result is the same set of tracks.
 - The first tables put src beside vcmt and foot beside dv4, in channel R and among the spines, and dv0 beside itail in channel P. The extracted netlist had 24.5 fF between src and vcmt, 20.2 fF between foot and dv4 and 6.2 fF between dv0 and itail. Two empty pitches between the divider nets and the core's nets removed these couplings and added 677 um^2, but the WAKE-fall excursion in the start-up bench stayed (from +14 % to +12 % at typical).
 - Reordering channel P to put p beside the vdd track left the excursion unchanged as well (0.6002 us at typical), and that order was not kept.
-- A clean-clone CI run on 4fa8c87 failed the planted fault cdac_shared_row_slip as "the fault's build failed". The fault's `make layout` stopped in layout/kit_pcells.py with FileNotFoundError on /tmp/via_stack_code_pre.py. The kit's PyCell library writes each preprocessed module under that fixed name in the temporary folder and removes it after loading, and the builds of two faults ran the script at the same moment. layout/kit_pcells.py now gives each run a temporary folder of its own; four runs started together then all finished.
+- A clean-clone CI run on 4fa8c87 failed the planted fault cdac_shared_row_slip as "the fault's build failed". The fault's `make layout` stopped in layout/kit_pcells.py with FileNotFoundError on via_stack_code_pre.py in the temporary folder. The kit's PyCell library writes each preprocessed module under that fixed name in the temporary folder and removes it after loading, and the builds of two faults ran the script at the same moment. layout/kit_pcells.py now gives each run a temporary folder of its own; four runs started together then all finished.
