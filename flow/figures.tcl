@@ -1,13 +1,7 @@
 # LOAD
-set results $::env(KITE_RESULTS)
+source [file join [file dirname [info script]] load_routed.tcl]
 set reports $::env(KITE_REPORTS)
 set corner $::env(KITE_CORNER)
-
-read_liberty $::env(KITE_LIBERTY)
-read_db $results/6_final.odb
-read_sdc $::env(KITE_SDC)
-set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
 
 # SLACK
 if {$::env(KITE_REPORT) eq "slack"} {
