@@ -68,8 +68,11 @@ The whole run took 15 minutes 51 seconds on the 8-core machine and 5876 s of use
 system time, 99 CPU-minutes in all (``/usr/bin/time -v`` around ``bash .ci/run`` with an empty
 HOME and nothing else running). The spec check of kite_adc took 786 s of it and its four planted
 faults 29 s. The four block configurations took under a minute each. On a 2-core machine the
-same work needs about 50 minutes of CPU per core, inside CI's 120-minute limit. The run before
-it, on 4fa8c87, took 101 CPU-minutes up to kite_adc, where it stopped on a race between two
+same work needs about 50 minutes of CPU per core, inside CI's 120-minute limit. A second clean-clone run on commit 216e4eb, after
+document commits and one that shares the flow scripts' loading of the routed design (slack and
+power reports unchanged byte for byte), gave the same figures in every configuration in
+16 minutes 42 seconds and 6143 s of user and 64 s of system time, 103 CPU-minutes. The run before
+91bd334, on 4fa8c87, took 101 CPU-minutes up to kite_adc, where it stopped on a race between two
 fault builds (layout note), with every figure equal to this run's.
 
 This landing added two costs and one saving against the 112 CPU-minutes of the run on 6d588eb:

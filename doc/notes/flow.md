@@ -70,7 +70,7 @@ The violation count comes from the detailed router's log, 5_2_route.log.
 
 The power is OpenSTA's report_power at the typical Liberty corner (1.2 V, 25 °C), with the same SPEF and the port loads of the constraints, divided by the library's nominal 1.2 V. The activity comes from a zero-delay Icarus simulation of the routed netlist (6_final.v with the platform's cell models, flow/kite_sar_activity.sv). The bench first loads a table image in power-down, before its dump starts, then runs 64 conversions after a PD release, with pseudo-random comparator decisions after each falling edge while DECIDE is high, which spreads the codes as a varied image would. Every pin takes its activity from the VCD. The converter's figures run the product table with TSEL low; a third run at 16 MHz loads the slope-4 line and converts on it with TSEL high. The 2 MHz figure uses its own simulation with a 500 ns clock. The script also prints the report's split into flip-flops, clock network and other cells at 16 MHz, and the cell area and utilisation that report_design_area gives.
 
-Glitch power is not in these figures, because the simulation has no delays. `make glitch-power` (kite/glitch_power.py, not run in CI) estimates it: it writes the routed design's SDF at the typical corner with the SPEF, simulates the same bench at 16 MHz with those delays in Icarus, and puts both the timed and a zero-delay VCD through the same power report. Icarus takes each arc's unconditional delay (it does not apply SDF conditions or timing checks, and swallows pulses narrower than a cell's delay), so every glitch that survives counts as a full transition. Run once on a scratch flow run of commit 91bd334's RTL and flow settings, whose figures equal the CI run's, it printed:
+Glitch power is not in these figures, because the simulation has no delays. `make glitch-power` (kite/glitch_power.py, not run in CI) estimates it: it writes the routed design's SDF at the typical corner with the SPEF, simulates the same bench at 16 MHz with those delays in Icarus, and puts both the timed and a zero-delay VCD through the same power report. Icarus takes each arc's unconditional delay (it does not apply SDF conditions or timing checks, and swallows pulses narrower than a cell's delay), so every glitch that survives counts as a full transition. Run on a scratch flow run of commit 91bd334's RTL and flow settings, whose figures equal the CI run's, it printed the figures below, and the same again on the routed design of the CI run on 91bd334 itself:
 
 | figure | zero delay | timed |
 |---|---|---|
