@@ -58,7 +58,7 @@ Pins
    * - DONE
      - output
      - logic levels
-     - high for one clock when CODE changes
+     - high for one clock at the end of every conversion, when CODE loads, also when the code repeats
    * - TSEL
      - input, static
      - logic levels
@@ -176,9 +176,12 @@ Performance
 -----------
 
 Every figure below comes from the clean-clone CI run of 24 December 2026 on commit 91bd334
-(``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/). Every row
-passed. kite_adc ends SIGNOFF OPEN, because the four goals of the frugal control below stand
-in signoff/pending; the block configurations end SIGNOFF PASS. The source is model for the Python model, extracted where
+(``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/), except the
+200-sample offset sigmas. Those come from ``signoff sim signoff/kite_adc.toml offset --corner C
+--samples 200`` on commit d4f9912 (23 December 2026), as the comparator layout note records; CI
+runs that row over 20 samples at typical. Every row passed. kite_adc ends SIGNOFF OPEN, because
+the four goals of the frugal control below stand in signoff/pending; the block configurations
+end SIGNOFF PASS. The source is model for the Python model, extracted where
 every block the bench uses is drawn and simulated from its extracted layout (capacitance only,
 the arrays with each bit's units joined into one kit instance), RTL for Icarus, and routed for
 the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
@@ -217,11 +220,11 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - 0.520 mV
      - slow_hot
      - extracted
-   * - untrimmed comparator offset sigma, 20 samples, stretch
+   * - untrimmed comparator offset sigma, SPEED high, stretch
      - ≤ 3 mV
-     - 1.19 mV
-     - 1.81 mV
-     - typical
+     - 1.52 mV (typical), 1.59 mV (fast_hot), 200 samples; CI's 20 samples: 1.19 mV (typical)
+     - 1.41 mV
+     - typical and fast_hot
      - extracted
    * - supply and reference current at 1 MS/s
      - ≤ 200 µA
@@ -253,7 +256,7 @@ the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
      - 0.718 µA
      - fast_hot
      - extracted
-   * - bias within 5 % after the supply ramp
+   * - bias within 5 % after a 1 µs supply ramp
      - ≤ 1 µs
      - 0.046 µs
      - 0.954 µs

@@ -32,11 +32,11 @@ The figures come from the clean-clone CI run of 24 December 2026 (`bash .ci/run`
 | codes: eight mid-code levels through 1 kΩ at 1 MS/s, offset removed | ≤ 1 code | 0 | every corner | extracted |
 | wake: power-down released to the first valid code | ≤ 2 µs (stretch 1.5 µs) | 1.053 µs | every corner | extracted |
 | noise: comparator, input-referred, estimate from .noise | ≤ 0.8 mV rms | 0.254 (SPEED low), 0.280 (SPEED high) | slow_hot | extracted |
-| offset sigma, 20 mismatch samples (stretch) | ≤ 3 mV | 1.19 mV | typical | extracted |
+| offset sigma, SPEED high (stretch) | ≤ 3 mV | 1.52 mV (typical), 1.59 mV (fast_hot), 200 samples, commit d4f9912; CI's 20 samples: 1.19 mV (typical) | typical and fast_hot | extracted |
 | supply and reference current at 1 MS/s | ≤ 200 µA | 76.6 µA | typical | extracted |
 | supply and reference current at 125 kS/s | ≤ 40 µA | 14.7 µA | typical | extracted |
 | powered-down current, analog blocks and references | ≤ 1 µA | 0.282 µA | fast_hot | extracted |
-| bias within 5 % after the supply ramp | ≤ 1 µs | 0 to 0.046 µs | every corner | extracted |
+| bias within 5 % after a 1 µs supply ramp | ≤ 1 µs | 0 to 0.046 µs | every corner | extracted |
 | bias within 5 % after power-down release, ITAIL averaged over 4 ns | ≤ 1 µs | 0.116 to 0.184 µs | every corner | extracted |
 | width yield over 200 capacitor mismatch draws | ≥ 99 % | 100 %, worst width error 0.66 LSB | every corner | model, arrays read from the extraction |
 | model against transistors, sixteen transitions | ≤ 1 LSB | 0.125 | every corner | model against extracted |
