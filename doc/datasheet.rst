@@ -178,10 +178,9 @@ Performance
 Every figure below comes from the clean-clone CI run of 24 December 2026 on commit 91bd334
 (``bash .ci/run``, which runs ``signoff run`` on each configuration of signoff/), except the
 200-sample offset sigmas. Those come from ``signoff sim signoff/kite_adc.toml offset --corner C
---samples 200`` on commit d4f9912 (23 December 2026), as the comparator layout note records; CI
-runs that row over 20 samples at typical. Every row passed. kite_adc ends SIGNOFF OPEN, because
-the four goals of the frugal control below stand in signoff/pending; the block configurations
-end SIGNOFF PASS. The source is model for the Python model, extracted where
+--samples 200`` on commit d4f9912 (23 December 2026), as the comparator layout note records.
+Every row passed. kite_adc ends SIGNOFF OPEN, because the four goals of the frugal control below
+stand in signoff/pending; the block configurations end SIGNOFF PASS. The source is model for the Python model, extracted where
 every block the bench uses is drawn and simulated from its extracted layout (capacitance only,
 the arrays with each bit's units joined into one kit instance), RTL for Icarus, and routed for
 the OpenROAD flow. The margin is the distance to the limit, in the row's unit.
